@@ -1,0 +1,52 @@
+cabhold power: normal mode with a full-scale tone
+.include ../spice/cabhold.spice
+.include sg13g2_stdcell.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+vtrim vtrim 0 {vtrim}
+
+* full-scale tone from 50 ohm
+vinp sourcep 0 sin(0.6 0.4 4.84375meg)
+vinn sourcen 0 sin(0.6 -0.4 4.84375meg)
+rsourcep sourcep inp 50
+rsourcen sourcen inn 50
+
+* clock and pins through kit inverters
+vclock clocksource 0 pulse({vdd} 0 5n 100p 100p 24.9n 50n)
+xclock clk clocksource vbench 0 sg13g2_inv_2
+vreset resetsource 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
+xreset rst_n resetsource vbench 0 sg13g2_inv_2
+vhigh high 0 {vdd}
+xlow low high vbench 0 sg13g2_inv_2
+
+* device under test, code 0
+xdut vdd 0 vtrim inp inn holdp holdn clk low low low low low rst_n low low low vtest hold_o cabhold
+
+* loads
+xcomparatorp 0 holdp 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+xcomparatorn 0 holdn 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+ctest vtest 0 20p
+
+.option method=gear reltol=1e-4
+.save i(vdd) i(vtrim) v(vdd) v(vtrim)
+.tran 20p 1005n
+
+* last 16 cycles
+.meas tran supply_current avg i(vdd) from=205n to=1005n
+.meas tran trim_current avg i(vtrim) from=205n to=1005n
+.meas tran supply_volts find v(vdd) at=1000n
+.meas tran trim_volts find v(vtrim) at=1000n
+
+.control
+set num_threads=1
+run
+let supply_uw = -supply_current * supply_volts * 1e6
+let trim_uw = -trim_current * trim_volts * 1e6
+let power_uw = supply_uw + trim_uw
+echo "supply_uw = $&supply_uw"
+echo "trim_uw = $&trim_uw"
+echo "power_uw = $&power_uw"
+.endc
+.end

@@ -1,0 +1,56 @@
+cabhold sfdr: 128-sample coherent record at 4.84375 MHz
+.include ../spice/cabhold.spice
+.include sg13g2_stdcell.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+vtrim vtrim 0 {vtrim}
+
+* full-scale tone, bin 31 of 128, vinp at its peak at the 69th falling edge
+vinp sourcep 0 sin(0.6 0.4 4.84375meg 0 0 228.9375)
+vinn sourcen 0 sin(0.6 -0.4 4.84375meg 0 0 228.9375)
+rsourcep sourcep inp 50
+rsourcen sourcen inn 50
+
+* clock and pins through kit inverters
+vclock clocksource 0 pulse({vdd} 0 5n 100p 100p 24.9n 50n)
+xclock clk clocksource vbench 0 sg13g2_inv_2
+vhigh high 0 {vdd}
+xlow low high vbench 0 sg13g2_inv_2
+
+* controller held by tie cells
+xdut vdd 0 vtrim inp inn holdp holdn clk low low low low low cabhold_normal
+
+* loads
+xcomparatorp 0 holdp 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+xcomparatorn 0 holdn 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+
+.option method=gear reltol=1e-4
+.save v(holdp) v(holdn) v(inp) v(xdut.trk) v(xdut.xcore.xbootp.g)
+.tran 20p 6630n
+
+* hold-edge disturbance at the input peak (R2)
+.meas tran edge_trk when v(xdut.trk)='vdd/2' fall=69
+.meas tran edge_cut when v(xdut.xcore.xbootp.g,inp)=0.3 fall=69
+.meas tran lag_trk find v(holdp,inp) at=edge_trk
+.meas tran lag_cut find v(holdp,inp) at=edge_cut
+
+.control
+set num_threads=1
+run
+let held = vector(132)
+let index = 0
+while index < 132
+  let when = 50n + 50n*index
+  meas tran sample find v(holdp,holdn) at=$&when
+  let held[index] = sample
+  let index = index + 1
+end
+wrdata samples.txt held
+let edge_disturbance_mv = abs(lag_cut - lag_trk) * 1000
+let cut_delay_ns = (edge_cut - edge_trk) * 1e9
+echo "edge_disturbance_mv = $&edge_disturbance_mv"
+echo "cut_delay_ns = $&cut_delay_ns"
+.endc
+.end

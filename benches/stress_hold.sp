@@ -1,0 +1,31 @@
+* supply ramp with clk parked low, then a few cycles at full scale
+vdd vdd 0 pwl(0 0 500n {vdd})
+vbench vbench 0 pwl(0 0 500n {vdd})
+vtrim vtrim 0 {vtrim}
+
+* inputs at full scale
+vinp sourcep 0 1.0
+vinn sourcen 0 0.2
+rsourcep sourcep inp 50
+rsourcen sourcen inn 50
+
+* clock parked low through the ramp, first rising edge at 605 ns
+vclock clocksource 0 pulse({vdd} 0 605n 100p 100p 24.9n 50n)
+xclock clk clocksource vbench 0 sg13g2_inv_2
+
+* reset released at 550 ns
+vreset resetsource 0 pwl(0 {vdd} 550n {vdd} 550.1n 0)
+xreset rst_n resetsource vbench 0 sg13g2_inv_2
+vhigh high 0 {vdd}
+xlow low high vbench 0 sg13g2_inv_2
+
+* device under test
+xdut vdd 0 vtrim inp inn holdp holdn clk low low low low low rst_n low low low vtest hold_o cabhold
+
+* loads
+xcomparatorp 0 holdp 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+xcomparatorn 0 holdn 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+ctest vtest 0 20p
+
+.option method=gear reltol=1e-4
+.tran 20p 800n

@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who had no part in it and who worked
+concrete cases through it. A second round of cases came later from a reading of the plan and the
+specification. Each finding below states the failing case, how serious it was, the fix taken into the
+design and the bench or recorded run that covers it. No limit of the specification was eased.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the top-plate PMOS gated by vin in track, its VSG at the start of track is VDD - vin
+       (0.08 V at ss_cold with vin = 1.0 V), so the switch never closes at high input.
+     - blocks function, sfdr, startup
+     - The PMOS gate is tied to the boost capacitor's bottom plate in track, which starts each track
+       at 0 V.
+     - function at every corner, levels from 0.2 to 1.0 V per side, prints ``gate_rise_ns``
+       (trk rising to G at vin + 0.85 VDD, at vin = 1.0 V).
+   * - R2
+     - If the top-plate PMOS still conducts while the gate is discharged, the boost capacitor is
+       drained from vin through its bottom plate while the switch is closed, and the held node dips by
+       up to 90 mV through the 50 ohm source.
+     - blocks sfdr, stress
+     - The bottom plate is released from vin before the gate falls, so the boost capacitor floats down
+       with the gate and no charge is drawn from the source (see the core's notes).
+     - sfdr at tt prints ``edge_disturbance_mv``: the change of holdp minus vin between trk falling
+       and the switch's cut-off, at the input peak.
+   * - R3
+     - The discharge cascode conducts only once the node below it is under VDD - VT, so a hard
+       pull-down puts 1.40 to 1.54 V across it at turn-on (vin = 1.0 V, k = 0.9, 1.32 V).
+     - blocks stress
+     - Current-limited pull-down below the cascode, so the gate follows that node down.
+     - stress at every corner at 1.32 V, prints ``max_v``, ``mk_vds_max`` and the worst device,
+       terminal pair and time in its log.
+   * - R4
+     - The charge device sees (2 - k) VDD = 1.45 V at every hold start if the doubler reaches 2 VDD,
+       and about 2.3 V if the doubler kicks before the bottom plate is grounded.
+     - blocks stress
+     - The doubler's high level is VDD (1 + eta) with eta at most k, made of the same MIM as the boost
+       capacitor, and it kicks after the bottom plate is grounded.
+     - stress prints ``mc_vgs_max`` at every 1.32 V corner.
+   * - R5
+     - The gate's fall after cut-off couples through the switch's drain overlap onto the held node in
+       proportion to vin, a differential gain error of -0.3 to -0.8 %.
+     - blocks function_tt
+     - A cross-coupled cap_cmim from each side's gate to the opposite held node cancels the
+       differential feedthrough.
+     - function prints the raw error of each level (``error_level0`` to ``error_level5``) and the
+       fitted ``gain``.
+   * - R6
+     - A switch sized for 60 ohm at ss_cold leaks 1.7 to 2.6 nA at ff_hot, 1.6 to 2.4 mV of droop in
+       1 us.
+     - risks droop
+     - The switch is sized from the droop budget (about 10 um).
+     - droop at ff_hot prints each side (``droop_p_mv``, ``droop_n_mv``) and the larger.
+   * - R7
+     - A trim driver supplied from vtrim has no PMOS gate drive (VSG = 0.2 V), so the array barely
+       moves and no row notices. The 1.14 um MIM square also breaks MIM.f.
+     - risks pedestal_trimmed
+     - NMOS-only drivers (to vtrim with the gate at VDD, and to ground), units of 1.15 um squares
+       (2.17 fF).
+     - trim prints ``step_mv`` at every corner and seed, held by the project's row ``trim_step``
+       (0.3 to 0.5 mV).
+   * - R8
+     - A pedestal of 2 mV at tt, trimmed there, leaves about 0.9 mV at ff_hot because the pedestal
+       scales with the corner while the trim step is a fixed MIM ratio.
+     - risks pedestal_trimmed
+     - Pre-trim budget of 0.6 mV at tt from symmetric layout and coupling; the code comes from a step
+       measured at two codes.
+     - trim at every corner and seed prints ``pretrim_mv``. The run with a planted 2 mV asymmetry
+       belongs to the corner work and has not been run.
+   * - R9
+     - The controller as kit cells is most of every whole-IP run; the plan's benches add up to about
+       1,900 cycles and CI would pass 120 minutes.
+     - costs schedule, blocks CI
+     - The controller's clock is gated in normal mode; sfdr and trim replace it by tie cells
+       (``cabhold_normal``); every bench states its cycle count.
+     - doc/runtime.rst records each bench's CPU time at ss_cold and one whole sign-off run.
+   * - R10
+     - Five distortion mechanisms at -72 dBc each all land on one bin after differential cancellation
+       and sum to -58 dBc.
+     - risks sfdr
+     - Each mechanism's HD3 at most -80 dBc; HD2 bounded by matching.
+     - sfdr prints ``hd2_dbc`` and ``hd3_dbc`` at every corner.
+   * - R11
+     - The start-up count began at the ramp, measured validity against the ideal input and left rst_n
+       undriven, so the controller could power up in a hold for 263 cycles.
+     - blocks startup
+     - rst_n is held low until VDD is within 1 %, cycles count falling edges from the release,
+       validity is against the run's own settled value, and test_en low forces samp_en high at the
+       next falling edge.
+     - startup at every corner prints ``cycles``. The run with rst_n never asserted has not been run
+       yet.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A full-scale input step during a hold puts k VDD plus the switch's VDS (about 1.6 V) from gate
+       to held node at the next track edge, and the stress bench applied no such step.
+     - risks stress
+     - The stress bench steps the input full scale in both directions during holds; the switch's
+       gate-to-held-node voltage is part of the stress constraints.
+     - stress prints ``ms_vgd_max``, held by the project's row ``stress_switch``.
+   * - C2
+     - Leaving test mode during a hold: with the controller's clock gated while test_en is low, the
+       edge that should release the hold never reaches the flops.
+     - blocks testpath in production use
+     - The clock gate stays enabled while test_en is high or any controller state is not at its reset
+       value; with test_en low the next falling edge clears every state.
+     - the controller's transistor-level smoke bench (``exit_ok``); the controller's self-checking
+       bench is not built yet.
+   * - C3
+     - Turning the top-plate PMOS off before the gate is discharged leaves the top plate near 2.2 V
+       while the gate falls to 0 V, about 2.2 V across the PMOS.
+     - blocks stress
+     - The PMOS stays on while the gate, top plate and floating bottom plate fall together; it turns
+       off only once the gate is below the top plate.
+     - stress prints ``mp_vds_max``, held by the project's row ``stress_top_plate``.
+   * - C4
+     - A clock that starts after the supply leaves the boost capacitor partly charged, and the first
+       doubler kicks put 1.4 to 1.8 V on the charge device.
+     - risks stress
+     - The stress bench ramps the supply with the clock parked high and, in a second run, parked low.
+     - stress prints ``mc_vgs_max`` over both runs, held by the project's row ``stress_charge``.

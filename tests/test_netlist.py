@@ -1,0 +1,138 @@
+# Verilog to SPICE converter
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+from cabhold import netlist
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), netlist.KIT_CELLS)
+
+TWO_CELLS = """\
+/* two cells */
+module pair(a, b, y);
+  input a;
+  wire a;
+  input b;
+  wire b;
+  output y;
+  wire y;
+  wire _0_;
+  sg13g2_nand2_1 _1_ (
+    .A(a),
+    .B(b),
+    .Y(_0_)
+  );
+  sg13g2_inv_1 _2_ (
+    .A(_0_),
+    .Y(y)
+  );
+endmodule
+"""
+
+ALIASED = """\
+module alias(a, y, z);
+  input a;
+  output y;
+  output z;
+  wire [1:0] n;
+  assign y = n[1];
+  assign z = n[0];
+  sg13g2_inv_1 first (.A(a), .Y(n[1]));
+  sg13g2_dfrbpq_1 second (.CLK(a), .D(n[1]), .RESET_B(a), .Q(n[0]));
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def cells():
+    # Read the kit cells, failing if the kit is absent
+    print(f"reading {KIT_CELLS}")
+    return netlist.read_cell_ports(KIT_CELLS)
+
+
+def subckt_lines(spice):
+    return [line for line in spice.splitlines() if line and not line.startswith("*")]
+
+
+def test_kit_port_order(cells):
+    assert cells["sg13g2_nand2_1"] == ["Y", "A", "B", "VDD", "VSS"]
+    assert cells["sg13g2_lgcp_1"] == ["GCLK", "CLK", "GATE", "VDD", "VSS"]
+
+
+def test_two_cells(cells):
+    lines = subckt_lines(netlist.convert(TWO_CELLS, cells))
+    print("\n".join(lines))
+    assert lines == [
+        ".subckt pair a b y VDD VSS",
+        "X_1_ _0_ a b VDD VSS sg13g2_nand2_1",
+        "X_2_ y _0_ VDD VSS sg13g2_inv_1",
+        ".ends pair",
+    ]
+
+
+def test_assign_merged(cells):
+    lines = subckt_lines(netlist.convert(ALIASED, cells))
+    print("\n".join(lines))
+    assert lines[0] == ".subckt alias a y z VDD VSS"
+    assert "Xfirst y a VDD VSS sg13g2_inv_1" in lines
+    assert "Xsecond z a y a VDD VSS sg13g2_dfrbpq_1" in lines
+    assert not any("n[" in line for line in lines)
+    assert not any(line.startswith(("V", "R", "E")) for line in lines)
+
+
+def test_unknown_cell(cells):
+    text = TWO_CELLS.replace("sg13g2_inv_1", "sg13g2_inv_7")
+    with pytest.raises(netlist.NetlistError, match="unknown cell 'sg13g2_inv_7'"):
+        netlist.convert(text, cells)
+
+
+def test_missing_pin(cells):
+    text = TWO_CELLS.replace("    .B(b),\n", "")
+    with pytest.raises(netlist.NetlistError, match="pin 'B'.*missing"):
+        netlist.convert(text, cells)
+
+
+def test_garbled_line(cells):
+    text = TWO_CELLS.replace("  wire _0_;", "  wire _0_;\n  this is not verilog;")
+    with pytest.raises(netlist.NetlistError, match="cannot parse"):
+        netlist.convert(text, cells)
+
+
+def test_garbled_pin(cells):
+    text = TWO_CELLS.replace(".A(a),", ".A(a)")
+    with pytest.raises(netlist.NetlistError, match="cannot parse"):
+        netlist.convert(text, cells)
+
+
+def test_shorted_ports(cells):
+    text = ALIASED.replace("assign z = n[0];", "assign z = y;")
+    with pytest.raises(netlist.NetlistError, match="shorted"):
+        netlist.convert(text, cells)
+
+
+def test_command_line_fails(tmp_path):
+    # Run the entry point on an unknown cell
+    source = tmp_path / "bad.v"
+    source.write_text(TWO_CELLS.replace("sg13g2_inv_1", "mystery_cell"))
+    result = subprocess.run(
+        [sys.executable, "-m", "cabhold.netlist", str(source), str(tmp_path / "bad.spice")],
+        cwd=ROOT, capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "unknown cell 'mystery_cell'" in result.stderr
+    assert not (tmp_path / "bad.spice").exists()
+
+
+def test_command_line_writes(tmp_path):
+    source = tmp_path / "pair.v"
+    source.write_text(TWO_CELLS)
+    target = tmp_path / "pair.spice"
+    result = subprocess.run(
+        [sys.executable, "-m", "cabhold.netlist", str(source), str(target)],
+        cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert target.read_text().splitlines()[1] == ".subckt pair a b y VDD VSS"

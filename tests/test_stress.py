@@ -1,0 +1,78 @@
+"""Stress scan"""
+import pytest
+
+from cabhold import stress
+
+NETLIST = """
+* two levels
+.subckt leaf a y VDD VSS
+XN y a VSS VSS sg13_lv_nmos w=1u l=0.13u
+XP y a VDD VDD sg13_lv_pmos w=2u
++ l=0.13u
+XC y VSS cap_cmim w=2u l=2u
+.ends
+.subckt pair in out VDD VSS
+x1 in mid VDD VSS leaf
+x2 mid out VDD VSS leaf
+.ends
+"""
+
+
+def devices():
+    return stress.flatten(stress.read_subcircuits(NETLIST), ["xdut a b vdd 0 pair"])
+
+
+def test_flatten_paths_and_nets():
+    found = {path: (model, drain, gate, source, body) for path, model, drain, gate, source, body in devices()}
+    assert found["xdut.x1.xn"] == ("sg13_lv_nmos", "xdut.mid", "a", "0", "0")
+    assert found["xdut.x2.xp"] == ("sg13_lv_pmos", "b", "xdut.mid", "vdd", "vdd")
+    assert len(found) == 4
+
+
+def test_unknown_subcircuit_fails():
+    with pytest.raises(stress.NetlistError):
+        stress.flatten(stress.read_subcircuits(NETLIST), ["xdut a b vdd 0 nosuchcell"])
+
+
+def test_port_count_mismatch_fails():
+    with pytest.raises(stress.NetlistError):
+        stress.flatten(stress.read_subcircuits(NETLIST), ["xdut a b vdd pair"])
+
+
+def test_missing_ends_fails():
+    with pytest.raises(stress.NetlistError):
+        stress.read_subcircuits(".subckt leaf a y\nXN y a 0 0 sg13_lv_nmos\n")
+
+
+def fake_log(pairs, values):
+    lines = []
+    for index, pair in enumerate(pairs):
+        high, low = values[pair]
+        lines.append(f"stress_hi_{index}           =  {high:.5e} at=  {index + 1:.5e}")
+        lines.append(f"stress_lo_{index}           =  {low:.5e} at=  {index + 100:.5e}")
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("first, second", [(1.45, 1.2), (1.2, 1.45)])
+def test_worst_either_order(first, second):
+    found = devices()
+    pairs = stress.node_pairs(found)
+    values = {pair: (0.5, -0.5) for pair in pairs}
+    values[stress.pair_key("b", "vdd")] = (first, -0.1)
+    values[stress.pair_key("xdut.mid", "a")] = (0.2, -second)
+    results = stress.read_measures(fake_log(pairs, values), pairs)
+    value, path, _, label, _ = stress.worst(found, results)
+    assert value == pytest.approx(max(first, second))
+    if first > second:
+        assert (path, label) == ("xdut.x2.xp", "ds")
+    else:
+        assert (path, label) == ("xdut.x1.xn", "gd")
+
+
+def test_missing_measure_fails():
+    found = devices()
+    pairs = stress.node_pairs(found)
+    values = {pair: (0.5, -0.5) for pair in pairs}
+    log = fake_log(pairs, values).splitlines()
+    with pytest.raises(stress.NetlistError):
+        stress.read_measures("\n".join(log[:-1]), pairs)
