@@ -8,20 +8,26 @@
 import sys
 
 # Delay line segments, tap to tap
-# kind "fast" is a pair of minimum inverters, "slow" a pair of long-channel
-# inverters. side is the cap_cmim side in um loading each stage (0 for none),
-# the one number that sets the gap.
+# Each segment is two inverting stages whose long-channel devices set the delay,
+# each followed by a minimum restoring inverter. Long channels are used because
+# their delay spreads far less from ss_cold to ff_hot than that of minimum gates.
+# side is the cap_cmim side in um loading each slow node (0 for none), the one
+# number that sets the gap.
+STAGES = {
+    # kind: NMOS width, PMOS width, channel length (um)
+    "short": (0.3, 0.7, 0.2),
+    "long": (0.3, 1.2, 0.5),
+}
+
 SEGMENTS = [
-    # tap, kind, side, tt delay, gap it sets
-    ("t1", "fast", 1.8, "0.15 ns", "trk falls to zdn rises"),
-    ("t2", "fast", 0.0, "0.05 ns", "zdn rises to dbl falls"),
-    ("t3", "fast", 1.8, "0.15 ns", "dbl falls to dis rises"),
-    ("t4", "fast", 0.0, "0.05 ns", "dis rises to gnd falls"),
-    ("t5", "fast", 2.3, "0.2 ns", "gnd falls to dis and zdn fall"),
-    ("t6", "fast", 2.3, "0.2 ns", "dis and zdn fall to trk rises"),
-    ("t7", "slow", 2.2, "0.55 ns", "trk rises to gnd rises"),
-    ("t8", "slow", 2.0, "0.5 ns", "gnd rises to dbl rises"),
-    ("t9", "slow", 4.0, "1.0 ns", "dbl rises to stp rises"),
+    # tap, kind, side, tt delay, gaps it sets
+    ("t1", "short", 0.0, "0.2 ns", "trk to zdn in hold, stp to dbl in track"),
+    ("t2", "short", 0.0, "0.2 ns", "zdn to dis in hold, dbl to gndp in track"),
+    ("t3", "short", 0.0, "0.2 ns", "gndp to dis and zdn in track"),
+    ("t4", "short", 0.0, "0.2 ns", "dis and zdn to trk in track"),
+    ("t5", "long", 1.3, "0.45 ns", "part of dis to gndp in hold"),
+    ("t6", "long", 1.15, "0.5 ns", "gndp to dbl in hold"),
+    ("t7", "long", 3.8, "1.0 ns", "dbl to stp in hold"),
 ]
 
 # Phase gates
@@ -29,16 +35,16 @@ SEGMENTS = [
 # the reverse. The tap h is high in hold.
 PHASES = [
     # gate, early tap, late tap, true output, complement output
-    ("nor", "h", "t6", "trkb", "trk"),
-    ("nor", "t1", "t5", "zdn", None),
-    ("nor", "t3", "t5", "dis", "disb"),
-    ("nand", "t4", "t7", "gnd", None),
-    ("nand", "t2", "t8", "dbl", "dblb"),
-    ("nand", "h", "t9", "stp", None),
+    ("nor", "h", "t4", "trkb", "trk"),
+    ("nor", "t1", "t3", "zdn", None),
+    ("nor", "t2", "t3", "dis", "disb"),
+    ("nand", "t2", "t5", "gndp", None),
+    ("nand", "t1", "t6", "dbl", "dblb"),
+    ("nand", "h", "t7", "stp", None),
 ]
 
 PORTS = [("clk", "ipin"), ("samp_en", "ipin"), ("trk", "opin"), ("trkb", "opin"),
-         ("zdn", "opin"), ("dis", "opin"), ("disb", "opin"), ("gnd", "opin"),
+         ("zdn", "opin"), ("dis", "opin"), ("disb", "opin"), ("gndp", "opin"),
          ("dbl", "opin"), ("dblb", "opin"), ("stp", "opin"), ("VDD", "iopin"),
          ("VSS", "iopin")]
 
@@ -137,7 +143,7 @@ def draw():
 
     # Hold signal
     sheet.column(0)
-    nand(sheet, "h", "clk", "samp_en", "h", 0.6, 0.6,
+    nand(sheet, "h", "clk", "samp_en", "h", 1.0, 1.0,
          "hold input gate, drives the line and two phase gates")
     sheet.cpara("CPh", "h", 3, "estimated wire load, hold line")
 
@@ -146,29 +152,21 @@ def draw():
     for index, (tap, kind, side, delay, gap) in enumerate(SEGMENTS):
         sheet.column(600 + 600 * (index // 2))
         if index % 2:
-            sheet.y = 1000
+            sheet.y = 1400
         middle = f"{tap}_m"
-        if kind == "fast":
-            note = f"minimum delay stage, {delay} segment ({gap})"
-            inverter(sheet, f"{tap}a", previous, middle, 0.3, 0.5, note)
-            inverter(sheet, f"{tap}b", middle, tap, 0.3, 0.5, note)
-            if side:
-                cap_note = f"side {side} um sets the {delay} gap, {gap}"
-                sheet.cmim(f"C{tap}a", middle, "VSS", side, cap_note)
-                sheet.cmim(f"C{tap}b", tap, "VSS", side, cap_note)
-        else:
-            slow = f"{tap}_s"
-            slow_two = f"{tap}_u"
-            note = f"long channel, few uA, {delay} segment ({gap})"
-            restore = "restoring inverter, minimum size"
-            sheet.mos("pmos", f"MP{tap}a", slow, previous, "VDD", 1.2, 0.5,
-                      "long channel, 1.2u balances the NMOS edge")
-            sheet.mos("nmos", f"MN{tap}a", slow, previous, "VSS", 0.3, 0.5, note)
-            inverter(sheet, f"{tap}b", slow, middle, 0.3, 0.5, restore)
-            sheet.mos("pmos", f"MP{tap}c", slow_two, middle, "VDD", 1.2, 0.5,
-                      "long channel, 1.2u balances the NMOS edge")
-            sheet.mos("nmos", f"MN{tap}c", slow_two, middle, "VSS", 0.3, 0.5, note)
-            inverter(sheet, f"{tap}d", slow_two, tap, 0.3, 0.5, restore)
+        slow = f"{tap}_s"
+        slow_two = f"{tap}_u"
+        width_n, width_p, length = STAGES[kind]
+        note = f"L={length}u sets a {delay} segment ({gap})"
+        balance = f"L={length}u, {width_p}u balances the NMOS edge"
+        restore = "restoring inverter, minimum size"
+        sheet.mos("pmos", f"MP{tap}a", slow, previous, "VDD", width_p, length, balance)
+        sheet.mos("nmos", f"MN{tap}a", slow, previous, "VSS", width_n, length, note)
+        inverter(sheet, f"{tap}b", slow, middle, 0.3, 0.5, restore)
+        sheet.mos("pmos", f"MP{tap}c", slow_two, middle, "VDD", width_p, length, balance)
+        sheet.mos("nmos", f"MN{tap}c", slow_two, middle, "VSS", width_n, length, note)
+        inverter(sheet, f"{tap}d", slow_two, tap, 0.3, 0.5, restore)
+        if side:
             cap_note = f"side {side} um sets the {delay} gap, {gap}"
             sheet.cmim(f"C{tap}a", slow, "VSS", side, cap_note)
             sheet.cmim(f"C{tap}c", slow_two, "VSS", side, cap_note)
@@ -183,15 +181,15 @@ def draw():
         node = f"{true}_g"
         comment = f"{gate.upper()} of {early} and {late}, drives the {true} driver"
         if gate == "nand":
-            nand(sheet, true, early, late, node, 0.8, 0.8, comment)
+            nand(sheet, true, early, late, node, 1.2, 1.0, comment)
         else:
-            nor(sheet, true, early, late, node, 0.4, 1.2, comment)
+            nor(sheet, true, early, late, node, 0.6, 2.0, comment)
         driver = "output driver, 30 fF in 50 to 100 ps"
         inverter(sheet, f"{true}o", node, true, 1.6, 3.2, driver)
         if complement:
             before = f"{complement}_g"
-            inverter(sheet, f"{complement}i", node, before, 0.5, 1.0,
-                     "predriver of the complement, one third of the driver")
+            inverter(sheet, f"{complement}i", node, before, 0.8, 1.6,
+                     "predriver of the complement, half the driver to limit skew")
             inverter(sheet, f"{complement}o", before, complement, 1.6, 3.2, driver)
 
     return "\n".join(lines + sheet.lines) + "\n"

@@ -18,7 +18,7 @@ B 5 97.5 -62.5 102.5 -57.5 {name=trkb dir=out}
 B 5 97.5 -42.5 102.5 -37.5 {name=zdn dir=out}
 B 5 97.5 -22.5 102.5 -17.5 {name=dis dir=out}
 B 5 97.5 -2.5 102.5 2.5 {name=disb dir=out}
-B 5 97.5 17.5 102.5 22.5 {name=gnd dir=out}
+B 5 97.5 17.5 102.5 22.5 {name=gndp dir=out}
 B 5 97.5 37.5 102.5 42.5 {name=dbl dir=out}
 B 5 97.5 57.5 102.5 62.5 {name=dblb dir=out}
 B 5 97.5 77.5 102.5 82.5 {name=stp dir=out}
@@ -39,7 +39,7 @@ T {dis} 75 -26 0 1 0.2 0.2 {}
 L 7 80 0 100 0 {}
 T {disb} 75 -6 0 1 0.2 0.2 {}
 L 7 80 20 100 20 {}
-T {gnd} 75 14 0 1 0.2 0.2 {}
+T {gndp} 75 14 0 1 0.2 0.2 {}
 L 7 80 40 100 40 {}
 T {dbl} 75 34 0 1 0.2 0.2 {}
 L 7 80 60 100 60 {}

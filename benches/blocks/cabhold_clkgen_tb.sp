@@ -7,7 +7,10 @@
 .include sg13g2_stdcell.spice
 .include ../../build/xschem/cabhold_clkgen.spice
 
-.option method=gear reltol=1e-4
+* Go straight to gmin stepping for the operating point
+* At ss_cold the plain Newton start of the operating point ends in NaN on clk and
+* every later homotopy fails, whereas gmin stepping from the start converges.
+.option method=gear reltol=1e-4 noopiter
 
 * Supplies
 * The input drivers have their own supply so that VDD carries the clock generator alone.
@@ -23,7 +26,7 @@ Vsamp samp_src 0 pwl(0 0 126n 0 126.1n {vdd} 176n {vdd} 176.1n 0)
 Xclk clk clk_n vio 0 sg13g2_inv_2
 Xsamp samp_en samp_src vio 0 sg13g2_inv_2
 
-Xdut clk samp_en trk trkb zdn dis disb gnd dbl dblb stp VDD 0 cabhold_clkgen
+Xdut clk samp_en trk trkb zdn dis disb gndp dbl dblb stp VDD 0 cabhold_clkgen
 
 * Load every phase with 30 fF
 * This is the two sides' gates and the wire to the core.
@@ -32,14 +35,14 @@ XCtrkb trkb 0 cap_cmim w=4.42u l=4.42u
 XCzdn zdn 0 cap_cmim w=4.42u l=4.42u
 XCdis dis 0 cap_cmim w=4.42u l=4.42u
 XCdisb disb 0 cap_cmim w=4.42u l=4.42u
-XCgnd gnd 0 cap_cmim w=4.42u l=4.42u
+XCgndp gndp 0 cap_cmim w=4.42u l=4.42u
 XCdbl dbl 0 cap_cmim w=4.42u l=4.42u
 XCdblb dblb 0 cap_cmim w=4.42u l=4.42u
 XCstp stp 0 cap_cmim w=4.42u l=4.42u
 
 .control
 set num_threads=1
-save v(clk) v(vio) v(trk) v(trkb) v(zdn) v(dis) v(disb) v(gnd) v(dbl) v(dblb) v(stp) i(Vdd)
+save v(clk) v(vio) v(trk) v(trkb) v(zdn) v(dis) v(disb) v(gndp) v(dbl) v(dblb) v(stp) i(Vdd)
 echo "cabhold_clkgen_tb: transient, 4 periods"
 tran 5p 230n
 meas tran vdd find v(vio) at=10n
@@ -52,7 +55,7 @@ meas tran hold_trkb trig v(clk) val=half td=70n fall=1 targ v(trkb) val=half td=
 meas tran hold_zdn trig v(clk) val=half td=70n fall=1 targ v(zdn) val=half td=70n rise=1
 meas tran hold_dis trig v(clk) val=half td=70n fall=1 targ v(dis) val=half td=70n rise=1
 meas tran hold_disb trig v(clk) val=half td=70n fall=1 targ v(disb) val=half td=70n fall=1
-meas tran hold_gnd trig v(clk) val=half td=70n fall=1 targ v(gnd) val=half td=70n rise=1
+meas tran hold_gndp trig v(clk) val=half td=70n fall=1 targ v(gndp) val=half td=70n rise=1
 meas tran hold_dbl trig v(clk) val=half td=70n fall=1 targ v(dbl) val=half td=70n rise=1
 meas tran hold_dblb trig v(clk) val=half td=70n fall=1 targ v(dblb) val=half td=70n fall=1
 meas tran hold_stp trig v(clk) val=half td=70n fall=1 targ v(stp) val=half td=70n rise=1
@@ -62,7 +65,7 @@ echo "cabhold_clkgen_tb: track edge"
 meas tran track_stp trig v(clk) val=half td=95n rise=1 targ v(stp) val=half td=95n fall=1
 meas tran track_dbl trig v(clk) val=half td=95n rise=1 targ v(dbl) val=half td=95n fall=1
 meas tran track_dblb trig v(clk) val=half td=95n rise=1 targ v(dblb) val=half td=95n rise=1
-meas tran track_gnd trig v(clk) val=half td=95n rise=1 targ v(gnd) val=half td=95n fall=1
+meas tran track_gndp trig v(clk) val=half td=95n rise=1 targ v(gndp) val=half td=95n fall=1
 meas tran track_dis trig v(clk) val=half td=95n rise=1 targ v(dis) val=half td=95n fall=1
 meas tran track_disb trig v(clk) val=half td=95n rise=1 targ v(disb) val=half td=95n rise=1
 meas tran track_zdn trig v(clk) val=half td=95n rise=1 targ v(zdn) val=half td=95n fall=1
@@ -79,39 +82,29 @@ meas tran track_end when v(trk)=half td=95n fall=1
 let track_width = track_end - track_start
 meas tran skip_trk max v(trk) from=135n to=175n
 meas tran skip_stp min v(stp) from=135n to=175n
-meas tran skip_gnd min v(gnd) from=135n to=175n
+meas tran skip_gndp min v(gndp) from=135n to=175n
 meas tran next_start when v(trk)=half td=195n rise=1
-let skip_ok = (skip_trk < 0.1 * vdd) & (skip_stp > 0.9 * vdd) & (skip_gnd > 0.9 * vdd) & (next_start < 202n)
+let skip_ok = (skip_trk lt 0.1 * vdd) and (skip_stp gt 0.9 * vdd) and (skip_gndp gt 0.9 * vdd) and (next_start lt 202n)
 
 * Supply power over one normal period
 meas tran supply_current avg i(Vdd) from=75n to=125n
 let power_uw = -supply_current * vdd * 1e6
 
 * Check the edge order
-let hold_order = (hold_trkb < hold_zdn) & (hold_zdn < hold_dis) & (hold_dis < hold_gnd) & (hold_gnd < hold_dbl) & (hold_dbl < hold_stp)
-let track_order = (track_stp < track_dbl) & (track_dbl < track_gnd) & (track_gnd < track_dis) & (track_gnd < track_zdn) & (track_dis < track_trk) & (track_zdn < track_trk)
+let hold_order = (hold_trkb lt hold_zdn) and (hold_zdn lt hold_dis) and (hold_dis lt hold_gndp) and (hold_gndp lt hold_dbl) and (hold_dbl lt hold_stp)
+let track_order = (track_stp lt track_dbl) and (track_dbl lt track_gndp) and (track_gndp lt track_dis) and (track_gndp lt track_zdn) and (track_dis lt track_trk) and (track_zdn lt track_trk)
 
-echo "hold_trk_ns = $&(hold_trk * 1e9)"
-echo "hold_trkb_ns = $&(hold_trkb * 1e9)"
-echo "hold_zdn_ns = $&(hold_zdn * 1e9)"
-echo "hold_dis_ns = $&(hold_dis * 1e9)"
-echo "hold_disb_ns = $&(hold_disb * 1e9)"
-echo "hold_gnd_ns = $&(hold_gnd * 1e9)"
-echo "hold_dbl_ns = $&(hold_dbl * 1e9)"
-echo "hold_dblb_ns = $&(hold_dblb * 1e9)"
-echo "hold_stp_ns = $&(hold_stp * 1e9)"
-echo "track_stp_ns = $&(track_stp * 1e9)"
-echo "track_dbl_ns = $&(track_dbl * 1e9)"
-echo "track_dblb_ns = $&(track_dblb * 1e9)"
-echo "track_gnd_ns = $&(track_gnd * 1e9)"
-echo "track_dis_ns = $&(track_dis * 1e9)"
-echo "track_disb_ns = $&(track_disb * 1e9)"
-echo "track_zdn_ns = $&(track_zdn * 1e9)"
-echo "track_trk_ns = $&(track_trk * 1e9)"
-echo "track_trkb_ns = $&(track_trkb * 1e9)"
-echo "trk_rise_ps = $&(trk_rise * 1e12)"
-echo "trk_fall_ps = $&(trk_fall * 1e12)"
-echo "track_width_ns = $&(track_width * 1e9)"
+* Print the figures
+foreach name hold_trk hold_trkb hold_zdn hold_dis hold_disb hold_gndp hold_dbl hold_dblb hold_stp track_stp track_dbl track_dblb track_gndp track_dis track_disb track_zdn track_trk track_trkb
+  let value = $name * 1e9
+  echo "$name = $&value"
+end
+let trk_rise_ps = trk_rise * 1e12
+let trk_fall_ps = trk_fall * 1e12
+let track_width_ns = track_width * 1e9
+echo "trk_rise_ps = $&trk_rise_ps"
+echo "trk_fall_ps = $&trk_fall_ps"
+echo "track_width_ns = $&track_width_ns"
 echo "hold_order_ok = $&hold_order"
 echo "track_order_ok = $&track_order"
 echo "skip_ok = $&skip_ok"
