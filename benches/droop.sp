@@ -37,9 +37,9 @@ xcomparatorp 0 holdp 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 xcomparatorn 0 holdn 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 ctest vtest 0 20p
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 noopiter rshunt=1e12
 .save v(holdp) v(holdn) v(hold_o)
-.tran 20p 2010n
+.tran 100p 2010n
 
 * hold from the 19th edge (980 ns) to the next track (2005 ns)
 .meas tran hold_start when v(hold_o)='vdd/2' rise=1

@@ -30,12 +30,12 @@ xcomparatorp 0 holdp 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 xcomparatorn 0 holdn 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 ctest vtest 0 20p
 
-.option method=gear reltol=1e-4
-.save v(holdp) v(holdn) v(inp) v(inn) v(xdut.trk) v(xdut.xcore.xbootp.g)
-.tran 20p 905n
+.option method=gear reltol=1e-4 noopiter rshunt=1e12
+.save v(holdp) v(holdn) v(inp) v(inn) v(xdut.trk) v(xdut.xcore.gp)
+.tran 100p 905n
 
 * gate rise at vin = 1.0 V (R1)
-.meas tran gate_rise_s trig v(xdut.trk) val='vdd/2' rise=14 targ v(xdut.xcore.xbootp.g) val='1.0+0.85*vdd' rise=14
+.meas tran gate_rise_s trig v(xdut.trk) val='vdd/2' rise=14 targ v(xdut.xcore.gp) val='1.0+0.85*vdd' rise=14
 
 .control
 set num_threads=1

@@ -29,9 +29,9 @@ xcomparatorp 0 holdp 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 xcomparatorn 0 holdn 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 ctest vtest 0 20p
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 noopiter rshunt=1e12
 .save i(vdd) i(vtrim) v(vdd) v(vtrim)
-.tran 20p 1005n
+.tran 100p 1005n
 
 * last 16 cycles
 .meas tran supply_current avg i(vdd) from=205n to=1005n

@@ -26,13 +26,13 @@ xdut vdd 0 vtrim inp inn holdp holdn clk low low low low low cabhold_normal
 xcomparatorp 0 holdp 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 xcomparatorn 0 holdn 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 
-.option method=gear reltol=1e-4
-.save v(holdp) v(holdn) v(inp) v(xdut.trk) v(xdut.xcore.xbootp.g)
-.tran 20p 6630n
+.option method=gear reltol=1e-4 noopiter rshunt=1e12
+.save v(holdp) v(holdn) v(inp) v(xdut.trk) v(xdut.xcore.gp)
+.tran 100p 6630n
 
 * hold-edge disturbance at the input peak (R2)
 .meas tran edge_trk when v(xdut.trk)='vdd/2' fall=69
-.meas tran edge_cut when v(xdut.xcore.xbootp.g,inp)=0.3 fall=69
+.meas tran edge_cut when v(xdut.xcore.gp,inp)=0.3 fall=69
 .meas tran lag_trk find v(holdp,inp) at=edge_trk
 .meas tran lag_cut find v(holdp,inp) at=edge_cut
 

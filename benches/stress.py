@@ -13,7 +13,7 @@ HERE = Path(__file__).resolve().parent
 RUNS = ("stress_track", "stress_hold")
 WATCHED = {
     "mc_vgs_max": (r"\.xmc$", "gs"),
-    "ms_vgd_max": (r"\.xms$", "gd"),
+    "ms_vgs_max": (r"\.xms$", "gs"),
     "mk_vds_max": (r"\.xmk$", "ds"),
     "mp_vds_max": (r"\.xmp$", "ds"),
 }
@@ -25,7 +25,7 @@ def instance_lines(body):
 
 def circuit_text(settings):
     """Every subcircuit definition that the deck sees"""
-    texts = [Path(settings["SIGNOFF_NETLIST"]).read_text()]
+    texts = [stress.read_with_includes(settings["SIGNOFF_NETLIST"])]
     texts.append(Path(os.path.expandvars(bench.KIT_CELLS)).read_text())
     top = (bench.ROOT / "spice" / "cabhold.spice").read_text()
     texts.append(top)

@@ -42,9 +42,9 @@ xcomparatorp 0 holdp 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 xcomparatorn 0 holdn 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 ctest vtest 0 20p
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 noopiter rshunt=1e12
 .save v(holdp) v(holdn) v(vtest) v(hold_o)
-.tran 20p 2940n
+.tran 100p 2940n
 
 * reads at the end of each hold (edges 23 to 31 and 50 to 58)
 .meas tran read_p find v(vtest) at=1578n

@@ -46,6 +46,27 @@ def read_cell_ports(path):
     return cells
 
 
+def cell_definitions(path, names):
+    """Return the .subckt blocks of the named cells from a SPICE library."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    blocks = {}
+    current = None
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt" and len(fields) >= 2:
+            current = [line]
+            blocks[fields[1]] = current
+        elif current is not None:
+            current.append(line)
+            if fields and fields[0].lower() == ".ends":
+                current = None
+    missing = sorted(set(names) - set(blocks))
+    if missing:
+        raise NetlistError(f"no definition of {', '.join(missing)} in {path}")
+    return "\n".join("\n".join(blocks[name]) for name in sorted(set(names))) + "\n"
+
+
 def strip_comments(text):
     text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
     return re.sub(r"//[^\n]*", " ", text)
@@ -321,6 +342,8 @@ def main(argv=None):
         with open(arguments.verilog) as handle:
             text = handle.read()
         spice = convert(text, cell_ports)
+        used = sorted(set(re.findall(r"^X\S+ .* (\S+)$", spice, re.MULTILINE)))
+        definitions = cell_definitions(cells_path, used)
     except (NetlistError, OSError) as error:
         print(f"netlist: error: {error}", file=sys.stderr)
         return 1
@@ -329,6 +352,9 @@ def main(argv=None):
         handle.write(f"* {os.path.basename(arguments.spice)}, converted from "
                      f"{os.path.basename(arguments.verilog)}\n")
         handle.write(spice)
+        handle.write("\n* Kit cells used above, copied from the kit at build time so that the netlist\n"
+                     "* stands alone where a simulator is handed it without the kit's library\n")
+        handle.write(definitions)
     count = spice.count("\nX")
     print(f"netlist: wrote {count} instances to {arguments.spice}")
     return 0

@@ -1,6 +1,8 @@
 """Device stress scan over a flattened netlist"""
+import os
 import re
 import sys
+from pathlib import Path
 
 DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 KIT_PRIMITIVES = (
@@ -29,6 +31,23 @@ def logical_lines(text):
         else:
             lines.append(stripped)
     return [line.lower() for line in lines]
+
+
+def read_with_includes(path, depth=0):
+    """A netlist file's text followed by that of every file it includes"""
+    path = Path(path)
+    if depth > 8:
+        raise NetlistError(f"includes nested too deep at {path}")
+    if not path.is_file():
+        raise NetlistError(f"missing netlist file {path}")
+    text = path.read_text()
+    parts = [text]
+    for match in re.finditer(r'^\s*\.include\s+["\']?([^"\'\s]+)', text, re.MULTILINE | re.IGNORECASE):
+        target = Path(os.path.expandvars(match.group(1)))
+        if not target.is_absolute():
+            target = path.parent / target
+        parts.append(read_with_includes(target, depth + 1))
+    return "\n".join(parts)
 
 
 def read_subcircuits(text):

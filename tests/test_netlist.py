@@ -136,3 +136,18 @@ def test_command_line_writes(tmp_path):
         cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert target.read_text().splitlines()[1] == ".subckt pair a b y VDD VSS"
+
+
+def test_cell_definitions_copied(tmp_path):
+    library = tmp_path / "cells.spice"
+    library.write_text(".subckt inv Y A VDD VSS\nm1 Y A VSS VSS n\n.ends\n"
+                       ".subckt buf X A VDD VSS\nm1 X A VSS VSS n\n.ends\n")
+    text = netlist.cell_definitions(str(library), ["inv"])
+    assert ".subckt inv" in text and ".ends" in text and "buf" not in text
+
+
+def test_cell_definitions_missing_cell(tmp_path):
+    library = tmp_path / "cells.spice"
+    library.write_text(".subckt inv Y A VDD VSS\n.ends\n")
+    with pytest.raises(netlist.NetlistError):
+        netlist.cell_definitions(str(library), ["nand2"])

@@ -76,3 +76,16 @@ def test_missing_measure_fails():
     log = fake_log(pairs, values).splitlines()
     with pytest.raises(stress.NetlistError):
         stress.read_measures("\n".join(log[:-1]), pairs)
+
+
+def test_includes_are_followed(tmp_path):
+    (tmp_path / "inner.spice").write_text(".subckt inner a b\nr1 a b 1k\n.ends\n")
+    (tmp_path / "outer.spice").write_text('.include "inner.spice"\n.subckt outer a\nx1 a 0 inner\n.ends\n')
+    subcircuits = stress.read_subcircuits(stress.read_with_includes(tmp_path / "outer.spice"))
+    assert set(subcircuits) == {"inner", "outer"}
+
+
+def test_missing_include_fails(tmp_path):
+    (tmp_path / "outer.spice").write_text(".include missing.spice\n")
+    with pytest.raises(stress.NetlistError):
+        stress.read_with_includes(tmp_path / "outer.spice")

@@ -21,10 +21,10 @@ STAGES = {
 
 SEGMENTS = [
     # tap, kind, side, tt delay, gaps it sets
-    ("t1", "short", 0.0, "0.2 ns", "trk to zdn in hold, stp to dbl in track"),
-    ("t2", "short", 0.0, "0.2 ns", "zdn to dis in hold, dbl to gndp in track"),
-    ("t3", "short", 0.0, "0.2 ns", "gndp to dis and zdn in track"),
-    ("t4", "short", 0.0, "0.2 ns", "dis and zdn to trk in track"),
+    ("t1", "short", 0.0, "0.2 ns", "trk to dbl in hold, stp to dbl in track"),
+    ("t2", "short", 0.0, "0.2 ns", "trk to dis in hold, dbl to gndp in track"),
+    ("t3", "short", 0.0, "0.2 ns", "gndp to dis in track"),
+    ("t4", "short", 0.0, "0.2 ns", "dis to trk in track"),
     ("t5", "long", 1.3, "0.45 ns", "part of dis to gndp in hold"),
     ("t6", "long", 1.15, "0.5 ns", "gndp to dbl in hold"),
     ("t7", "long", 3.8, "1.0 ns", "dbl to stp in hold"),
@@ -36,15 +36,14 @@ SEGMENTS = [
 PHASES = [
     # gate, early tap, late tap, true output, complement output
     ("nor", "h", "t4", "trkb", "trk"),
-    ("nor", "t1", "t3", "zdn", None),
-    ("nor", "t2", "t3", "dis", "disb"),
+    ("nor", "t2", "t3", "dis", None),
     ("nand", "t2", "t5", "gndp", None),
     ("nand", "t1", "t6", "dbl", "dblb"),
     ("nand", "h", "t7", "stp", None),
 ]
 
 PORTS = [("clk", "ipin"), ("samp_en", "ipin"), ("trk", "opin"), ("trkb", "opin"),
-         ("zdn", "opin"), ("dis", "opin"), ("disb", "opin"), ("gndp", "opin"),
+         ("dis", "opin"), ("gndp", "opin"),
          ("dbl", "opin"), ("dblb", "opin"), ("stp", "opin"), ("VDD", "iopin"),
          ("VSS", "iopin")]
 

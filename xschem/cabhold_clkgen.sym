@@ -15,9 +15,7 @@ B 5 -102.5 -82.5 -97.5 -77.5 {name=clk dir=in}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=samp_en dir=in}
 B 5 97.5 -82.5 102.5 -77.5 {name=trk dir=out}
 B 5 97.5 -62.5 102.5 -57.5 {name=trkb dir=out}
-B 5 97.5 -42.5 102.5 -37.5 {name=zdn dir=out}
 B 5 97.5 -22.5 102.5 -17.5 {name=dis dir=out}
-B 5 97.5 -2.5 102.5 2.5 {name=disb dir=out}
 B 5 97.5 17.5 102.5 22.5 {name=gndp dir=out}
 B 5 97.5 37.5 102.5 42.5 {name=dbl dir=out}
 B 5 97.5 57.5 102.5 62.5 {name=dblb dir=out}
@@ -32,12 +30,8 @@ L 7 80 -80 100 -80 {}
 T {trk} 75 -86 0 1 0.2 0.2 {}
 L 7 80 -60 100 -60 {}
 T {trkb} 75 -66 0 1 0.2 0.2 {}
-L 7 80 -40 100 -40 {}
-T {zdn} 75 -46 0 1 0.2 0.2 {}
 L 7 80 -20 100 -20 {}
 T {dis} 75 -26 0 1 0.2 0.2 {}
-L 7 80 0 100 0 {}
-T {disb} 75 -6 0 1 0.2 0.2 {}
 L 7 80 20 100 20 {}
 T {gndp} 75 14 0 1 0.2 0.2 {}
 L 7 80 40 100 40 {}

@@ -7,7 +7,7 @@
 .include sg13g2_stdcell.spice
 .include ../../build/ctrl/cabhold_ctrl.spice
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-4
 
 * Supplies
 * The input drivers have their own supply so that VDD carries the controller alone.
@@ -22,7 +22,7 @@ Vrst rst_src 0 pwl(0 {vdd} 55n {vdd} 55.1n 0)
 Vtest test_src 0 pwl(0 {vdd} 105n {vdd} 105.1n 0 2155n 0 2155.1n {vdd})
 Vsen sen_src 0 pwl(0 {vdd} 155n {vdd} 155.1n 0 605n 0 605.1n {vdd}
 + 1255n {vdd} 1255.1n 0 1705n 0 1705.1n {vdd})
-Vsdi sdi_src 0 pwl(0 {vdd} 455n {vdd} 455.1n 0 505n 0 505.1n {vdd}
+Vsdi sdi_src 0 pwl(0 {vdd} 505n {vdd} 505.1n 0 605n 0 605.1n {vdd}
 + 1455n {vdd} 1455.1n 0 1505n 0 1505.1n {vdd} 1555n {vdd} 1555.1n 0 1605n 0 1605.1n {vdd})
 
 Xclk clk clk_n vio 0 sg13g2_inv_2
@@ -50,7 +50,7 @@ tran 1n 2450n
 meas tran vdd find v(vio) at=10n
 let half = 0.5 * vdd
 
-* First read, side P, N = 4
+* First read, side P, N = 3
 meas tran accept_at when v(selp)=half rise=1
 meas tran hold_start when v(samp_en)=half fall=1
 meas tran hold_end when v(samp_en)=half rise=1
@@ -60,6 +60,9 @@ meas tran selp_min min v(selp) from=accept_at+5n to=hold_end+50n
 let acquire_cycles = floor((hold_start - accept_at) / 50e-9 + 0.5)
 let hold_cycles = floor((hold_end - hold_start) / 50e-9 + 0.5)
 let hold_o_ok = hold_o_min gt 0.9 * vdd
+let samp_fall_ns = (hold_start - 1025e-9) * 1e9
+let samp_rise_ns = (hold_end - 1175e-9) * 1e9
+let samp_timing_ok = (samp_fall_ns gt 0) and (samp_fall_ns lt 20) and (samp_rise_ns gt 0) and (samp_rise_ns lt 20)
 let selp_ok = (selp_min gt 0.9 * vdd) and (seln_max lt 0.1 * vdd) and (hold_o_ok gt 0)
 
 * Second read, test_en dropped before the falling edge at 2175 ns
@@ -77,6 +80,9 @@ let idle_power_uw = -idle_current * vdd * 1e6
 echo "acquire_cycles = $&acquire_cycles"
 echo "hold_cycles = $&hold_cycles"
 echo "selp_ok = $&selp_ok"
+echo "samp_fall_ns = $&samp_fall_ns"
+echo "samp_rise_ns = $&samp_rise_ns"
+echo "samp_timing_ok = $&samp_timing_ok"
 let exit_delay_ns = (exit_at - 2175e-9) * 1e9
 echo "exit_delay_ns = $&exit_delay_ns"
 echo "exit_ok = $&exit_ok"

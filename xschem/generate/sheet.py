@@ -66,6 +66,11 @@ class Sheet:
         self.label(x, y + 30, "VSS")
         self.text(x + 50, y - 30, note)
 
+    def block(self, sym, name, x, y, pins, nets):
+        self.lines.append(f"C {{{sym}}} {x} {y} 0 0 {{name={name}}}")
+        for pin, (px, py) in pins.items():
+            self.label(x + px, y + py, nets[pin], flip=0 if px < 0 else 1)
+
     def port(self, kind, x, y, net):
         self.count += 1
         self.lines.append(f"C {{{kind}.sym}} {x} {y} 0 0 {{name=p{self.count} lab={net}}}")
