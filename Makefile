@@ -7,9 +7,19 @@ CELLS := cabhold_core cabhold_clkgen cabhold_testmux cabhold_testbuf
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test check signoff tt blocks clean
+.PHONY: all setup netlists test check signoff tt schematics clean
 
 all: netlists ctrl
+
+# Python packages for the measurements and tests
+setup:
+	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+	@mkdir -p $(HOME)/.xschem
+
+# Regenerate the schematics that scripts write
+schematics:
+	cd xschem/generate && $(PYTHON) core.py .. && $(PYTHON) testpath.py ..
+	$(PYTHON) xschem/cabhold_clkgen.py > xschem/cabhold_clkgen.sch
 
 netlists: $(NETLISTS)
 
@@ -21,7 +31,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 
 include mk/ctrl.mk
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
@@ -29,7 +39,7 @@ signoff: all
 
 check: signoff test
 
-tt: all
+tt: setup all
 	signoff sim signoff/cabhold.toml function --corner tt
 
 clean:

@@ -37,7 +37,7 @@ xcomparatorp 0 holdp 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 xcomparatorn 0 holdn 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 ctest vtest 0 20p
 
-.option method=gear reltol=1e-4 noopiter rshunt=1e12
+.option method=gear reltol=1e-4 noopiter rshunt=1e11 klu
 .save v(holdp) v(holdn) v(hold_o)
 .tran 100p 2010n
 

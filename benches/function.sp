@@ -30,7 +30,7 @@ xcomparatorp 0 holdp 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 xcomparatorn 0 holdn 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 ctest vtest 0 20p
 
-.option method=gear reltol=1e-4 noopiter rshunt=1e12
+.option method=gear reltol=1e-4 noopiter rshunt=1e11 klu
 .save v(holdp) v(holdn) v(inp) v(inn) v(xdut.trk) v(xdut.xcore.gp)
 .tran 100p 905n
 
@@ -40,12 +40,13 @@ ctest vtest 0 20p
 .control
 set num_threads=1
 run
+let held_diff = v(holdp) - v(holdn)
 compose levels values -0.8 -0.4 0 0.4 0.8 -0.8
 let held = vector(6)
 let index = 0
 while index < 6
   let when = 30n + 50n*(3*index + 2) + 23n
-  meas tran sample find v(holdp,holdn) at=$&when
+  meas tran sample find held_diff at=$&when
   let held[index] = sample
   let index = index + 1
 end

@@ -26,24 +26,30 @@ xdut vdd 0 vtrim inp inn holdp holdn clk low low low low low cabhold_normal
 xcomparatorp 0 holdp 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 xcomparatorn 0 holdn 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 
-.option method=gear reltol=1e-4 noopiter rshunt=1e12
-.save v(holdp) v(holdn) v(inp) v(xdut.trk) v(xdut.xcore.gp)
+.option method=gear reltol=1e-4 noopiter rshunt=1e11 klu
+.save v(vdd) v(holdp) v(holdn) v(inp) v(xdut.trk) v(xdut.xcore.gp)
 .tran 100p 6630n
-
-* hold-edge disturbance at the input peak (R2)
-.meas tran edge_trk when v(xdut.trk)='vdd/2' fall=69
-.meas tran edge_cut when v(xdut.xcore.gp,inp)=0.3 fall=69
-.meas tran lag_trk find v(holdp,inp) at=edge_trk
-.meas tran lag_cut find v(holdp,inp) at=edge_cut
 
 .control
 set num_threads=1
 run
+let held_diff = v(holdp) - v(holdn)
+let gate_over = v(xdut.xcore.gp) - v(inp)
+let lag = v(holdp) - v(inp)
+
+* hold-edge disturbance at the input peak (R2)
+meas tran supply find v(vdd) at=100n
+let half = supply / 2
+meas tran edge_trk when v(xdut.trk)=$&half fall=69
+meas tran edge_cut when gate_over=0.3 fall=69
+meas tran lag_trk find lag at=$&edge_trk
+meas tran lag_cut find lag at=$&edge_cut
+
 let held = vector(132)
 let index = 0
 while index < 132
   let when = 50n + 50n*index
-  meas tran sample find v(holdp,holdn) at=$&when
+  meas tran sample find held_diff at=$&when
   let held[index] = sample
   let index = index + 1
 end

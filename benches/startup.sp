@@ -29,20 +29,21 @@ xcomparatorp 0 holdp 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 xcomparatorn 0 holdn 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 ctest vtest 0 20p
 
-.option method=gear reltol=1e-4 noopiter rshunt=1e12
+.option method=gear reltol=1e-4 noopiter rshunt=1e11 klu
 .save v(holdp) v(holdn)
 .tran 100p 2005n
 
 .control
 set num_threads=1
 run
+let held_diff = v(holdp) - v(holdn)
 
 * held value 20 ns after each falling edge from the release on
 let held = vector(20)
 let index = 0
 while index < 20
   let when = 1030n + 50n*index + 20n
-  meas tran sample find v(holdp,holdn) at=$&when
+  meas tran sample find held_diff at=$&when
   let held[index] = sample
   let index = index + 1
 end

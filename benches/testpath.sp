@@ -42,7 +42,7 @@ xcomparatorp 0 holdp 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 xcomparatorn 0 holdn 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 ctest vtest 0 20p
 
-.option method=gear reltol=1e-4 noopiter rshunt=1e12
+.option method=gear reltol=1e-4 noopiter rshunt=1e11 klu
 .save v(holdp) v(holdn) v(vtest) v(hold_o)
 .tran 100p 2940n
 
@@ -55,13 +55,14 @@ ctest vtest 0 20p
 .control
 set num_threads=1
 run
+let held_diff = v(holdp) - v(holdn)
 
 * probed pedestal in normal mode, edges 1 to 4
 let total = 0
 let index = 0
 while index < 4
   let when = 100n + 50n*index
-  meas tran sample find v(holdp,holdn) at=$&when
+  meas tran sample find held_diff at=$&when
   let total = total + sample
   let index = index + 1
 end

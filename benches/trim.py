@@ -18,13 +18,13 @@ def control(codes):
     for code in codes:
         pins = pedestal.trim_pins(code)
         lines.append(" ".join(f"alterparam bit{bit}={pins['trim' + str(bit)]}" for bit in range(5)))
-        lines += ["reset", f"tran 20p {50 * CYCLES}n"]
+        lines += ["reset", f"tran 100p {50 * CYCLES}n", "let held_diff = v(holdp) - v(holdn)"]
         lines += [
             "let total = 0",
             "let index = 0",
             f"while index < {AVERAGED}",
             f"  let when = 50n + 50n*({CYCLES - AVERAGED} + index)",
-            "  meas tran sample find v(holdp,holdn) at=$&when",
+            "  meas tran sample find held_diff at=$&when",
             "  let total = total + sample",
             "  let index = index + 1",
             "end",

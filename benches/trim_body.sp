@@ -31,5 +31,5 @@ xdut vdd 0 vtrim inp inn holdp holdn clk trim0 trim1 trim2 trim3 trim4 cabhold_n
 xcomparatorp 0 holdp 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 xcomparatorn 0 holdn 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 
-.option method=gear reltol=1e-4 noopiter rshunt=1e12
+.option method=gear reltol=1e-4 noopiter rshunt=1e11 klu
 .save v(holdp) v(holdn)

@@ -31,23 +31,27 @@ First round
        drained from vin through its bottom plate while the switch is closed, and the held node dips by
        up to 90 mV through the 50 ohm source.
      - blocks sfdr, stress
-     - The bottom plate is released from vin before the gate falls, so the boost capacitor floats down
-       with the gate and no charge is drawn from the source (see the core's notes).
+     - A floating latch, supplied by the boost capacitor itself and flipped through small MIM caps by
+       trk and trkb, drives the PMOS gate and the bottom-plate switch. On the first hold step it turns
+       the PMOS off and opens the bottom-plate switch before dis starts the discharge, so the gate falls
+       alone and no charge is drawn from the source.
      - sfdr at tt prints ``edge_disturbance_mv``: the change of holdp minus vin between trk falling
        and the switch's cut-off, at the input peak.
    * - R3
      - The discharge cascode conducts only once the node below it is under VDD - VT, so a hard
        pull-down puts 1.40 to 1.54 V across it at turn-on (vin = 1.0 V, k = 0.9, 1.32 V).
      - blocks stress
-     - Current-limited pull-down below the cascode, so the gate follows that node down.
+     - The cascode is 0.3 um long (lower threshold than 0.13 um in this kit) and 20 um wide, and the
+       pull-down below it is limited to about 50 uA, so that node stays near 0.9 V while the gate falls
+       at about 1.3 V/ns. A strong pull-down switched by dbl finishes the discharge.
      - stress at every corner at 1.32 V, prints ``max_v``, ``mk_vds_max`` and the worst device,
        terminal pair and time in its log.
    * - R4
      - The charge device sees (2 - k) VDD = 1.45 V at every hold start if the doubler reaches 2 VDD,
        and about 2.3 V if the doubler kicks before the bottom plate is grounded.
      - blocks stress
-     - The doubler's high level is VDD (1 + eta) with eta at most k, made of the same MIM as the boost
-       capacitor, and it kicks after the bottom plate is grounded.
+     - The doubler's caps are MIM like the boost capacitor, with eta near 0.5 against k near 0.88, and
+       dbl rises after gndp, so the charge device sees at most about 1.0 V in normal operation.
      - stress prints ``mc_vgs_max`` at every 1.32 V corner.
    * - R5
      - The gate's fall after cut-off couples through the switch's drain overlap onto the held node in
@@ -120,7 +124,9 @@ Second round
      - risks stress
      - The stress bench steps the input full scale in both directions during holds; the switch's
        gate-to-held-node voltage is part of the stress constraints.
-     - stress prints ``ms_vgd_max``, held by the project's row ``stress_switch``.
+     - stress prints ``ms_vgs_max`` (gate to held node), held by the project's row
+       ``stress_switch``. The gate rises in about 1 ns (top-plate PMOS 1.5 um), so the held node
+       follows it.
    * - C2
      - Leaving test mode during a hold: with the controller's clock gated while test_en is low, the
        edge that should release the hold never reaches the flops.
@@ -133,12 +139,16 @@ Second round
      - Turning the top-plate PMOS off before the gate is discharged leaves the top plate near 2.2 V
        while the gate falls to 0 V, about 2.2 V across the PMOS.
      - blocks stress
-     - The PMOS stays on while the gate, top plate and floating bottom plate fall together; it turns
-       off only once the gate is below the top plate.
+     - The bottom plate is grounded (gndp) about 1 ns after dis, once the switch has cut off for every
+       input but before the gate has fallen 1.35 V, so the top plate drops to about k VDD while the
+       gate is still above 0.8 V. The bottom-plate switch is already open, so grounding cannot reach
+       vin. The window is a slope times a delay, both set by NMOS current, so it tracks over corners.
      - stress prints ``mp_vds_max``, held by the project's row ``stress_top_plate``.
    * - C4
      - A clock that starts after the supply leaves the boost capacitor partly charged, and the first
        doubler kicks put 1.4 to 1.8 V on the charge device.
      - risks stress
-     - The stress bench ramps the supply with the clock parked high and, in a second run, parked low.
+     - Two diode-connected 0.3 um NMOS in series from the doubler node to the top plate bound the
+       charge device's VGS while the boost capacitor is still empty. The stress bench ramps the supply
+       with the clock parked high and, in a second run, parked low.
      - stress prints ``mc_vgs_max`` over both runs, held by the project's row ``stress_charge``.

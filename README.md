@@ -1,0 +1,70 @@
+# cabhold
+
+cabhold is a differential bootstrapped track-and-hold, the sampling front end of a 10-bit, 20 MS/s SAR ADC on IHP SG13G2 with the 1.2 V sg13_lv devices. Each side samples onto 1 pF of cap_cmim through an NMOS switch whose gate is lifted to vin + k·VDD by a boost capacitor, and a 5-bit signed trim array cancels the differential pedestal. In test mode a serially loaded controller holds one sample for a programmed number of cycles and a mux and unity-gain buffer put either held node on the test pin, so a tester can read and trim the pedestal in production.
+
+## Block diagram
+
+```
+ vinp ─50Ω─►┌─────────────────────── cabhold_core ───────────────────────┐
+            │ bootsw P ─► holdp ◄─ Cs 1 pF ◄─ trim P (1, 2, 4, 8 units)   ├─► holdp ─► comparator
+ vinn ─50Ω─►│ bootsw N ─► holdn ◄─ Cs 1 pF ◄─ trim N                      ├─► holdn ─► comparator
+            └────▲ trk trkb dis gndp dbl dblb ──────────▲ stp, trim[4:0], vtrim
+ clk ──► cabhold_clkgen ────────────────────────────────┘
+            ▲ samp_en
+ rst_n, test_en, sdi, sen ──► cabhold_ctrl (SystemVerilog, sg13g2 cells) ──► hold_o
+            │ selp, seln, buf_en
+ holdp, holdn ──► cabhold_testmux ──► tin ──► cabhold_testbuf ──► vtest (20 pF)
+```
+
+| Cell | Form | Contents |
+|---|---|---|
+| cabhold_core | xschem, with cabhold_bootsw and cabhold_trimarray | both switches, sampling caps, cross-coupled feedthrough caps, trim array |
+| cabhold_clkgen | xschem | delay line and phase gates from clk and samp_en |
+| cabhold_testmux | xschem | one transmission gate a side onto tin |
+| cabhold_testbuf | xschem | two-stage Miller amplifier, NMOS input pair, rppd-referenced bias, power-down |
+| cabhold_ctrl | SystemVerilog, synthesised by Yosys | command shift register, side select, acquisition and hold counters, clock gate |
+| cabhold | hand-written SPICE (spice/cabhold.spice) | the top level |
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Yosys with read_slang, Icarus Verilog and `signoff`, the project's sign-off tool. Two commands do the rest of the set-up (Python packages, the xschem folder, netlists and the controller's synthesis) on a fresh machine:
+
+```
+make tt      # the main function at typical, through signoff
+make test    # the measurement and controller tests
+```
+
+`signoff run signoff/cabhold.toml` runs every row at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. CI (`.ci/run`) builds everything from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test`.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | core supply and ground |
+| vtrim | supply | 0.2 V | trim step level |
+| vinp, vinn | analog in | 0.2 to 1.0 V, 0.6 V common mode | input, from a 50 Ω source |
+| holdp, holdn | analog out | as input | held nodes, each loaded by one comparator input |
+| clk | digital in | 20 MHz, 50 % | high tracks, the falling edge samples |
+| trim[4:0] | digital in | static | trim[4] selects the side (0 steps P, 1 steps N), trim[3:0] the magnitude |
+| rst_n | digital in | | asynchronous controller reset, active low |
+| test_en | digital in | | 0 normal mode, 1 test mode |
+| sdi, sen | digital in | | serial command, shifted on falling clk edges while sen is high |
+| vtest | analog out | | test pin, 20 pF |
+| hold_o | digital out | | high while a test-mode hold lasts |
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf-cell schematics and symbols; xschem/generate/ and cabhold_clkgen.py write the regular ones |
+| spice/ | the hand-written top level |
+| rtl/, flow/, mk/ | the controller, its synthesis script and make rules |
+| benches/ | ngspice decks and command benches for every row; benches/blocks/ has each block's own bench |
+| cabhold/ | measurements (spectrum, pedestal, stress scan, settling) and the netlist converter |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest suites, the controller's Icarus bench and the planted faults |
+| doc/ | the design review, run times and design notes |
