@@ -27,7 +27,7 @@ xcomparatorp 0 holdp 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 xcomparatorn 0 holdn 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 
 .option method=gear reltol=1e-4 noopiter rshunt=1e11 klu
-.save v(vdd) v(holdp) v(holdn) v(inp) v(xdut.trk) v(xdut.xcore.gp)
+.save v(vdd) v(holdp) v(holdn) v(inp) v(inn) v(xdut.trk) v(xdut.xcore.gp)
 .tran 100p 6630n
 
 .control
@@ -35,7 +35,7 @@ set num_threads=1
 run
 let held_diff = v(holdp) - v(holdn)
 let gate_over = v(xdut.xcore.gp) - v(inp)
-let lag = v(holdp) - v(inp)
+let lag = v(holdp) - v(holdn) - v(inp) + v(inn)
 
 * hold-edge disturbance at the input peak (R2)
 meas tran supply find v(vdd) at=100n

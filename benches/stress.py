@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from cabhold import bench, stress  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-RUNS = ("stress_track", "stress_hold")
+RUNS = ("stress_track", "stress_hold", "stress_read")
 WATCHED = {
     "mc_vgs_max": (r"\.xmc$", "gs"),
     "ms_vgs_max": (r"\.xms$", "gs"),

@@ -13,19 +13,15 @@ rsourcen sourcen inn 50
 vclock clocksource 0 pulse({vdd} 0 605n 100p 100p 24.9n 50n)
 xclock clk clocksource vbench 0 sg13g2_inv_2
 
-* reset released at 550 ns
-vreset resetsource 0 pwl(0 {vdd} 550n {vdd} 550.1n 0)
-xreset rst_n resetsource vbench 0 sg13g2_inv_2
 vhigh high 0 {vdd}
 xlow low high vbench 0 sg13g2_inv_2
 
 * device under test
-xdut vdd 0 vtrim inp inn holdp holdn clk low low low low low rst_n low low low vtest hold_o cabhold
+xdut vdd 0 vtrim inp inn holdp holdn clk low low low low low cabhold_normal
 
 * loads
 xcomparatorp 0 holdp 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 xcomparatorn 0 holdn 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
-ctest vtest 0 20p
 
 .option method=gear reltol=1e-4 noopiter rshunt=1e11 klu
 .tran 100p 800n

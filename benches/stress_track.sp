@@ -1,4 +1,4 @@
-* supply ramp with clk parked high, then DC, input steps in holds, tone and a test read
+* supply ramp with clk parked high, then DC, input steps in holds and the tone
 vdd vdd 0 pwl(0 0 500n {vdd})
 vbench vbench 0 pwl(0 0 500n {vdd})
 vtrim vtrim 0 {vtrim}
@@ -14,26 +14,15 @@ rsourcen sourcen inn 50
 * clock parked high through the ramp, first falling edge at 630 ns
 vclock clocksource 0 pulse(0 {vdd} 630n 100p 100p 24.9n 50n)
 xclock clk clocksource vbench 0 sg13g2_inv_2
-
-* reset released at 550 ns; test read of side P with N = 2, shifted from 1530 ns
-vreset resetsource 0 pwl(0 {vdd} 550n {vdd} 550.1n 0)
-xreset rst_n resetsource vbench 0 sg13g2_inv_2
-vtestmode testsource 0 pwl(0 {vdd} 1455n {vdd} 1455.1n 0)
-xtest test_en testsource vbench 0 sg13g2_inv_2
-vsen sensource 0 pwl(0 {vdd} 1505n {vdd} 1505.1n 0 1955n 0 1955.1n {vdd})
-xsen sen sensource vbench 0 sg13g2_inv_2
-vsdi sdisource 0 pwl(0 {vdd} 1855n {vdd} 1855.1n 0 1905n 0 1905.1n {vdd})
-xsdi sdi sdisource vbench 0 sg13g2_inv_2
 vhigh high 0 {vdd}
 xlow low high vbench 0 sg13g2_inv_2
 
-* device under test
-xdut vdd 0 vtrim inp inn holdp holdn clk low low low low low rst_n test_en sdi sen vtest hold_o cabhold
+* device under test, controller held by tie cells because it stays idle in normal mode
+xdut vdd 0 vtrim inp inn holdp holdn clk low low low low low cabhold_normal
 
 * loads
 xcomparatorp 0 holdp 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 xcomparatorn 0 holdn 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
-ctest vtest 0 20p
 
 .option method=gear reltol=1e-4 noopiter rshunt=1e11 klu
-.tran 100p 2650n
+.tran 100p 1500n

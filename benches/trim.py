@@ -17,7 +17,7 @@ def control(codes):
     lines = []
     for code in codes:
         pins = pedestal.trim_pins(code)
-        lines.append(" ".join(f"alterparam bit{bit}={pins['trim' + str(bit)]}" for bit in range(5)))
+        lines += [f"alterparam bit{bit}={pins['trim' + str(bit)]}" for bit in range(5)]
         lines += ["reset", f"tran 100p {50 * CYCLES}n", "let held_diff = v(holdp) - v(holdn)"]
         lines += [
             "let total = 0",
