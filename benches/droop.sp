@@ -41,17 +41,19 @@ ctest vtest 0 20p
 .save v(holdp) v(holdn) v(hold_o)
 .tran 100p 2010n
 
-* hold from the 19th edge (980 ns) to the next track (2005 ns)
-.meas tran hold_start when v(hold_o)='vdd/2' rise=1
-.meas tran hold_end when v(hold_o)='vdd/2' fall=1
-.meas tran p_start find v(holdp) at=990n
-.meas tran p_end find v(holdp) at=1990n
-.meas tran n_start find v(holdn) at=990n
-.meas tran n_end find v(holdn) at=1990n
+.csparam supply={vdd}
 
 .control
 set num_threads=1
 run
+* hold from the 19th edge (980 ns) to the next track (2005 ns)
+let half_supply = supply / 2
+meas tran hold_start when v(hold_o)=$&half_supply rise=1
+meas tran hold_end when v(hold_o)=$&half_supply fall=1
+meas tran p_start find v(holdp) at=990n
+meas tran p_end find v(holdp) at=1990n
+meas tran n_start find v(holdn) at=990n
+meas tran n_end find v(holdn) at=1990n
 let droop_p_mv = abs(p_end - p_start) * 1000
 let droop_n_mv = abs(n_end - n_start) * 1000
 let droop_mv = droop_n_mv
@@ -63,5 +65,7 @@ echo "droop_p_mv = $&droop_p_mv"
 echo "droop_n_mv = $&droop_n_mv"
 echo "hold_start_ns = $&hold_start_ns"
 echo "droop_mv = $&droop_mv"
+* stop here: in batch mode ngspice would run the .tran line a second time
+quit
 .endc
 .end

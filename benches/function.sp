@@ -34,12 +34,15 @@ ctest vtest 0 20p
 .save v(holdp) v(holdn) v(inp) v(inn) v(xdut.trk) v(xdut.xcore.gp)
 .tran 100p 905n
 
-* gate rise at vin = 1.0 V (R1)
-.meas tran gate_rise_s trig v(xdut.trk) val='vdd/2' rise=14 targ v(xdut.xcore.gp) val='1.0+0.85*vdd' rise=14
+.csparam supply={vdd}
 
 .control
 set num_threads=1
 run
+* gate rise at vin = 1.0 V (R1): trk at half supply to G at vin + 0.85 VDD
+let half_supply = supply / 2
+let gate_target = 1.0 + 0.85 * supply
+meas tran gate_rise_s trig v(xdut.trk) val=$&half_supply rise=14 targ v(xdut.xcore.gp) val=$&gate_target rise=14
 let held_diff = v(holdp) - v(holdn)
 compose levels values -0.8 -0.4 0 0.4 0.8 -0.8
 let held = vector(6)
@@ -67,5 +70,7 @@ while index < 6
   echo "error_level$&index = $&level_error"
   let index = index + 1
 end
+* stop here: in batch mode ngspice would run the .tran line a second time
+quit
 .endc
 .end

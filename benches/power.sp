@@ -33,20 +33,21 @@ ctest vtest 0 20p
 .save i(vdd) i(vtrim) v(vdd) v(vtrim)
 .tran 100p 1005n
 
-* last 16 cycles
-.meas tran supply_current avg i(vdd) from=205n to=1005n
-.meas tran trim_current avg i(vtrim) from=205n to=1005n
-.meas tran supply_volts find v(vdd) at=1000n
-.meas tran trim_volts find v(vtrim) at=1000n
-
 .control
 set num_threads=1
 run
+* last 16 cycles
+meas tran supply_current avg i(vdd) from=205n to=1005n
+meas tran trim_current avg i(vtrim) from=205n to=1005n
+meas tran supply_volts find v(vdd) at=1000n
+meas tran trim_volts find v(vtrim) at=1000n
 let supply_uw = -supply_current * supply_volts * 1e6
 let trim_uw = -trim_current * trim_volts * 1e6
 let power_uw = supply_uw + trim_uw
 echo "supply_uw = $&supply_uw"
 echo "trim_uw = $&trim_uw"
 echo "power_uw = $&power_uw"
+* stop here: in batch mode ngspice would run the .tran line a second time
+quit
 .endc
 .end

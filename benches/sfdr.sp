@@ -58,5 +58,7 @@ let edge_disturbance_mv = abs(lag_cut - lag_trk) * 1000
 let cut_delay_ns = (edge_cut - edge_trk) * 1e9
 echo "edge_disturbance_mv = $&edge_disturbance_mv"
 echo "cut_delay_ns = $&cut_delay_ns"
+* stop here: in batch mode ngspice would run the .tran line a second time
+quit
 .endc
 .end

@@ -48,5 +48,7 @@ while index < 20
   let index = index + 1
 end
 wrdata held.txt held
+* stop here: in batch mode ngspice would run the .tran line a second time
+quit
 .endc
 .end

@@ -46,15 +46,14 @@ ctest vtest 0 20p
 .save v(holdp) v(holdn) v(vtest) v(hold_o)
 .tran 100p 2940n
 
-* reads at the end of each hold (edges 23 to 31 and 50 to 58)
-.meas tran read_p find v(vtest) at=1578n
-.meas tran read_n find v(vtest) at=2928n
-.meas tran held_p find v(holdp) at=1578n
-.meas tran held_n find v(holdn) at=2928n
-
 .control
 set num_threads=1
 run
+* reads at the end of each hold (edges 23 to 31 and 50 to 58)
+meas tran read_p find v(vtest) at=1578n
+meas tran read_n find v(vtest) at=2928n
+meas tran held_p find v(holdp) at=1578n
+meas tran held_n find v(holdn) at=2928n
 let held_diff = v(holdp) - v(holdn)
 
 * probed pedestal in normal mode, edges 1 to 4
@@ -74,5 +73,7 @@ echo "probed_mv = $&probed_mv"
 echo "read_mv = $&read_mv"
 echo "buffer_error_p_mv = $&buffer_error_p_mv"
 echo "agreement_mv = $&agreement_mv"
+* stop here: in batch mode ngspice would run the .tran line a second time
+quit
 .endc
 .end

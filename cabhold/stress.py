@@ -137,20 +137,25 @@ def node_pairs(devices):
 
 
 def voltage(first, second):
+    """Difference of two nodes as an ngspice vector expression"""
     if second == "0":
         return f"v({first})"
     if first == "0":
-        return f"-v({second})"
-    return f"v({first},{second})"
+        return f"0 - v({second})"
+    return f"v({first}) - v({second})"
 
 
 def measure_lines(pairs):
-    """ngspice measures of each pair's highest and lowest difference"""
+    """ngspice measures of each pair's highest and lowest difference
+
+    A control-block measure of v(a,b) fails in this ngspice build, so each
+    difference is made a vector first and dropped after its two measures.
+    """
     lines = []
     for index, (first, second) in enumerate(pairs):
-        expression = voltage(first, second)
-        lines.append(f"meas tran stress_hi_{index} max {expression}")
-        lines.append(f"meas tran stress_lo_{index} min {expression}")
+        lines.append(f"let stress_pair = {voltage(first, second)}")
+        lines.append(f"meas tran stress_hi_{index} max stress_pair")
+        lines.append(f"meas tran stress_lo_{index} min stress_pair")
     return lines
 
 

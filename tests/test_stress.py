@@ -89,3 +89,13 @@ def test_missing_include_fails(tmp_path):
     (tmp_path / "outer.spice").write_text(".include missing.spice\n")
     with pytest.raises(stress.NetlistError):
         stress.read_with_includes(tmp_path / "outer.spice")
+
+
+def test_measure_lines_use_vectors_with_the_right_sign():
+    lines = stress.measure_lines([("a", "b"), ("0", "c"), ("d", "0")])
+    assert lines[0] == "let stress_pair = v(a) - v(b)"
+    assert lines[1] == "meas tran stress_hi_0 max stress_pair"
+    assert lines[2] == "meas tran stress_lo_0 min stress_pair"
+    assert lines[3] == "let stress_pair = 0 - v(c)"
+    assert lines[6] == "let stress_pair = v(d)"
+    assert not any("," in line for line in lines)
