@@ -1,6 +1,6 @@
 # cabhold build and checks
 
-PDK ?= ihp-sg13g2
+PDK := ihp-sg13g2
 export PDK
 PYTHON ?= python3
 CELLS := cabhold_core cabhold_clkgen cabhold_testmux cabhold_testbuf

@@ -53,11 +53,15 @@ while index < 132
   let held[index] = sample
   let index = index + 1
 end
-wrdata samples.txt held
 let edge_disturbance_mv = abs(lag_cut - lag_trk) * 1000
 let cut_delay_ns = (edge_cut - edge_trk) * 1e9
 echo "edge_disturbance_mv = $&edge_disturbance_mv"
 echo "cut_delay_ns = $&cut_delay_ns"
+
+* write the samples from a plot of their own, since wrdata pads a short vector to the time scale with garbage
+setplot new
+let held = tran1.held
+wrdata samples.txt held
 * stop here: in batch mode ngspice would run the .tran line a second time
 quit
 .endc

@@ -47,6 +47,10 @@ while index < 20
   let held[index] = sample
   let index = index + 1
 end
+
+* write the samples from a plot of their own, since wrdata pads a short vector to the time scale with garbage
+setplot new
+let held = tran1.held
 wrdata held.txt held
 * stop here: in batch mode ngspice would run the .tran line a second time
 quit

@@ -95,7 +95,9 @@ def clean_name(name):
 
 
 def spice_name(name):
-    return re.sub(r"[^A-Za-z0-9_\[\]]", "_", name)
+    """A node name that ngspice's vector expressions can read (bus bit n[3] becomes n_3)"""
+    name = re.sub(r"\[(\d+)\]", r"_\1", name)
+    return re.sub(r"[^A-Za-z0-9_]", "_", name)
 
 
 class Module:

@@ -84,6 +84,23 @@ def test_assign_merged(cells):
     assert not any(line.startswith(("V", "R", "E")) for line in lines)
 
 
+def test_bus_bits_renamed(cells):
+    text = """\
+module chain(a, y);
+  input a;
+  output y;
+  wire [1:0] n;
+  sg13g2_inv_1 first (.A(a), .Y(n[1]));
+  sg13g2_inv_1 second (.A(n[1]), .Y(y));
+endmodule
+"""
+    lines = subckt_lines(netlist.convert(text, cells))
+    print("\n".join(lines))
+    assert "Xfirst n_1 a VDD VSS sg13g2_inv_1" in lines
+    assert "Xsecond y n_1 VDD VSS sg13g2_inv_1" in lines
+    assert not any("[" in line or "]" in line for line in lines)
+
+
 def test_unknown_cell(cells):
     text = TWO_CELLS.replace("sg13g2_inv_1", "sg13g2_inv_7")
     with pytest.raises(netlist.NetlistError, match="unknown cell 'sg13g2_inv_7'"):
