@@ -39,12 +39,19 @@ ctest vtest 0 20p
 .control
 set num_threads=1
 run
-* gate rise at vin = 1.0 V (R1): trk at half supply to G at vin + 0.85 VDD
+* gate rise at vin = 1.0 V (R1), last track of that level: trk at half supply to G at vin + 0.8 VDD
 let half_supply = supply / 2
-let gate_target = 1.0 + 0.85 * supply
-meas tran gate_rise_s trig v(xdut.trk) val=$&half_supply rise=14 targ v(xdut.xcore.gp) val=$&gate_target rise=14
+let gate_target = 1.0 + 0.8 * supply
+meas tran gate_rise_s trig v(xdut.trk) val=$&half_supply rise=1 td=700n targ v(xdut.xcore.gp) val=$&gate_target rise=1 td=700n
 let held_diff = v(holdp) - v(holdn)
-compose levels values -0.8 -0.4 0 0.4 0.8 -0.8
+* compose would read "-0.8 -0.4" as one difference, so set each level
+let levels = vector(6)
+let levels[0] = -0.8
+let levels[1] = -0.4
+let levels[2] = 0
+let levels[3] = 0.4
+let levels[4] = 0.8
+let levels[5] = -0.8
 let held = vector(6)
 let index = 0
 while index < 6

@@ -53,8 +53,8 @@ s.mos("nmos", "MK", 300, 100, "g", "VDD", "x", "VSS", "20u", "0.3u", ng=4,
       note="cascode; L=0.3u has a lower threshold than 0.13u, so it carries the discharge current with x near 0.9 V and g - x stays under 1.35 V (R3)")
 s.mos("pmos", "MXU", 600, 100, "x", "dis", "VDD", "VDD", "0.5u", "0.13u",
       note="holds x at VDD in track, so MK has VGS = 0")
-s.mos("nmos", "MD", 600, 220, "x", "dis", "VSS", "VSS", "0.3u", "1.2u",
-      note="current-limited pull-down, about 50 uA: g falls near 1.3 V/ns, and MS cuts off about 0.5 ns after dis")
+s.mos("nmos", "MD", 600, 220, "x", "dis", "VSS", "VSS", "0.6u", "1.2u",
+      note="current-limited pull-down, about 100 uA: MS is off within 2 ns of clk falling at ss_cold, before the input may move; 0.3u was 0.4 ns late")
 s.mos("nmos", "MDF", 900, 220, "x", "dbl", "VSS", "VSS", "0.5u", "0.13u",
       note="finishes the discharge once g is low, so the held node is isolated from input steps")
 
@@ -159,9 +159,9 @@ for side, y in (("p", -300), ("n", 100)):
              "VDD": "VDD", "VSS": "VSS"})
 s.cap("CSP", 300, -300, "holdp", "VSS", "25.77u", "25.77u", note="1 pF sampling cap, kT/C near 64 uV")
 s.cap("CSN", 300, 100, "holdn", "VSS", "25.77u", "25.77u")
-s.cap("CXP", 600, -300, "gp", "holdn", "1.4u", "1.4u",
-      note="3.2 fF from each gate to the opposite held node, near the drain overlap of MS (R5)")
-s.cap("CXN", 600, 100, "gn", "holdp", "1.4u", "1.4u")
+s.cap("CXP", 600, -300, "gp", "holdn", "2.0u", "2.0u",
+      note="6.4 fF from each gate to the opposite held node: cancels MS's overlap and the signal part of its charge, gain within 0.15 % at tt (R5)")
+s.cap("CXN", 600, 100, "gn", "holdp", "2.0u", "2.0u")
 s.block("cabhold_trimarray.sym", "xtrim", 1000, -100, TRIM,
         {name: name for name, _ in TRIM_PORTS})
 s.wire_load("CWHP", 1300, -300, "holdp", "5f", "estimated held-node route to the comparator")
