@@ -58,7 +58,9 @@ First round
        proportion to vin, a differential gain error of -0.3 to -0.8 %.
      - blocks function_tt
      - A cross-coupled cap_cmim from each side's gate to the opposite held node cancels the
-       differential feedthrough.
+       differential feedthrough. The first cut also needed a faster gate pull-down, because the
+       switch was still on when the bench moved the input 2 ns into the hold
+       (doc/notes/function-late-cutoff.md).
      - function prints the raw error of each level (``error_level0`` to ``error_level5``) and the
        fitted ``gain``.
    * - R6
@@ -89,7 +91,8 @@ First round
      - costs schedule, blocks CI
      - The controller's clock is gated in normal mode; sfdr and trim replace it by tie cells
        (``cabhold_normal``); every bench states its cycle count.
-     - doc/runtime.rst records each bench's CPU time at ss_cold and one whole sign-off run.
+     - doc/runtime.rst records each bench's CPU time at ss_cold on the first cut and one whole
+       ``signoff run`` on eight cores, with the commits they were measured on.
    * - R10
      - Five distortion mechanisms at -72 dBc each all land on one bin after differential cancellation
        and sum to -58 dBc.
@@ -103,8 +106,8 @@ First round
      - rst_n is held low until VDD is within 1 %, cycles count falling edges from the release,
        validity is against the run's own settled value, and test_en low forces samp_en high at the
        next falling edge.
-     - startup at every corner prints ``cycles``. The run with rst_n never asserted has not been run
-       yet.
+     - startup at every corner prints ``cycles``. The recorded run with rst_n never asserted is in
+       doc/notes/startup-without-reset.md (tt, outside CI).
 
 Second round
 ------------
