@@ -101,6 +101,22 @@ endmodule
     assert not any("[" in line or "]" in line for line in lines)
 
 
+def test_bus_bit_name_clash(cells):
+    text = """\
+module clash(a, y);
+  input a;
+  output y;
+  wire [1:0] n;
+  wire n_1;
+  sg13g2_inv_1 first (.A(a), .Y(n[1]));
+  sg13g2_inv_1 second (.A(n[1]), .Y(n_1));
+  sg13g2_inv_1 third (.A(n_1), .Y(y));
+endmodule
+"""
+    with pytest.raises(netlist.NetlistError, match="map to one name"):
+        netlist.convert(text, cells)
+
+
 def test_unknown_cell(cells):
     text = TWO_CELLS.replace("sg13g2_inv_1", "sg13g2_inv_7")
     with pytest.raises(netlist.NetlistError, match="unknown cell 'sg13g2_inv_7'"):
