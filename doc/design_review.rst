@@ -128,8 +128,8 @@ Second round
      - The stress bench steps the input full scale in both directions during holds; the switch's
        gate-to-held-node voltage is part of the stress constraints.
      - stress prints ``ms_vgs_max`` (gate to held node), held by the project's row
-       ``stress_switch``. The gate rises in about 1 ns (top-plate PMOS 1.5 um), so the held node
-       follows it.
+       ``stress_switch``: at most 1.245 V, at ss_cold, in the sign-off run on bb727c7. The gate rises
+       in about 1 ns (top-plate PMOS 1.5 um), so the held node follows it.
    * - C2
      - Leaving test mode during a hold: with the controller's clock gated while test_en is low, the
        edge that should release the hold never reaches the flops.
@@ -146,7 +146,9 @@ Second round
        input but before the gate has fallen 1.35 V, so the top plate drops to about k VDD while the
        gate is still above 0.8 V. The bottom-plate switch is already open, so grounding cannot reach
        vin. The window is a slope times a delay, both set by NMOS current, so it tracks over corners.
-     - stress prints ``mp_vds_max``, held by the project's row ``stress_top_plate``.
+     - stress prints ``mp_vds_max``, held by the project's row ``stress_top_plate``: 1.33 V at tt
+       and ff_hot, but 1.428 V at ss_cold in the sign-off run on bb727c7, so this case is still open
+       and listed in signoff/pending.
    * - C4
      - A clock that starts after the supply leaves the boost capacitor partly charged, and the first
        doubler kicks put 1.4 to 1.8 V on the charge device.
@@ -154,4 +156,6 @@ Second round
      - Two diode-connected 0.3 um NMOS in series from the doubler node to the top plate bound the
        charge device's VGS while the boost capacitor is still empty. The stress bench ramps the supply
        with the clock parked high and, in a second run, parked low.
-     - stress prints ``mc_vgs_max`` over both runs, held by the project's row ``stress_charge``.
+     - stress prints ``mc_vgs_max`` over both runs, held by the project's row ``stress_charge``
+       (at most 1.30 V, at ss_cold, in the sign-off run on bb727c7). The stress row still finds 2.07 V
+       from MC's gate to its drain just after the DC start of the test-read run, which is listed.

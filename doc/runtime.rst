@@ -56,4 +56,14 @@ power run 1,351 s at tt, each sharing the machine with seven other runs.
 Whole sign-off run
 ------------------
 
-WHOLE_RUN
+The first whole ``signoff run`` with the planted fault, on eight cores (``-j 8``) from .ci/run on a
+clean clone of commit bb727c7, took 4,077 s (68 minutes) for its rows. It did not read the
+controller's netlist for the rows that run at every corner, so testpath, startup and function at
+ss_cold and ff_hot stopped at once with an error and are missing from that time. The fault stage then
+reran the stress bench at every corner under the patch, and the run was stopped 70 minutes in, once
+the configuration error was known, before the fault's verdict. From the CPU times above, the missing
+benches add about 270 CPU minutes, so the rows of a whole run on eight cores take about 100 minutes
+and the fault stage about 25 more, four times the 30-minute aim.
+
+A second whole run on commit 6092cba, with that error fixed, was started on a clean clone and had not
+finished when this page was written.

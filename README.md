@@ -27,29 +27,29 @@ cabhold is a differential bootstrapped track-and-hold, the sampling front end of
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and from `signoff sim signoff/cabhold.toml BENCH --corner CORNER` runs of the first cut outside CI, at the commit named in the last column. The worst corner is given, and signoff/pending holds every row that is not met.
+Every figure below comes from the schematic, because no block is drawn yet. Rows marked CI come from the whole `signoff run` that .ci/run made on commit bb727c7. That run could not read the controller's netlist for the rows that run at every corner (testpath, startup and function away from tt), so those figures come from `signoff sim signoff/cabhold.toml BENCH --corner CORNER` runs at the commit named. The worst corner is given. signoff/pending holds every row that is not met.
 
-| Row | Limit | Figure | Corner | Status | Run |
+| Row | Limit | Worst figure | Corner | Status | Run |
 |---|---|---|---|---|---|
-| function_tt | at most 2 LSB | 0.64 LSB | tt | met | function, 48a76e2 |
-| function | at most 2 LSB | 3.49 LSB (0.48 at ss_cold) | ff_hot | missed | normal-mode copy of the function deck, 7ebc60c netlists with 48a76e2's edits |
-| sfdr | at least 62 dB | 59.2 dB | ff_hot | missed | normal-mode sfdr deck, 7ebc60c netlists with 48a76e2's edits |
-| stress | at most 1.4 V | 2.07 V | ss_cold, 1.32 V | missed | stress, 48a76e2 |
-| stress_switch | at most 1.4 V | 1.245 V | ss_cold, 1.32 V | met | stress, 48a76e2 |
-| stress_top_plate | at most 1.4 V | 1.428 V | ss_cold, 1.32 V | missed | stress, 48a76e2 |
-| stress_charge | at most 1.4 V | 1.300 V | ss_cold, 1.32 V | met | stress, 48a76e2 |
-| pedestal_trimmed | at most 0.8 mV | 0.136 mV | tt, 2 seeds | met | trim --samples 2, 8a2ebf1 and 2205860 |
-| pedestal_pretrim | reported | 0.136 mV | tt, 2 seeds | stretch | trim --samples 2 |
-| trim_step | 0.3 to 0.5 mV | 0.404 to 0.407 mV | tt, ss_cold | met | trim --samples 2 |
-| droop | at most 2 mV | 0.61 mV | ff_hot | met | droop, 11569aa |
-| testpath | at most 0.3 mV | 0.083 mV | ss_cold | met | testpath, 7ebc60c |
-| power | at most 200 uW | 21.2 uW | tt | met | power, 8a2ebf1 with the deck fix of 11569aa |
-| stability | at least 60 deg | 69.0 deg | ff_hot | met | stability, 8a2ebf1 |
-| startup | at most 8 cycles | 1 cycle | every corner | met | startup, 11569aa and 2205860 |
+| function_tt | at most 2 LSB | 0.64 LSB | tt | met | CI, bb727c7 |
+| function | at most 2 LSB | 3.49 LSB (0.64 at tt, 0.48 at ss_cold) | ff_hot | missed | function deck on the normal-mode top level, 7ebc60c netlists with 48a76e2's two edits |
+| sfdr | at least 62 dB | 59.2 dB (71.3 at tt, 93.8 at ss_cold) | ff_hot | missed | CI, bb727c7 |
+| stress | at most 1.4 V | 2.07 V | ss_cold, 1.32 V | missed | CI, bb727c7 |
+| stress_switch | at most 1.4 V | 1.245 V | ss_cold, 1.32 V | met | CI, bb727c7 |
+| stress_top_plate | at most 1.4 V | 1.428 V (1.33 at tt and ff_hot) | ss_cold, 1.32 V | missed | CI, bb727c7 |
+| stress_charge | at most 1.4 V | 1.300 V | ss_cold, 1.32 V | met | CI, bb727c7 |
+| pedestal_trimmed | at most 0.8 mV | 0.213 mV | ff_hot, seed 10 of 10 | met | CI, bb727c7 |
+| pedestal_pretrim | reported | 0.367 mV | over 30 seeds and corners | stretch | CI, bb727c7 |
+| trim_step | 0.3 to 0.5 mV | 0.403 to 0.408 mV | every corner | met | CI, bb727c7 |
+| droop | at most 2 mV | 0.60 mV (side P) | ff_hot | met | CI, bb727c7 |
+| testpath | at most 0.3 mV | 0.083 mV | ss_cold | met | testpath at each corner, 7ebc60c |
+| power | at most 200 uW | 21.7 uW | tt | met | CI, bb727c7 |
+| stability | at least 60 deg | 69.0 deg | ff_hot | met | CI, bb727c7 |
+| startup | at most 8 cycles | 1 cycle | every corner | met | startup at each corner, 11569aa and 2205860 |
 | model_agreement, sfdr_nyquist | | not built | | pending | |
 | ctrl_bench, ctrl_reset, ctrl_route, ctrl_setup, ctrl_hold | | not built | | pending | |
 
-The whole `signoff run` in CI repeats every row at every corner on the commit under test.
+The testpath and startup runs predate 48a76e2, which changed the gate pull-down and the cross-coupled caps of the core.
 
 ## Getting started
 
