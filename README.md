@@ -27,12 +27,12 @@ cabhold is a differential bootstrapped track-and-hold, the sampling front end of
 
 ## Results
 
-Every figure below comes from the schematic, because no block is drawn yet. Rows marked CI come from the whole `signoff run` that .ci/run made on commit bb727c7. That run could not read the controller's netlist for the rows that run at every corner (testpath, startup and function away from tt), so those figures come from `signoff sim signoff/cabhold.toml BENCH --corner CORNER` runs at the commit named. The worst corner is given. signoff/pending holds every row that is not met.
+Every figure below comes from the schematic, because no block is drawn yet. Rows marked CI come from the whole `signoff run` that .ci/run made on commit bb727c7. That run could not read the controller's netlist for the rows that run at every corner (testpath, startup and function away from tt), so those figures come from the benches of a second whole run on 6092cba or from `signoff sim signoff/cabhold.toml BENCH --corner CORNER` runs, at the commit named. The worst corner is given. signoff/pending holds every row that is not met.
 
 | Row | Limit | Worst figure | Corner | Status | Run |
 |---|---|---|---|---|---|
 | function_tt | at most 2 LSB | 0.64 LSB | tt | met | CI, bb727c7 |
-| function | at most 2 LSB | 3.49 LSB (0.64 at tt, 0.48 at ss_cold) | ff_hot | missed | function deck on the normal-mode top level, 7ebc60c netlists with 48a76e2's two edits |
+| function | at most 2 LSB | 3.49 LSB (0.64 at tt, 0.48 at ss_cold) | ff_hot | missed | function bench of the whole run on 6092cba |
 | sfdr | at least 62 dB | 59.2 dB (71.3 at tt, 93.8 at ss_cold) | ff_hot | missed | CI, bb727c7 |
 | stress | at most 1.4 V | 2.07 V | ss_cold, 1.32 V | missed | CI, bb727c7 |
 | stress_switch | at most 1.4 V | 1.245 V | ss_cold, 1.32 V | met | CI, bb727c7 |
