@@ -28,9 +28,9 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 }
-C {vdd.sym} -280 -470 0 0 {name=l1 lab=VDD}
+C {vdd.sym} -280 -470 0 0 {name=l1 lab=VDD global=false}
 N -280 -470 -280 -450 {}
-C {gnd.sym} -280 -270 0 0 {name=l2 lab=VSS}
+C {gnd.sym} -280 -270 0 0 {name=l2 lab=VSS global=false}
 N -280 -290 -280 -270 {}
 N -280 -420 -260 -420 {}
 N -260 -420 -260 -450 {}
@@ -88,7 +88,7 @@ model=cparasitic
 C=2f
 spiceprefix=X
 }
-C {gnd.sym} 0 -40 0 0 {name=l8 lab=VSS}
+C {gnd.sym} 0 -40 0 0 {name=l8 lab=VSS global=false}
 N 270 -100 400 -100 {}
 T {estimated wire load,
 held-node stub} -15 -85 0 1 0.2 0.2 {layer=8}
@@ -108,9 +108,9 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 }
-C {vdd.sym} -280 370 0 0 {name=l9 lab=VDD}
+C {vdd.sym} -280 370 0 0 {name=l9 lab=VDD global=false}
 N -280 370 -280 390 {}
-C {gnd.sym} -280 570 0 0 {name=l10 lab=VSS}
+C {gnd.sym} -280 570 0 0 {name=l10 lab=VSS global=false}
 N -280 550 -280 570 {}
 N -280 420 -260 420 {}
 N -260 420 -260 390 {}
@@ -166,7 +166,7 @@ model=cparasitic
 C=2f
 spiceprefix=X
 }
-C {gnd.sym} 0 360 0 0 {name=l16 lab=VSS}
+C {gnd.sym} 0 360 0 0 {name=l16 lab=VSS global=false}
 N 270 300 400 300 {}
 T {estimated wire load,
 held-node stub} -15 315 0 1 0.2 0.2 {layer=8}
@@ -181,6 +181,6 @@ model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {gnd.sym} 560 160 0 0 {name=l17 lab=VSS}
+C {gnd.sym} 560 160 0 0 {name=l17 lab=VSS global=false}
 T {estimated wire load,
 run to the buffer} 545 115 0 1 0.2 0.2 {layer=8}
