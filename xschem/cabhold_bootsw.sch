@@ -4,9 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Bootstrapped switch, one side} -1260 -980 0 0 0.5 0.5 {layer=4}
-T {In track the floating latch closes MP and MB, so CB sits between vin and g and lifts the gate of MS to vin + k*VDD.
-In hold MK, MD and MDF pull g down, MG grounds b, and the doubler charges CB back to VDD through MC.} -1260 -930 0 0 0.25 0.25 {layer=8}
 C {iopin.sym} -1250 -760 0 1 {name=p1 lab=vin}
 C {iopin.sym} 1040 -760 0 0 {name=p2 lab=hold}
 C {ipin.sym} -1250 320 0 0 {name=p3 lab=trk}
@@ -26,27 +23,117 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 }
-N -60 -760 -60 -820 {}
-C {lab_pin.sym} -60 -820 0 1 {name=l1 sig_type=std_logic lab=VSS}
-N -1250 -760 -1160 -760 {}
-N -1160 -760 -90 -760 {}
-N -30 -760 1040 -760 {}
-T {MS: width set by droop at ff_hot (leakage under 1 nA),
-Ron near 100 ohm at ss_cold} 20 -850 0 0 0.25 0.25 {layer=8}
-N -60 -720 -60 -560 {}
-N -60 -560 -60 -250 {}
-N -60 -560 300 -560 {}
-N 300 -560 720 -560 {}
-N 720 -560 1040 -560 {}
-C {sg13g2_pr/cap_cpara.sym} 300 -530 0 0 {name=CWG
-model=cparasitic
-C=3f
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 160 3 0 {name=MB
+w=1u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 }
-C {gnd.sym} 300 -500 0 0 {name=l2 lab=VSS global=false}
-T {estimated wire load} 315 -490 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} -980 -500 0 1 {name=MN2
+C {sg13g2_pr/sg13_lv_nmos.sym} -580 210 0 0 {name=MG
+w=2u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+}
+C {sg13g2_pr/cap_cmim.sym} -300 -10 0 0 {name=CB
+model=cap_cmim
+w=20u
+l=20u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} -40 -220 2 0 {name=MP
+w=1.5u
+l=0.13u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 70 0 0 {name=MLPN
 w=0.5u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 -90 0 0 {name=MLPP
+w=0.3u
+l=0.13u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 70 0 1 {name=MLWN
+w=0.3u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -90 0 1 {name=MLWP
+w=0.5u
+l=0.13u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+}
+C {sg13g2_pr/cap_cmim.sym} 80 70 0 0 {name=CKW
+model=cap_cmim
+w=3u
+l=3u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"
+}
+C {sg13g2_pr/cap_cmim.sym} 520 30 0 0 {name=CKP
+model=cap_cmim
+w=4u
+l=4u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -470 0 0 {name=MK
+w=20u
+l=0.3u
+ng=4
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -390 0 0 {name=MXU
+w=0.5u
+l=0.13u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -270 0 0 {name=MD
+w=0.6u
+l=1.2u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -270 0 0 {name=MDF
+w=0.5u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 -400 0 0 {name=MC
+w=2u
 l=0.13u
 ng=1
 model=sg13_lv_nmos
@@ -61,6 +148,76 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 }
+C {sg13g2_pr/sg13_lv_nmos.sym} -980 -500 0 1 {name=MN2
+w=0.5u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+}
+C {sg13g2_pr/cap_cmim.sym} -760 -330 0 0 {name=CD1
+model=cap_cmim
+w=3u
+l=3u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"
+}
+C {sg13g2_pr/cap_cmim.sym} -1000 -330 0 0 {name=CD2
+model=cap_cmim
+w=3u
+l=3u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} -660 -330 0 0 {name=MCL1
+w=0.3u
+l=0.3u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} -660 -230 0 0 {name=MCL2
+w=0.3u
+l=0.3u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+}
+C {sg13g2_pr/cap_cpara.sym} -380 -130 0 0 {name=CWT
+model=cparasitic
+C=8f
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cpara.sym} -440 170 0 0 {name=CWB
+model=cparasitic
+C=8f
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cpara.sym} 300 -530 0 0 {name=CWG
+model=cparasitic
+C=3f
+spiceprefix=X
+}
+T {Bootstrapped switch, one side} -1260 -980 0 0 0.5 0.5 {layer=4}
+T {In track the floating latch closes MP and MB, so CB sits between vin and g and lifts the gate of MS to vin + k*VDD.
+In hold MK, MD and MDF pull g down, MG grounds b, and the doubler charges CB back to VDD through MC.} -1260 -930 0 0 0.25 0.25 {layer=8}
+N -60 -760 -60 -820 {}
+C {lab_pin.sym} -60 -820 0 1 {name=l1 sig_type=std_logic lab=VSS}
+N -1250 -760 -1160 -760 {}
+N -1160 -760 -90 -760 {}
+N -30 -760 1040 -760 {}
+T {MS: width set by droop at ff_hot (leakage under 1 nA),
+Ron near 100 ohm at ss_cold} 20 -850 0 0 0.25 0.25 {layer=8}
+N -60 -720 -60 -560 {}
+N -60 -560 -60 -250 {}
+N -60 -560 300 -560 {}
+N 300 -560 720 -560 {}
+N 720 -560 1040 -560 {}
+C {gnd.sym} 300 -500 0 0 {name=l2 lab=VSS global=false}
+T {estimated wire load} 315 -490 0 0 0.2 0.2 {layer=8}
 C {vdd.sym} -1000 -550 0 0 {name=l3 lab=VDD global=false}
 N -1000 -550 -1000 -530 {}
 C {vdd.sym} -760 -550 0 0 {name=l4 lab=VDD global=false}
@@ -82,20 +239,6 @@ N -760 -440 -760 -400 {}
 N -760 -400 -760 -360 {}
 C {lab_wire.sym} -1000 -400 3 0 {name=l7 sig_type=std_logic lab=d2}
 C {lab_wire.sym} -760 -460 3 0 {name=l8 sig_type=std_logic lab=d1}
-C {sg13g2_pr/cap_cmim.sym} -1000 -330 0 0 {name=CD2
-model=cap_cmim
-w=3u
-l=3u
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l"
-}
-C {sg13g2_pr/cap_cmim.sym} -760 -330 0 0 {name=CD1
-model=cap_cmim
-w=3u
-l=3u
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l"
-}
 N -1000 -300 -1000 -270 {}
 C {lab_pin.sym} -1000 -270 0 0 {name=l9 sig_type=std_logic lab=dblb}
 N -760 -300 -760 -270 {}
@@ -105,14 +248,6 @@ T {CD1: 14 fF against about 13 fF on d1,
 eta near 0.5, below k (R4)} -1140 -230 0 0 0.25 0.25 {layer=8}
 N -760 -400 -640 -400 {}
 N -640 -400 -520 -400 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 -400 0 0 {name=MC
-w=2u
-l=0.13u
-ng=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
-}
 C {vdd.sym} -480 -450 0 0 {name=l11 lab=VDD global=false}
 N -480 -450 -480 -430 {}
 N -480 -400 -430 -400 {}
@@ -120,22 +255,6 @@ C {lab_pin.sym} -430 -400 0 1 {name=l12 sig_type=std_logic lab=VSS}
 N -480 -370 -480 -160 {}
 T {MC: charges CB
 to VDD in hold} -420 -470 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} -660 -330 0 0 {name=MCL1
-w=0.3u
-l=0.3u
-ng=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} -660 -230 0 0 {name=MCL2
-w=0.3u
-l=0.3u
-ng=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
-}
 N -640 -400 -640 -380 {}
 N -640 -380 -640 -360 {}
 N -640 -380 -700 -380 {}
@@ -162,35 +281,15 @@ N -300 -160 -60 -160 {}
 N -60 -160 200 -160 {}
 N 200 -160 400 -160 {}
 C {lab_wire.sym} -560 -160 0 0 {name=l16 sig_type=std_logic lab=t}
-C {sg13g2_pr/cap_cpara.sym} -380 -130 0 0 {name=CWT
-model=cparasitic
-C=8f
-spiceprefix=X
-}
 C {gnd.sym} -380 -100 0 0 {name=l17 lab=VSS global=false}
 T {estimated wire and
 bottom-plate load} -395 -90 0 1 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} -300 -10 0 0 {name=CB
-model=cap_cmim
-w=20u
-l=20u
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l"
-}
 N -300 -40 -300 -160 {}
 N -300 20 -300 140 {}
 T {CB: about 600 fF, k near 0.88
 against about 80 fF on g and t} -280 40 0 0 0.25 0.25 {layer=8}
 N -1160 -760 -1160 140 {}
 N -1160 140 -730 140 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 160 3 0 {name=MB
-w=1u
-l=0.13u
-ng=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
-}
 N -700 140 -700 80 {}
 C {lab_pin.sym} -700 80 0 1 {name=l18 sig_type=std_logic lab=VSS}
 N -700 180 -700 210 {}
@@ -203,14 +302,6 @@ N -440 140 -300 140 {}
 N -300 140 200 140 {}
 N 200 140 400 140 {}
 C {lab_wire.sym} -620 140 0 0 {name=l20 sig_type=std_logic lab=b}
-C {sg13g2_pr/sg13_lv_nmos.sym} -580 210 0 0 {name=MG
-w=2u
-l=0.13u
-ng=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
-}
 N -560 140 -560 180 {}
 N -560 210 -540 210 {}
 N -540 210 -540 240 {}
@@ -221,22 +312,9 @@ N -600 210 -620 210 {}
 C {lab_pin.sym} -620 210 0 0 {name=l22 sig_type=std_logic lab=gndp}
 T {MG: grounds the bottom plate after cut-off, so the top plate
 drops to k*VDD before g passes t - 1.35 V} -520 280 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} -440 170 0 0 {name=CWB
-model=cparasitic
-C=8f
-spiceprefix=X
-}
 C {gnd.sym} -440 200 0 0 {name=l23 lab=VSS global=false}
 T {estimated wire load and
 MIM bottom-plate parasitic} -425 180 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} -40 -220 2 0 {name=MP
-w=1.5u
-l=0.13u
-ng=1
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
-}
 N -60 -190 -60 -160 {}
 N -60 -220 -80 -220 {}
 N -80 -220 -80 -190 {}
@@ -246,38 +324,6 @@ C {lab_pin.sym} 0 -220 0 1 {name=l24 sig_type=std_logic lab=p}
 T {MP: well tied to t. Its gate is at b in track (R1) and at t from
 the first hold step (R2). 1.5u keeps the gate rise near 1 ns
 and the kick on g near 50 mV.} 20 -330 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 -90 0 0 {name=MLPP
-w=0.3u
-l=0.13u
-ng=1
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 70 0 0 {name=MLPN
-w=0.5u
-l=0.13u
-ng=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
-}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -90 0 1 {name=MLWP
-w=0.5u
-l=0.13u
-ng=1
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 70 0 1 {name=MLWN
-w=0.3u
-l=0.13u
-ng=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
-}
 N 200 -120 200 -160 {}
 N 400 -120 400 -160 {}
 N 200 100 200 140 {}
@@ -309,23 +355,9 @@ N 140 -90 140 10 {}
 N 140 10 140 70 {}
 N 140 70 160 70 {}
 N 520 -30 520 0 {}
-C {sg13g2_pr/cap_cmim.sym} 520 30 0 0 {name=CKP
-model=cap_cmim
-w=4u
-l=4u
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l"
-}
 N 520 60 520 80 {}
 C {lab_pin.sym} 520 80 0 1 {name=l27 sig_type=std_logic lab=trkb}
 N 80 10 80 40 {}
-C {sg13g2_pr/cap_cmim.sym} 80 70 0 0 {name=CKW
-model=cap_cmim
-w=3u
-l=3u
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l"
-}
 N 80 100 80 120 {}
 C {lab_pin.sym} 80 120 0 0 {name=l28 sig_type=std_logic lab=trk}
 C {lab_wire.sym} 300 -30 0 0 {name=l29 sig_type=std_logic lab=p}
@@ -334,14 +366,6 @@ T {Floating latch: its rails are t and b, so no device sees more than the boost 
 trk and trkb kick it through CKW and CKP on both clock edges, setting its state every cycle.
 MLPN holds p at b while the bottom plate rises to vin. MLWP holds w, the gate of MB, at t in track.
 CKW: 14 fF kick, near twice the load on w. CKP: 25 fF kick, near twice the load on p (MP gate).} 120 190 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -470 0 0 {name=MK
-w=20u
-l=0.3u
-ng=4
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
-}
 N 720 -560 720 -500 {}
 N 680 -470 660 -470 {}
 C {lab_pin.sym} 660 -470 0 0 {name=l31 sig_type=std_logic lab=VDD}
@@ -350,14 +374,6 @@ C {lab_pin.sym} 770 -470 0 1 {name=l32 sig_type=std_logic lab=VSS}
 N 720 -440 720 -360 {}
 N 720 -360 720 -300 {}
 C {lab_wire.sym} 720 -400 3 0 {name=l33 sig_type=std_logic lab=x}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -390 0 0 {name=MXU
-w=0.5u
-l=0.13u
-ng=1
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
-}
 C {vdd.sym} 840 -440 0 0 {name=l34 lab=VDD global=false}
 N 840 -440 840 -420 {}
 N 840 -390 860 -390 {}
@@ -368,22 +384,6 @@ C {lab_pin.sym} 780 -390 0 0 {name=l35 sig_type=std_logic lab=dis}
 N 720 -360 840 -360 {}
 N 840 -360 920 -360 {}
 N 920 -360 920 -300 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -270 0 0 {name=MD
-w=0.6u
-l=1.2u
-ng=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -270 0 0 {name=MDF
-w=0.5u
-l=0.13u
-ng=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
-}
 N 720 -270 740 -270 {}
 N 740 -270 740 -240 {}
 N 740 -240 720 -240 {}

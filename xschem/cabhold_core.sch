@@ -4,8 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Track-and-hold core} -720 -640 0 0 0.5 0.5 {layer=4}
-T {Each side has its own bootstrapped switch onto 1 pF. The trim array steps both held nodes from stp.} -720 -590 0 0 0.25 0.25 {layer=8}
 C {iopin.sym} -700 -520 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -700 -480 0 1 {name=p2 lab=VSS}
 C {iopin.sym} 600 60 0 1 {name=p3 lab=vtrim}
@@ -27,6 +25,47 @@ C {ipin.sym} 600 20 0 0 {name=p18 lab=trim3}
 C {ipin.sym} 600 40 0 0 {name=p19 lab=trim4}
 C {cabhold_bootsw.sym} 0 -300 0 0 {name=xbootp}
 C {cabhold_bootsw.sym} 0 300 0 0 {name=xbootn}
+C {sg13g2_pr/cap_cmim.sym} 500 -330 0 0 {name=CSP
+model=cap_cmim
+w=25.77u
+l=25.77u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"
+}
+C {sg13g2_pr/cap_cmim.sym} 500 270 0 0 {name=CSN
+model=cap_cmim
+w=25.77u
+l=25.77u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"
+}
+C {sg13g2_pr/cap_cmim.sym} 250 -270 0 0 {name=CXP
+model=cap_cmim
+w=2.0u
+l=2.0u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"
+}
+C {sg13g2_pr/cap_cmim.sym} 350 200 2 0 {name=CXN
+model=cap_cmim
+w=2.0u
+l=2.0u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"
+}
+C {cabhold_trimarray.sym} 800 0 0 0 {name=xtrim}
+C {sg13g2_pr/cap_cpara.sym} 1150 -330 0 0 {name=CWHP
+model=cparasitic
+C=5f
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cpara.sym} 1150 270 0 0 {name=CWHN
+model=cparasitic
+C=5f
+spiceprefix=X
+}
+T {Track-and-hold core} -720 -640 0 0 0.5 0.5 {layer=4}
+T {Each side has its own bootstrapped switch onto 1 pF. The trim array steps both held nodes from stp.} -720 -590 0 0 0.25 0.25 {layer=8}
 N -700 -360 -100 -360 {}
 N -700 240 -100 240 {}
 N -300 -340 -100 -340 {}
@@ -61,50 +100,21 @@ N 250 240 500 240 {}
 N 500 240 1000 240 {}
 N 1000 240 1150 240 {}
 N 1150 240 1250 240 {}
-C {sg13g2_pr/cap_cmim.sym} 500 -330 0 0 {name=CSP
-model=cap_cmim
-w=25.77u
-l=25.77u
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l"
-}
 C {gnd.sym} 500 -300 0 0 {name=l11 lab=VSS global=false}
-C {sg13g2_pr/cap_cmim.sym} 500 270 0 0 {name=CSN
-model=cap_cmim
-w=25.77u
-l=25.77u
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l"
-}
 C {gnd.sym} 500 300 0 0 {name=l12 lab=VSS global=false}
 T {CSP, CSN: 1 pF sampling caps,
 kT/C near 64 uV} 560 -300 0 0 0.25 0.25 {layer=8}
 C {lab_wire.sym} 170 -340 0 0 {name=l13 sig_type=std_logic lab=gp}
 N 100 -340 250 -340 {}
 N 250 -340 250 -300 {}
-C {sg13g2_pr/cap_cmim.sym} 250 -270 0 0 {name=CXP
-model=cap_cmim
-w=2.0u
-l=2.0u
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l"
-}
 N 250 -240 250 240 {}
 C {lab_wire.sym} 170 260 0 0 {name=l14 sig_type=std_logic lab=gn}
 N 100 260 350 260 {}
 N 350 260 350 230 {}
-C {sg13g2_pr/cap_cmim.sym} 350 200 2 0 {name=CXN
-model=cap_cmim
-w=2.0u
-l=2.0u
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l"
-}
 N 350 170 350 -360 {}
 T {CXP, CXN: 6.4 fF from each gate to the opposite held node.
 They cancel the overlap of MS and the signal part of its
 charge, so the gain is within 0.15 % at tt (R5).} 380 120 0 0 0.25 0.25 {layer=8}
-C {cabhold_trimarray.sym} 800 0 0 0 {name=xtrim}
 N 600 -60 700 -60 {}
 N 600 -40 700 -40 {}
 N 600 -20 700 -20 {}
@@ -118,17 +128,7 @@ N 1000 240 1000 -40 {}
 N 1000 -40 900 -40 {}
 C {vdd.sym} 800 -100 0 0 {name=l15 lab=VDD global=false}
 C {gnd.sym} 800 100 0 0 {name=l16 lab=VSS global=false}
-C {sg13g2_pr/cap_cpara.sym} 1150 -330 0 0 {name=CWHP
-model=cparasitic
-C=5f
-spiceprefix=X
-}
 C {gnd.sym} 1150 -300 0 0 {name=l17 lab=VSS global=false}
-C {sg13g2_pr/cap_cpara.sym} 1150 270 0 0 {name=CWHN
-model=cparasitic
-C=5f
-spiceprefix=X
-}
 C {gnd.sym} 1150 300 0 0 {name=l18 lab=VSS global=false}
 T {CWHP, CWHN: estimated held-node
 route to the comparator} 1080 330 0 0 0.2 0.2 {layer=8}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Test mux} -620 -600 0 0 0.4 0.4 {layer=4}
 C {iopin.sym} -600 -100 0 1 {name=p1 lab=holdp}
 C {iopin.sym} -600 300 0 1 {name=p2 lab=holdn}
 C {ipin.sym} -600 -370 0 0 {name=p3 lab=selp}
@@ -28,6 +27,70 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 }
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -220 1 0 {name=MNp
+w=0.15u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 20 3 0 {name=MPp
+w=0.3u
+l=0.13u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+}
+C {sg13g2_pr/cap_cpara.sym} 0 -70 0 0 {name=CWHp
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 420 0 0 {name=MIPn
+w=0.6u
+l=0.13u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 520 0 0 {name=MINn
+w=0.3u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 180 1 0 {name=MNn
+w=0.15u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 420 3 0 {name=MPn
+w=0.3u
+l=0.13u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+}
+C {sg13g2_pr/cap_cpara.sym} 0 330 0 0 {name=CWHn
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cpara.sym} 560 130 0 0 {name=CWT
+model=cparasitic
+C=3f
+spiceprefix=X
+}
+T {Test mux} -620 -600 0 0 0.4 0.4 {layer=4}
 C {vdd.sym} -280 -470 0 0 {name=l1 lab=VDD global=false}
 N -280 -470 -280 -450 {}
 C {gnd.sym} -280 -270 0 0 {name=l2 lab=VSS global=false}
@@ -49,22 +112,6 @@ N -280 -370 -200 -370 {}
 C {lab_pin.sym} -200 -370 0 1 {name=l3 sig_type=std_logic lab=selp_b}
 T {Small select inverters,
 each drives only two pass gates} -240 -480 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -220 1 0 {name=MNp
-w=0.15u
-l=0.13u
-ng=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
-}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 20 3 0 {name=MPp
-w=0.3u
-l=0.13u
-ng=1
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
-}
 N 200 -200 200 -130 {}
 C {lab_pin.sym} 200 -130 0 1 {name=l4 sig_type=std_logic lab=VSS}
 N 200 0 200 -70 {}
@@ -83,31 +130,10 @@ N 270 -100 270 0 {}
 N 270 0 230 0 {}
 N -600 -100 0 -100 {}
 N 0 -100 130 -100 {}
-C {sg13g2_pr/cap_cpara.sym} 0 -70 0 0 {name=CWHp
-model=cparasitic
-C=2f
-spiceprefix=X
-}
 C {gnd.sym} 0 -40 0 0 {name=l8 lab=VSS global=false}
 N 270 -100 400 -100 {}
 T {estimated wire load,
 held-node stub} -15 -85 0 1 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 420 0 0 {name=MIPn
-w=0.6u
-l=0.13u
-ng=1
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 520 0 0 {name=MINn
-w=0.3u
-l=0.13u
-ng=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
-}
 C {vdd.sym} -280 370 0 0 {name=l9 lab=VDD global=false}
 N -280 370 -280 390 {}
 C {gnd.sym} -280 570 0 0 {name=l10 lab=VSS global=false}
@@ -127,22 +153,6 @@ N -280 450 -280 470 {}
 N -280 470 -280 490 {}
 N -280 470 -200 470 {}
 C {lab_pin.sym} -200 470 0 1 {name=l11 sig_type=std_logic lab=seln_b}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 180 1 0 {name=MNn
-w=0.15u
-l=0.13u
-ng=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
-}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 420 3 0 {name=MPn
-w=0.3u
-l=0.13u
-ng=1
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
-}
 N 200 200 200 270 {}
 C {lab_pin.sym} 200 270 0 1 {name=l12 sig_type=std_logic lab=VSS}
 N 200 400 200 330 {}
@@ -161,11 +171,6 @@ N 270 300 270 400 {}
 N 270 400 230 400 {}
 N -600 300 0 300 {}
 N 0 300 130 300 {}
-C {sg13g2_pr/cap_cpara.sym} 0 330 0 0 {name=CWHn
-model=cparasitic
-C=2f
-spiceprefix=X
-}
 C {gnd.sym} 0 360 0 0 {name=l16 lab=VSS global=false}
 N 270 300 400 300 {}
 T {estimated wire load,
@@ -176,11 +181,6 @@ N 400 -100 400 100 {}
 N 400 100 400 300 {}
 N 400 100 560 100 {}
 N 560 100 700 100 {}
-C {sg13g2_pr/cap_cpara.sym} 560 130 0 0 {name=CWT
-model=cparasitic
-C=3f
-spiceprefix=X
-}
 C {gnd.sym} 560 160 0 0 {name=l17 lab=VSS global=false}
 T {estimated wire load,
 run to the buffer} 545 115 0 1 0.2 0.2 {layer=8}
