@@ -18,7 +18,7 @@ setup:
 
 # Regenerate the schematics that scripts write
 schematics:
-	cd xschem/generate && $(PYTHON) core.py .. && $(PYTHON) testpath.py ..
+	$(PYTHON) xschem/cabhold_trimarray.py > xschem/cabhold_trimarray.sch
 	$(PYTHON) xschem/cabhold_clkgen.py > xschem/cabhold_clkgen.sch
 
 netlists: $(NETLISTS)

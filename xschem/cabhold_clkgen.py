@@ -7,6 +7,8 @@
 
 import sys
 
+from sheet import Sheet
+
 # Delay line segments, tap to tap
 # Each segment is two inverting stages whose long-channel devices set the delay,
 # each followed by a minimum restoring inverter. Long channels are used because
@@ -47,70 +49,6 @@ PORTS = [("clk", "ipin"), ("samp_en", "ipin"), ("trk", "opin"), ("trkb", "opin")
          ("dbl", "opin"), ("dblb", "opin"), ("stp", "opin"), ("VDD", "iopin"),
          ("VSS", "iopin")]
 
-# Pin offsets of the kit symbols (x, y) for rotation 0
-MOS_PINS = {"nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
-            "pmos": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)}}
-CAP_PINS = {"top": (0, -30), "bottom": (0, 30)}
-
-MOS_FORMAT = 'format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"'
-CMIM_FORMAT = 'format="@spiceprefix@name @pinlist @model w=@w l=@l"'
-
-
-class Sheet:
-    def __init__(self):
-        self.lines = []
-        self.label_count = 0
-        self.x = 0
-        self.y = 0
-
-    def label(self, x, y, net, left):
-        self.label_count += 1
-        rotation = "0 0" if left else "2 0"
-        self.lines.append(f"C {{devices/lab_pin.sym}} {x} {y} {rotation} "
-                          f"{{name=l{self.label_count} sig_type=std_logic lab={net}}}")
-
-    def text(self, x, y, words):
-        self.lines.append(f"T {{{words}}} {x} {y} 0 0 0.2 0.2 {{layer=8}}")
-
-    def mos(self, kind, name, drain, gate, source, width, length, comment, fingers=1):
-        x, y = self.x, self.y
-        bulk = "VSS" if kind == "nmos" else "VDD"
-        self.lines.append(
-            f"C {{sg13g2_pr/sg13_lv_{kind}.sym}} {x} {y} 0 0 {{name={name}\n"
-            f"w={width}u\nl={length}u\nng={fingers}\nmodel=sg13_lv_{kind}\n"
-            f"spiceprefix=X\n{MOS_FORMAT}\n}}")
-        pins = MOS_PINS[kind]
-        for pin, net in (("d", drain), ("g", gate), ("s", source), ("b", bulk)):
-            dx, dy = pins[pin]
-            self.label(x + dx, y + dy, net, left=(pin != "g"))
-        self.text(x + 90, y - 20, comment)
-        self.y += 100
-
-    def cmim(self, name, top, bottom, side, comment):
-        x, y = self.x, self.y
-        self.lines.append(
-            f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name}\nmodel=cap_cmim\n"
-            f"w={side}e-6\nl={side}e-6\nspiceprefix=X\n{CMIM_FORMAT}\n}}")
-        self.label(x, y + CAP_PINS["top"][1], top, left=True)
-        self.label(x, y + CAP_PINS["bottom"][1], bottom, left=True)
-        self.text(x + 90, y - 20, comment)
-        self.y += 100
-
-    def cpara(self, name, net, femto, comment):
-        x, y = self.x, self.y
-        self.lines.append(
-            f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{name={name}\n"
-            f"model=cparasitic\nC={femto}f\nspiceprefix=X\n}}")
-        self.label(x, y - 30, net, left=True)
-        self.label(x, y + 30, "VSS", left=True)
-        self.text(x + 90, y - 20, comment)
-        self.y += 100
-
-    def column(self, x):
-        self.x = x
-        self.y = 0
-
-
 def inverter(sheet, name, a, y, n, p, comment, length=0.13):
     sheet.mos("pmos", f"MP{name}", y, a, "VDD", p, length, comment)
     sheet.mos("nmos", f"MN{name}", y, a, "VSS", n, length, comment)
@@ -132,13 +70,11 @@ def nor(sheet, name, a, b, y, n, p, comment):
 
 def draw():
     sheet = Sheet()
-    lines = ["v {xschem version=3.4.6 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     sheet.text(-600, -300, "Clock-phase generator (written by cabhold_clkgen.py)")
 
     # Ports
     for index, (port, kind) in enumerate(PORTS):
-        sheet.lines.append(f"C {{devices/{kind}.sym}} -500 {-200 + 30 * index} 0 0 "
-                           f"{{name=p{index + 1} lab={port}}}")
+        sheet.port(kind, -500, -200 + 30 * index, port, index + 1)
 
     # Hold signal
     sheet.column(0)
@@ -167,8 +103,8 @@ def draw():
         inverter(sheet, f"{tap}d", slow_two, tap, 0.3, 0.5, restore)
         if side:
             cap_note = f"side {side} um sets the {delay} gap, {gap}"
-            sheet.cmim(f"C{tap}a", slow, "VSS", side, cap_note)
-            sheet.cmim(f"C{tap}c", slow_two, "VSS", side, cap_note)
+            sheet.cmim(f"C{tap}a", slow, "VSS", f"{side}e-6", cap_note)
+            sheet.cmim(f"C{tap}c", slow_two, "VSS", f"{side}e-6", cap_note)
         sheet.cpara(f"CP{tap}", tap, 2, "estimated wire load, tap to phase gate")
         previous = tap
 
@@ -191,7 +127,7 @@ def draw():
                      "predriver of the complement, half the driver to limit skew")
             inverter(sheet, f"{complement}o", before, complement, 1.6, 3.2, driver)
 
-    return "\n".join(lines + sheet.lines) + "\n"
+    return sheet.render()
 
 
 if __name__ == "__main__":

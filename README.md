@@ -82,7 +82,7 @@ make test    # the measurement and controller tests
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf-cell schematics and symbols; xschem/generate/ and cabhold_clkgen.py write the regular ones |
+| xschem/ | leaf-cell schematics and symbols. The switch, the core sheet, the test mux and the test buffer are drawn by hand. cabhold_trimarray.py and cabhold_clkgen.py write the two regular sheets through sheet.py (`make schematics`). |
 | spice/ | the hand-written top level |
 | rtl/, flow/, mk/ | the controller, its synthesis script and make rules |
 | benches/ | ngspice decks and command benches for every row; benches/blocks/ has each block's own bench |
