@@ -6,15 +6,15 @@ S {}
 E {}
 C {iopin.sym} -1250 -760 0 1 {name=p1 lab=vin}
 C {iopin.sym} 1040 -760 0 0 {name=p2 lab=hold}
-C {ipin.sym} -1250 320 0 0 {name=p3 lab=trk}
-C {ipin.sym} -1250 360 0 0 {name=p4 lab=trkb}
-C {ipin.sym} -1250 400 0 0 {name=p5 lab=dis}
-C {ipin.sym} -1250 440 0 0 {name=p6 lab=gndp}
-C {ipin.sym} -1250 480 0 0 {name=p7 lab=dbl}
-C {ipin.sym} -1250 520 0 0 {name=p8 lab=dblb}
+C {ipin.sym} -1250 -320 0 0 {name=p3 lab=trk}
+C {ipin.sym} -1250 -280 0 0 {name=p4 lab=trkb}
+C {ipin.sym} -1250 -240 0 0 {name=p5 lab=dis}
+C {ipin.sym} -1250 -200 0 0 {name=p6 lab=gndp}
+C {ipin.sym} -1250 -160 0 0 {name=p7 lab=dbl}
+C {ipin.sym} -1250 -120 0 0 {name=p8 lab=dblb}
 C {opin.sym} 1040 -560 0 0 {name=p9 lab=g}
-C {iopin.sym} -1250 600 0 1 {name=p10 lab=VDD}
-C {iopin.sym} -1250 640 0 1 {name=p11 lab=VSS}
+C {iopin.sym} -1250 -40 0 1 {name=p10 lab=VDD}
+C {iopin.sym} -1250 0 0 1 {name=p11 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -60 -740 3 0 {name=MS
 w=10u
 l=0.13u
@@ -93,7 +93,7 @@ l=3u
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"
 }
-C {sg13g2_pr/cap_cmim.sym} 520 30 0 0 {name=CKP
+C {sg13g2_pr/cap_cmim.sym} 520 30 0 1 {name=CKP
 model=cap_cmim
 w=4u
 l=4u
@@ -163,7 +163,7 @@ l=3u
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"
 }
-C {sg13g2_pr/cap_cmim.sym} -1000 -330 0 0 {name=CD2
+C {sg13g2_pr/cap_cmim.sym} -1000 -250 0 1 {name=CD2
 model=cap_cmim
 w=3u
 l=3u
@@ -204,8 +204,8 @@ spiceprefix=X
 T {Bootstrapped switch, one side} -1260 -980 0 0 0.5 0.5 {layer=4}
 T {In track the floating latch closes MP and MB, so CB sits between vin and g and lifts the gate of MS to vin + k*VDD.
 In hold MK, MD and MDF pull g down, MG grounds b, and the doubler charges CB back to VDD through MC.} -1260 -930 0 0 0.25 0.25 {layer=8}
-N -60 -760 -60 -820 {}
-C {lab_pin.sym} -60 -820 0 1 {name=l1 sig_type=std_logic lab=VSS}
+N -60 -760 -60 -830 {}
+C {lab_pin.sym} -60 -830 0 1 {name=l1 sig_type=std_logic lab=VSS}
 N -1250 -760 -1160 -760 {}
 N -1160 -760 -90 -760 {}
 N -30 -760 1040 -760 {}
@@ -217,7 +217,7 @@ N -60 -560 300 -560 {}
 N 300 -560 720 -560 {}
 N 720 -560 1040 -560 {}
 C {gnd.sym} 300 -500 0 0 {name=l2 lab=VSS global=false}
-T {estimated wire load} 315 -490 0 0 0.2 0.2 {layer=8}
+T {estimated wire load} 320 -478 0 0 0.2 0.2 {layer=8}
 C {vdd.sym} -1000 -550 0 0 {name=l3 lab=VDD global=false}
 N -1000 -550 -1000 -530 {}
 C {vdd.sym} -760 -550 0 0 {name=l4 lab=VDD global=false}
@@ -233,19 +233,19 @@ N -800 -500 -840 -500 {}
 N -840 -500 -920 -440 {}
 N -920 -440 -1000 -440 {}
 N -1000 -470 -1000 -440 {}
-N -1000 -440 -1000 -360 {}
+N -1000 -440 -1000 -280 {}
 N -760 -470 -760 -440 {}
 N -760 -440 -760 -400 {}
 N -760 -400 -760 -360 {}
 C {lab_wire.sym} -1000 -400 3 0 {name=l7 sig_type=std_logic lab=d2}
 C {lab_wire.sym} -760 -460 3 0 {name=l8 sig_type=std_logic lab=d1}
-N -1000 -300 -1000 -270 {}
-C {lab_pin.sym} -1000 -270 0 0 {name=l9 sig_type=std_logic lab=dblb}
+N -1000 -220 -1000 -190 {}
+C {lab_pin.sym} -1000 -190 0 0 {name=l9 sig_type=std_logic lab=dblb}
 N -760 -300 -760 -270 {}
 C {lab_pin.sym} -760 -270 0 0 {name=l10 sig_type=std_logic lab=dbl}
 T {MN1, MN2: cross-coupled doubler} -1140 -660 0 0 0.25 0.25 {layer=8}
 T {CD1: 14 fF against about 13 fF on d1,
-eta near 0.5, below k (R4)} -1140 -230 0 0 0.25 0.25 {layer=8}
+eta near 0.5, below k (R4)} -1100 -150 0 0 0.25 0.25 {layer=8}
 N -760 -400 -640 -400 {}
 N -640 -400 -520 -400 {}
 C {vdd.sym} -480 -450 0 0 {name=l11 lab=VDD global=false}
@@ -287,7 +287,7 @@ bottom-plate load} -395 -90 0 1 0.2 0.2 {layer=8}
 N -300 -40 -300 -160 {}
 N -300 20 -300 140 {}
 T {CB: about 600 fF, k near 0.88
-against about 80 fF on g and t} -280 40 0 0 0.25 0.25 {layer=8}
+against about 80 fF on g and t} -320 40 0 1 0.25 0.25 {layer=8}
 N -1160 -760 -1160 140 {}
 N -1160 140 -730 140 {}
 N -700 140 -700 80 {}
@@ -314,7 +314,7 @@ T {MG: grounds the bottom plate after cut-off, so the top plate
 drops to k*VDD before g passes t - 1.35 V} -520 280 0 0 0.25 0.25 {layer=8}
 C {gnd.sym} -440 200 0 0 {name=l23 lab=VSS global=false}
 T {estimated wire load and
-MIM bottom-plate parasitic} -425 180 0 0 0.2 0.2 {layer=8}
+MIM bottom-plate parasitic} -400 215 0 0 0.2 0.2 {layer=8}
 N -60 -190 -60 -160 {}
 N -60 -220 -80 -220 {}
 N -80 -220 -80 -190 {}
@@ -334,10 +334,10 @@ N 220 -120 200 -120 {}
 N 400 -90 380 -90 {}
 N 380 -90 380 -120 {}
 N 380 -120 400 -120 {}
-N 200 70 260 70 {}
-C {lab_pin.sym} 260 70 0 1 {name=l25 sig_type=std_logic lab=VSS}
-N 400 70 340 70 {}
-C {lab_pin.sym} 340 70 0 0 {name=l26 sig_type=std_logic lab=VSS}
+N 200 70 240 70 {}
+C {lab_pin.sym} 240 70 0 1 {name=l25 sig_type=std_logic lab=VSS}
+N 400 70 360 70 {}
+C {lab_pin.sym} 360 70 0 0 {name=l26 sig_type=std_logic lab=VSS}
 N 200 -60 200 -30 {}
 N 200 -30 200 40 {}
 N 400 -60 400 10 {}

@@ -16,6 +16,8 @@ cabhold is a differential bootstrapped track-and-hold, the sampling front end of
  holdp, holdn ──► cabhold_testmux ──► tin ──► cabhold_testbuf ──► vtest (20 pF)
 ```
 
+The schematic of one bootstrapped switch is drawn in doc/cabhold_bootsw.png.
+
 | Cell | Form | Contents |
 |---|---|---|
 | cabhold_core | xschem, with cabhold_bootsw and cabhold_trimarray | both switches, sampling caps, cross-coupled feedthrough caps, trim array |
