@@ -16,7 +16,7 @@ cabhold is a differential bootstrapped track-and-hold, the sampling front end of
  holdp, holdn ──► cabhold_testmux ──► tin ──► cabhold_testbuf ──► vtest (20 pF)
 ```
 
-The schematic of one bootstrapped switch is drawn in doc/cabhold_bootsw.png.
+doc/cabhold_bootsw.png shows the schematic of one bootstrapped switch.
 
 | Cell | Form | Contents |
 |---|---|---|
