@@ -244,7 +244,7 @@ C {lab_pin.sym} -1000 -190 0 0 {name=l9 sig_type=std_logic lab=dblb}
 N -760 -300 -760 -270 {}
 C {lab_pin.sym} -760 -270 0 0 {name=l10 sig_type=std_logic lab=dbl}
 T {MN1, MN2: cross-coupled doubler} -1140 -660 0 0 0.25 0.25 {layer=8}
-T {CD1: 14 fF against about 13 fF on d1,
+T {CD1, CD2: 14 fF against about 13 fF on d1,
 eta near 0.5, below k (R4)} -1100 -150 0 0 0.25 0.25 {layer=8}
 N -760 -400 -640 -400 {}
 N -640 -400 -520 -400 {}
