@@ -16,7 +16,7 @@ C {opin.sym} 1040 -560 0 0 {name=p9 lab=g}
 C {iopin.sym} -1250 -40 0 1 {name=p10 lab=VDD}
 C {iopin.sym} -1250 0 0 1 {name=p11 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -60 -740 3 0 {name=MS
-w=10u
+w=3.4u
 l=0.13u
 ng=2
 model=sg13_lv_nmos
@@ -41,8 +41,8 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 }
 C {sg13g2_pr/cap_cmim.sym} -300 -10 0 0 {name=CB
 model=cap_cmim
-w=20u
-l=20u
+w=17.9u
+l=17.9u
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"
 }
@@ -209,8 +209,8 @@ C {lab_pin.sym} -60 -830 0 1 {name=l1 sig_type=std_logic lab=VSS}
 N -1250 -760 -1160 -760 {}
 N -1160 -760 -90 -760 {}
 N -30 -760 1040 -760 {}
-T {MS: width set by droop at ff_hot (leakage under 1 nA),
-Ron near 100 ohm at ss_cold} 20 -850 0 0 0.25 0.25 {layer=8}
+T {MS: 3.4u keeps its channel charge small, since the share of it that
+reaches Cs depends on vin at ff_hot. Ron near 400 ohm at ss_cold.} 20 -850 0 0 0.25 0.25 {layer=8}
 N -60 -720 -60 -560 {}
 N -60 -560 -60 -250 {}
 N -60 -560 300 -560 {}
@@ -286,8 +286,8 @@ T {estimated wire and
 bottom-plate load} -395 -90 0 1 0.2 0.2 {layer=8}
 N -300 -40 -300 -160 {}
 N -300 20 -300 140 {}
-T {CB: about 600 fF, k near 0.88
-against about 80 fF on g and t} -320 40 0 1 0.25 0.25 {layer=8}
+T {CB: about 480 fF, k near 0.86 at 1.32 V,
+sized with MS so MK and MS see no more than before} -320 40 0 1 0.25 0.25 {layer=8}
 N -1160 -760 -1160 140 {}
 N -1160 140 -730 140 {}
 N -700 140 -700 80 {}

@@ -41,15 +41,15 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l"
 }
 C {sg13g2_pr/cap_cmim.sym} 250 -270 0 0 {name=CXP
 model=cap_cmim
-w=2.0u
-l=2.0u
+w=1.15u
+l=1.15u
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"
 }
 C {sg13g2_pr/cap_cmim.sym} 350 200 2 0 {name=CXN
 model=cap_cmim
-w=2.0u
-l=2.0u
+w=1.15u
+l=1.15u
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"
 }
@@ -112,9 +112,9 @@ C {lab_wire.sym} 170 260 0 0 {name=l14 sig_type=std_logic lab=gn}
 N 100 260 350 260 {}
 N 350 260 350 230 {}
 N 350 170 350 -360 {}
-T {CXP, CXN: 6.4 fF from each gate to the opposite held node.
+T {CXP, CXN: 2.2 fF from each gate to the opposite held node.
 They cancel the overlap of MS and the signal part of its
-charge, so the gain is within 0.15 % at tt (R5).} 380 120 0 0 0.25 0.25 {layer=8}
+charge, so the gain is within 0.1 % at every corner (R5).} 380 120 0 0 0.25 0.25 {layer=8}
 N 600 -60 700 -60 {}
 N 600 -40 700 -40 {}
 N 600 -20 700 -20 {}
