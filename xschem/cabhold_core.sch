@@ -25,17 +25,17 @@ C {ipin.sym} 600 20 0 0 {name=p18 lab=trim3}
 C {ipin.sym} 600 40 0 0 {name=p19 lab=trim4}
 C {cabhold_bootsw.sym} 0 -300 0 0 {name=xbootp}
 C {cabhold_bootsw.sym} 0 300 0 0 {name=xbootn}
-C {sg13g2_pr/cap_cmim.sym} 500 -330 0 0 {name=CSP
+C {sg13g2_pr/cap_cmim.sym} 500 -330 0 0 {name=CSP[15:0]
 model=cap_cmim
-w=25.77u
-l=25.77u
+w=6.4u
+l=6.4u
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"
 }
-C {sg13g2_pr/cap_cmim.sym} 500 270 0 0 {name=CSN
+C {sg13g2_pr/cap_cmim.sym} 500 270 0 0 {name=CSN[15:0]
 model=cap_cmim
-w=25.77u
-l=25.77u
+w=6.4u
+l=6.4u
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"
 }
@@ -102,8 +102,9 @@ N 1000 240 1150 240 {}
 N 1150 240 1250 240 {}
 C {gnd.sym} 500 -300 0 0 {name=l11 lab=VSS global=false}
 C {gnd.sym} 500 300 0 0 {name=l12 lab=VSS global=false}
-T {CSP, CSN: 1 pF sampling caps,
-kT/C near 64 uV} 560 -300 0 0 0.25 0.25 {layer=8}
+T {CSP, CSN: 1 pF sampling caps, kT/C near 64 uV.
+Sixteen 6.4 um units a side, the units of the
+common-centroid array that the layout holds.} 560 -300 0 0 0.25 0.25 {layer=8}
 C {lab_wire.sym} 170 -340 0 0 {name=l13 sig_type=std_logic lab=gp}
 N 100 -340 250 -340 {}
 N 250 -340 250 -300 {}
