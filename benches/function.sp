@@ -23,7 +23,7 @@ xlow low high vbench 0 sg13g2_inv_2
 xlow2 low2 high vbench 0 sg13g2_inv_2
 
 * device under test
-xdut vdd 0 vtrim inp inn holdp holdn clk low low low low low rst_n low low low2 vtest hold_o cabhold
+xdut vdd 0 vtrim inp inn holdp holdn clk low low low low low rst_n low low low2 vtest hold_o cabhold_cosim
 
 * loads
 xcomparatorp 0 holdp 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
