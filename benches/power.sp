@@ -31,22 +31,33 @@ ctest vtest 0 20p
 
 .option method=gear reltol=1e-4 noopiter rshunt=1e11 klu
 .save i(vdd) i(vtrim) v(vdd) v(vtrim)
-.tran 100p 1005n
+.tran 100p 605n
 
 .control
 set num_threads=1
 run
-* last 16 cycles
-meas tran supply_current avg i(vdd) from=205n to=1005n
-meas tran trim_current avg i(vtrim) from=205n to=1005n
-meas tran supply_volts find v(vdd) at=1000n
-meas tran trim_volts find v(vtrim) at=1000n
+* last 8 cycles
+meas tran supply_current avg i(vdd) from=205n to=605n
+meas tran trim_current avg i(vtrim) from=205n to=605n
+meas tran supply_volts find v(vdd) at=600n
+meas tran trim_volts find v(vtrim) at=600n
 let supply_uw = -supply_current * supply_volts * 1e6
 let trim_uw = -trim_current * trim_volts * 1e6
 let power_uw = supply_uw + trim_uw
 echo "supply_uw = $&supply_uw"
 echo "trim_uw = $&trim_uw"
 echo "power_uw = $&power_uw"
+
+* supply power of each cycle, to show that the first four have settled
+let index = 0
+while index < 12
+  let from = 5n + 50n*index
+  let to = from + 50n
+  meas tran cycle_current avg i(vdd) from=$&from to=$&to
+  let cycle_uw = -cycle_current * supply_volts * 1e6
+  echo "cycle$&index power $&cycle_uw uW"
+  let index = index + 1
+end
 * stop here: in batch mode ngspice would run the .tran line a second time
 quit
 .endc
