@@ -7,8 +7,9 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from cabhold import bench, pedestal  # noqa: E402
 
-CYCLES = 15
-AVERAGED = 5
+# Read the fourth hold alone, since the held difference has settled by then at every corner
+CYCLES = 4
+AVERAGED = 1
 BODY = os.path.join(os.path.dirname(os.path.abspath(__file__)), "trim_body.sp")
 
 
