@@ -1,13 +1,115 @@
 Run time
 ========
 
-The whole-IP benches are slow because every time step evaluates the controller's 155 kit cells
-(about 1,600 transistors) even while its clock is gated. With KLU, device evaluation is about 90 % of
-the analysis time. The sfdr and trim benches use ``cabhold_normal``, where tie cells stand in for the
-controller's normal-mode outputs, and run about seven times faster per simulated nanosecond.
+A whole-IP run costs what its transistors cost at every time step. The controller's 155 kit cells
+(about 1,600 transistors) used to be evaluated at each step even while its clock was gated, which made
+about 85 % of a whole-IP run. The benches now use one of three top levels from spice/cabhold.spice,
+all with the same analog blocks as transistors.
 
-CPU time per bench at ss_cold
------------------------------
+.. list-table::
+   :header-rows: 1
+
+   * - Top level
+     - Controller
+     - Benches
+   * - ``cabhold``
+     - kit cells as transistors
+     - power, stress
+   * - ``cabhold_cosim``
+     - gate-level netlist in Icarus through d_cosim, kit buffers as transistors at every pin
+     - function, testpath, startup, droop
+   * - ``cabhold_normal``
+     - tie cells holding the normal-mode outputs
+     - sfdr, trim
+
+``cabhold_cosim`` reads build/ctrl/cabhold_ctrl_cosim.vvp, which ``make all`` compiles from the
+synthesised netlist, the kit's cell Verilog and the wrapper rtl/cabhold_ctrl_cosim.sv. Its model
+line names the file as ``$ROOT/build/ctrl/cabhold_ctrl_cosim.vvp``. signoff replaces ``$ROOT`` by
+the project's root in a deck and in every file that the deck includes, also in the copy that a fault
+runs in, and links the file into the run's folder because ngspice lowers the case of a path in
+``sim_args``. A command bench that includes spice/cabhold.spice itself gets no such replacement, so
+it can use ``cabhold`` and ``cabhold_normal`` but not ``cabhold_cosim``.
+
+CPU time per bench
+------------------
+
+Each figure is one ``signoff sim signoff/cabhold.toml BENCH --corner CORNER`` run with the benches
+as they stand (trim with ``--samples 2``), timed by ``/usr/bin/time -v`` around the whole command, so
+it includes signoff's own set-up of a second or less. Up to eight runs of three workers shared the machine's eight
+cores. The first cut's time at ss_cold is given beside it. A trim run is one mismatch seed: at a
+corner other than tt it finds the code in one typical process (codes 0 and +8) and measures the corner
+in a second (codes 0, +8 and the code where it differs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Top level
+     - Simulated time
+     - Corner
+     - CPU time
+     - Wall time
+     - First cut at ss_cold
+   * - function
+     - cosim
+     - 905 ns
+     - ss_cold
+     - 98 s
+     - 98 s
+     - 1,045 s
+   * - testpath
+     - cosim
+     - 2,940 ns
+     - ss_cold
+     - 269 s
+     - 272 s
+     - about 3,100 s
+   * - startup
+     - cosim
+     - 2,005 ns
+     - ss_cold
+     - 161 s
+     - 162 s
+     - about 1,800 s
+   * - droop
+     - cosim
+     - 2,010 ns
+     - ff_hot
+     - 139 s
+     - 140 s
+     - 2,069 s of wall time
+   * - power
+     - transistors
+     - 605 ns
+     - tt
+     - 366 s
+     - 366 s
+     - 1,351 s of wall time
+   * - trim, two seeds and one plain run
+     - normal mode
+     - 4 x 200 ns (2 x 200 ns at tt)
+     - ss_cold
+     - 164 s
+     - 164 s, about 55 s a run
+     - 943 s of wall time a seed
+   * - trim, two seeds and one plain run
+     - normal mode
+     - 2 x 200 ns
+     - tt
+     - 81 s
+     - 81 s, 27 s a run
+     -
+
+At the other corners function took 102 s of wall time at tt and 92 s at ff_hot, testpath 267 s and
+248 s, and startup 176 s and 169 s, so ss_cold is not always the slowest. A trim run at ff_hot took
+about the same as at ss_cold (163 s for two seeds and the plain run).
+
+Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
+corner, since a run that times out fails.
+
+First cut
+---------
+
 
 Each figure is the CPU time of one ``signoff sim signoff/cabhold.toml BENCH --corner ss_cold`` run of
 the first cut, taken from the ngspice processes while eight to sixteen runs shared the machine's eight
@@ -53,8 +155,8 @@ commit 7ebc60c, startup and trim used 2205860, and stress used 48a76e2.
 droop and power run at ff_hot and tt only. The droop run took 2,069 s of wall time at ff_hot and the
 power run 1,351 s at tt, each sharing the machine with seven other runs.
 
-Whole sign-off run
-------------------
+First whole sign-off run
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first whole ``signoff run`` with the planted fault, on eight cores (``-j 8``) from .ci/run on a
 clean clone of commit bb727c7, took 4,077 s (68 minutes) for its rows. It did not read the

@@ -25,6 +25,8 @@ cabhold is a differential bootstrapped track-and-hold, the sampling front end of
 | cabhold_ctrl | SystemVerilog, synthesised by Yosys | command shift register, side select, acquisition and hold counters, clock gate |
 | cabhold | hand-written SPICE (spice/cabhold.spice) | the top level |
 
+spice/cabhold.spice also holds two variants of the top level for the benches, with the same ports and analog blocks. In `cabhold_cosim` the controller's synthesised gate-level netlist runs in Icarus inside ngspice (XSPICE d_cosim) behind kit buffers at every pin, and in `cabhold_normal` tie cells hold its normal-mode outputs. doc/runtime.rst lists which bench uses which and what each run costs.
+
 ## Results
 
 Every figure below comes from the schematic, because no block is drawn yet. Rows marked CI come from the whole `signoff run` that .ci/run made on commit bb727c7. That run could not read the controller's netlist for the rows that run at every corner (testpath, startup and function away from tt), so those figures come from the benches of a second whole run on 6092cba or from `signoff sim signoff/cabhold.toml BENCH --corner CORNER` runs, at the commit named. The worst corner is given. signoff/pending holds every row that is not met.
