@@ -90,9 +90,12 @@ First round
        1,900 cycles and CI would pass 120 minutes.
      - costs schedule, blocks CI
      - The controller's clock is gated in normal mode; sfdr and trim replace it by tie cells
-       (``cabhold_normal``); every bench states its cycle count.
-     - doc/runtime.rst records each bench's CPU time at ss_cold on the first cut and one whole
-       ``signoff run`` on eight cores, with the commits they were measured on.
+       (``cabhold_normal``); function, testpath, startup and droop run its gate-level netlist in
+       Icarus through d_cosim (``cabhold_cosim``); trim runs last four cycles and power eight; every
+       bench states its cycle count.
+     - doc/runtime.rst records each bench's CPU time on the first cut and with the co-simulated
+       controller, and one whole ``signoff run`` of the first cut on eight cores, with the commits
+       they were measured on.
    * - R10
      - Five distortion mechanisms at -72 dBc each all land on one bin after differential cancellation
        and sum to -58 dBc.

@@ -27,7 +27,7 @@ synthesised netlist, the kit's cell Verilog and the wrapper rtl/cabhold_ctrl_cos
 line names the file as ``$ROOT/build/ctrl/cabhold_ctrl_cosim.vvp``. signoff replaces ``$ROOT`` by
 the project's root in a deck and in every file that the deck includes, also in the copy that a fault
 runs in, and links the file into the run's folder because ngspice lowers the case of a path in
-``sim_args``. A command bench that includes spice/cabhold.spice itself gets no such replacement, so
+``sim_args``. A run whose image is missing fails with "there is no file". A command bench that includes spice/cabhold.spice itself gets no such replacement, so
 it can use ``cabhold`` and ``cabhold_normal`` but not ``cabhold_cosim``.
 
 CPU time per bench
@@ -101,8 +101,20 @@ in a second (codes 0, +8 and the code where it differs).
      -
 
 At the other corners function took 102 s of wall time at tt and 92 s at ff_hot, testpath 267 s and
-248 s, and startup 176 s and 169 s, so ss_cold is not always the slowest. A trim run at ff_hot took
-about the same as at ss_cold (163 s for two seeds and the plain run).
+248 s, and startup 176 s and 169 s, so ss_cold is not always the slowest.
+
+The trim rows run ten seeds and one plain run at each corner. With ``-j 3`` these took 638 s of CPU
+time at ss_cold, 627 s at ff_hot and 345 s at tt. A run lasted 55 to 95 s at ss_cold and ff_hot, the
+longest being a seed whose code is not 0, which measures three codes at the corner.
+
+Sum
+---
+
+From the runs above, one run of each row at its corners costs about 3,700 s of CPU time for function,
+testpath, startup, droop, power and trim together (trim 1,610 s of it). Taking the first cut's
+ss_cold times below for every corner gives about 52,000 s for the same rows, most of it trim. The sfdr
+bench (about 1,085 s a corner, unchanged) and stress are not part of that sum. A whole ``signoff run``
+with the co-simulated controller has not been made yet.
 
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
