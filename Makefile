@@ -31,7 +31,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 
 include mk/ctrl.mk
 
-test: setup
+test: setup ctrl
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
