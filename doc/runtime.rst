@@ -107,6 +107,53 @@ The trim rows run ten seeds and one plain run at each corner. With ``-j 3`` thes
 time at ss_cold, 627 s at ff_hot and 345 s at tt. A run lasted 55 to 95 s at ss_cold and ff_hot, the
 longest being a seed whose code is not 0, which measures three codes at the corner.
 
+Figures
+-------
+
+The faster benches give the same figures as the first cut. Every figure comes from the schematic,
+the new ones from the runs timed above (decks of 84da870, power of 7468a4e, trim of 8b4beaa, all on
+the core of 48a76e2), the first cut's from the README's runs with the controller as transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - First cut
+     - Now
+   * - function ``error_lsb``
+     - tt, ss_cold, ff_hot
+     - 0.64, 0.48, 3.49 LSB
+     - 0.632, 0.471, 3.479 LSB
+   * - testpath ``agreement_mv``
+     - tt, ss_cold, ff_hot
+     - 0.073 mV at tt
+     - 0.072, 0.080, 0.056 mV
+   * - startup ``cycles``
+     - tt, ss_cold, ff_hot
+     - 1, 1, 1
+     - 1, 1, 1
+   * - droop ``droop_mv``
+     - ff_hot
+     - 0.60 mV
+     - 0.605 mV
+   * - power ``power_uw``
+     - tt
+     - 21.7 uW
+     - 21.73 uW
+   * - trim ``residual_mv``, worst of ten seeds
+     - tt, ss_cold, ff_hot
+     - 0.213 mV worst, at ff_hot
+     - 0.177, 0.156, 0.213 mV
+   * - trim ``pretrim_mv``, worst of ten seeds
+     - tt, ss_cold, ff_hot
+     - 0.367 mV worst
+     - 0.303, 0.248, 0.367 mV
+   * - trim ``step_mv``, plain run
+     - tt, ss_cold, ff_hot
+     - 0.403 to 0.408 mV
+     - 0.405, 0.403, 0.408 mV
+
 Sum
 ---
 

@@ -44,14 +44,14 @@ Every figure below comes from the schematic, because no block is drawn yet. Rows
 | pedestal_pretrim | reported | 0.367 mV | over 30 seeds and corners | stretch | CI, bb727c7 |
 | trim_step | 0.3 to 0.5 mV | 0.403 to 0.408 mV | every corner | met | CI, bb727c7 |
 | droop | at most 2 mV | 0.60 mV (side P) | ff_hot | met | CI, bb727c7 |
-| testpath | at most 0.3 mV | 0.083 mV | ss_cold | met | testpath at tt on 11569aa, at ss_cold and ff_hot on 7ebc60c |
+| testpath | at most 0.3 mV | 0.080 mV (0.072 at tt, 0.056 at ff_hot) | ss_cold | met | testpath at every corner on 84da870, controller co-simulated |
 | power | at most 200 uW | 21.7 uW | tt | met | CI, bb727c7 |
 | stability | at least 60 deg | 69.0 deg | ff_hot | met | CI, bb727c7 |
-| startup | at most 8 cycles | 1 cycle | every corner | met | startup at ss_cold and ff_hot on 2205860; at tt on 11569aa, counted from the first 20 held values because that deck's record was padded |
+| startup | at most 8 cycles | 1 cycle | every corner | met | startup at every corner on 84da870, controller co-simulated |
 | model_agreement, sfdr_nyquist | | not built | | pending | |
 | ctrl_bench, ctrl_reset, ctrl_route, ctrl_setup, ctrl_hold | | not built | | pending | |
 
-The testpath and startup runs predate 48a76e2, which changed the gate pull-down and the cross-coupled caps of the core.
+The testpath and startup rows come from `signoff sim` runs of those benches on 84da870, where the controller runs as its gate-level netlist in Icarus (`cabhold_cosim`); the core is that of 48a76e2. doc/runtime.rst gives the other benches' figures with the co-simulated controller and the shorter trim and power runs.
 
 ## Getting started
 
