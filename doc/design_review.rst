@@ -162,3 +162,81 @@ Second round
      - stress prints ``mc_vgs_max`` over both runs, held by the project's row ``stress_charge``
        (at most 1.30 V, at ss_cold, in the sign-off run on bb727c7). The stress row still finds 2.07 V
        from MC's gate to its drain just after the DC start of the test-read run, which is listed.
+
+Third round
+-----------
+
+Held on the first cut once it had run as a whole: its netlists, benches, notes and sign-off runs were
+read, function was rerun at tt and ff_hot, and the revised bench plan was read against the
+specification with its cases worked by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - CI took 6,564 s of its 7,200 s limit. Every whole-IP run evaluated the controller's 1,600
+       transistors at each time step although its clock was gated, and the stress fault reran the
+       1,600 s stress bench at each corner.
+     - blocks CI
+     - The controller runs in Icarus through d_cosim behind kit buffers where it only acts
+       (function, testpath, startup, droop); power and a short controller run of the stress bench
+       keep it as transistors; trim runs last four cycles and power eight; the stress fault is aimed
+       at a short core-level bench.
+     - doc/runtime.rst: each bench's CPU time and the whole CI run, with their commits.
+   * - D2
+     - stress gave 2.07 V at ss_cold from five causes: the charge device after a start with the boost
+       cap empty, the floating latch as gndp grounds the bottom plate, the slow clkgen stages, two
+       controller cells and the top-plate PMOS.
+     - blocks stress
+     - Each cause fixed where it arises; every stress run starts from a supply ramp from 0 V
+       (doc/notes/ for each cause).
+     - stress and its project rows at every corner; the fault ``unguarded_discharge``.
+   * - D3
+     - The function errors were odd-order and grew with device speed (3.49 LSB at ff_hot), and sfdr
+       missed at ff_hot (59.2 dB): the low-vin side turned off on a slower gate slope, after gndp, so
+       the share of channel charge left on Cs depended on vin.
+     - blocks function, sfdr
+     - One-suspect runs at ff_hot separated it (doc/notes/fast-corner-linearity.md). The switch is
+       3.4 um wide with a 17.9 um boost cap, so its channel charge is a third and k is unchanged; the
+       cross-coupled caps scale with it.
+     - function and sfdr at every corner.
+   * - D4
+     - The leaf schematics were grids of devices joined by labels, from two Python writers.
+     - style of the field
+     - The switch, test buffer, test mux and core sheet are drawn with wires; one sheet writer types
+       the trim array and the clock generator.
+     - doc/cabhold_bootsw.png; netlists equal device for device to those of the writers.
+   * - D5
+     - R8's planted-asymmetry run and the crossings had not been run, and the README took its figures
+       from several commits.
+     - risks pedestal_trimmed
+     - Both run outside CI and recorded; the README's table comes from one whole CI run.
+     - doc/crossings.rst, doc/notes/pedestal-drift-asymmetry.md, README.
+   * - V1
+     - With the controller co-simulated the rows still added up to about 30,300 CPU-s, because trim
+       repeated each seed's typical search at every corner over 15 cycles a code.
+     - costs schedule
+     - Trim runs of four cycles, read at the fourth hold after a recorded settling run at each corner
+       (doc/notes/trim-settling.md); power over eight cycles.
+     - doc/runtime.rst: the summed CPU time and the measured whole run.
+   * - V2
+     - stress ran its decks in series with a transistor-level test read, 2,225 s at ss_cold on one
+       core, and sfdr's 132-cycle record takes about 1,085 s at any speed of the controller.
+     - costs schedule
+     - The test read co-simulated and a separate short run for the controller's own devices; sfdr is
+       the one run allowed over ten minutes.
+     - doc/runtime.rst.
+   * - V3
+     - One 25.77 um square per sampling cap cannot pass LVS against an array of units, and gives the
+       cap one mismatch draw.
+     - blocks the drawn core
+     - Each sampling cap is sixteen 6.4 um cap_cmim instances (no m=), and the schematic rows were
+       rerun with them.
+     - function at tt with the units against one square (0.164 and 0.165 LSB); every row in the whole
+       CI run.
