@@ -52,6 +52,6 @@ sfdr with c1 and c7:
 
 The switch MS is 3.4 um wide (two fingers) in place of 10 um, the boost cap CB is a 17.9 um square in place of 20 um so k stays near 0.86, and the cross-coupled caps are 1.15 um squares (2.2 fF), which scale with the switch's overlap. The differential gain is then within 0.1 % at every corner (+0.03 % tt, +0.07 % ss_cold, −0.10 % ff_hot).
 
-The smaller switch has about 400 ohm at ss_cold with vin = 1.0 V, so the tracking time constant is about 0.45 ns against a 22 ns track phase, and its resistance curvature sets the lower SFDR at ss_cold. Its off leakage is a third of the old switch's, so droop can only improve.
+The smaller switch has about 400 ohm at ss_cold with vin = 1.0 V, so the tracking time constant is about 0.45 ns against a 22 ns track phase, and its resistance curvature sets the lower SFDR at ss_cold. Droop did not follow the switch's width: `signoff sim signoff/cabhold.toml droop --corner ff_hot` on commit 212101d with these sizes gave 0.663 mV on side P against 0.605 mV before, so the held node's leakage is not set by the switch's channel alone.
 
 The low side still turns off after gndp at ff_hot (731.46 ns against 731.19 ns with c7). What is left of that timing dependence is now small, because the channel charge is a third of what it was. A pull-down that stays in saturation down to 0.3 V would remove it, at the cost of cascode stress, and is not used.
