@@ -7,7 +7,7 @@ CELLS := cabhold_core cabhold_clkgen cabhold_testmux cabhold_testbuf
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists test check signoff tt schematics clean
+.PHONY: all setup netlists test check signoff tt crossings schematics clean
 
 all: netlists ctrl
 
@@ -41,6 +41,10 @@ check: signoff test
 
 tt: setup all
 	signoff sim signoff/cabhold.toml function --corner tt
+
+# Block benches at the crossings of the ranges, outside CI
+crossings: all
+	$(PYTHON) benches/crossings.py $(CROSSINGS_FLAGS)
 
 clean:
 	rm -rf build

@@ -1,7 +1,6 @@
 * cabhold_clkgen smoke bench
 
 .param vdd=1.2
-.temp 27
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice

@@ -6,16 +6,15 @@ cabhold_testbuf settling, offset and supply current
 .include sg13g2_stdcell.spice
 .include ../../build/xschem/cabhold_testbuf.spice
 
-.param vsup=1.2 vlow=0.55 vhigh=0.95
-.temp 27
+.param vdd=1.2 vlow=0.55 vhigh=0.95
 .option method=gear reltol=1e-4 vntol=1e-7
 
 * supplies, logic on its own rail so VDD carries the buffer alone
-VDD vdd 0 {vsup}
-VDDL vddl 0 {vsup}
+VDD vdd 0 {vdd}
+VDDL vddl 0 {vdd}
 
 * enable at 0.5 us through a kit inverter
-VEN en_drive 0 pwl(0 {vsup} 0.5u {vsup} 0.5001u 0)
+VEN en_drive 0 pwl(0 {vdd} 0.5u {vdd} 0.5001u 0)
 XINV buf_en en_drive vddl 0 sg13g2_inv_2
 
 * input: 0.6 V, then 0.4 V steps up at 3 us and down at 4 us

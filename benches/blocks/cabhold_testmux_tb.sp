@@ -7,15 +7,14 @@ cabhold_testmux load, leakage and settling
 .include ../../build/xschem/cabhold_testmux.spice
 .include ../../build/xschem/cabhold_testbuf.spice
 
-.param vsup=1.2
-.temp 27
+.param vdd=1.2
 .option method=gear reltol=1e-4 vntol=1e-7
 
-VDD vdd 0 {vsup}
-VDDL vddl 0 {vsup}
+VDD vdd 0 {vdd}
+VDDL vddl 0 {vdd}
 
 * select levels through kit inverters (drive high selects low)
-VHIGH drive_high 0 {vsup}
+VHIGH drive_high 0 {vdd}
 VLOW drive_low 0 0
 XINVOFF select_off drive_high vddl 0 sg13g2_inv_2
 XINVON select_on drive_low vddl 0 sg13g2_inv_2
