@@ -106,7 +106,7 @@ def read_log(bench, corner):
             for name, value in pairs:
                 outcome["figures"][name] = float(value) if re.fullmatch(NUMBER, value) else math.nan
         elif match := re.match(r"row (\w+), ([\w ]+): (.*)", line):
-            value = re.match(rf"({NUMBER})(?=\s|$)", match[3])
+            value = None if match[2].startswith("not") else re.match(rf"({NUMBER})(?=\s|$)", match[3])
             outcome["rows"][match[1]] = (match[2], float(value[1]) if value else None)
     if outcome["exit"] is None:
         outcome["faults"].append("run did not finish")
@@ -123,7 +123,7 @@ def cell(outcome, figure, row, judged):
     if value is None or math.isnan(value):
         return ("FAIL (no figure)" if outcome["faults"] else "FAIL (missing)"), False
     text = f"{value:.4g}"
-    if not judged or status == "met":
+    if not judged or status.startswith("met"):
         return text, True
     return f"{text} FAIL ({status})", False
 
