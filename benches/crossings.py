@@ -88,7 +88,7 @@ def run_one(bench, corner, head, lock):
 def read_log(bench, corner):
     """Figures, row verdicts and faults of one run, from signoff's own summary lines"""
     path = log_path(bench, corner)
-    outcome = {"commit": "", "exit": None, "figures": {}, "rows": {}, "faults": []}
+    outcome = {"commit": "", "exit": None, "seconds": None, "figures": {}, "rows": {}, "limits": {}, "faults": []}
     if not path.exists():
         outcome["faults"].append("not run")
         return outcome
@@ -96,8 +96,9 @@ def read_log(bench, corner):
     for line in path.read_text().splitlines():
         if match := re.match(r"# commit (\S+)", line):
             outcome["commit"] = match[1][:7] if re.fullmatch(r"[0-9a-f]{40}", match[1]) else match[1]
-        elif match := re.match(r"# exit (-?\d+)", line):
+        elif match := re.match(r"# exit (-?\d+)(?: after (\d+) s)?", line):
             outcome["exit"] = int(match[1])
+            outcome["seconds"] = int(match[2]) if match[2] else None
         elif match := re.match(rf"{re.escape(bench)} {re.escape(corner)}: (.*)", line):
             summary_seen = True
             pairs = re.findall(rf"(\w+)=({NUMBER}|none|nan)(?=, |$| and )", match[1])
@@ -108,6 +109,8 @@ def read_log(bench, corner):
         elif match := re.match(r"row (\w+), ([\w ]+): (.*)", line):
             value = None if match[2].startswith("not") else re.match(rf"({NUMBER})(?=\s|$)", match[3])
             outcome["rows"][match[1]] = (match[2], float(value[1]) if value else None)
+            if limit := re.match(rf"{NUMBER} ?(\S*) \((at [^)]*)\)", match[3]):
+                outcome["limits"][match[1]] = f"{limit[2]} {limit[1]}".strip()
     if outcome["exit"] is None:
         outcome["faults"].append("run did not finish")
     if not summary_seen:
@@ -166,7 +169,8 @@ def write_page(head, corners):
         for owner, bench, figure, row, judged in FIGURES:
             if owner != block:
                 continue
-            lines += [f"   * - {bench}.{figure}", f"     - {row if judged else 'reported'}"]
+            limits = [outcome["limits"][row] for (name, _), outcome in outcomes.items() if name == bench and row in outcome["limits"]]
+            lines += [f"   * - {bench}.{figure}", f"     - {row}, {limits[0]}" if judged and limits else f"     - {row if judged else 'reported'}"]
             for corner in corners:
                 text, good = cell(outcomes[bench, corner], figure, row, judged)
                 lines.append(f"     - {text}")
@@ -184,6 +188,15 @@ def write_page(head, corners):
     for bench, corner, outcome in broken:
         reason = "; ".join(outcome["faults"]) or f"signoff sim exited {outcome['exit']}"
         lines.append(f"- {bench} at {corner}: {reason}")
+    lines.append("")
+
+    # List every run with its commit
+    lines += ["Runs", "----", "", ".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Crossing",
+              "     - Commit", "     - Exit", "     - Wall time"]
+    for (bench, corner), outcome in outcomes.items():
+        seconds = f"{outcome['seconds']} s" if outcome["seconds"] is not None else "not logged"
+        exit_code = "not run" if outcome["exit"] is None else str(outcome["exit"])
+        lines += [f"   * - {bench}", f"     - {corner}", f"     - {outcome['commit'] or 'none'}", f"     - {exit_code}", f"     - {seconds}"]
     lines.append("")
     PAGE.write_text("\n".join(lines))
     print(f"crossings: wrote {PAGE.relative_to(ROOT)}, {len(failures)} failed figures, {len(broken)} failed runs", flush=True)
