@@ -64,6 +64,8 @@ make test    # the measurement and controller tests
 
 `signoff run signoff/cabhold.toml` runs every row at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. CI (`.ci/run`) builds everything from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test`.
 
+`make crossings` runs each block's shortest bench at the crossings of the ranges that the three corners leave out (benches/crossings.toml, outside CI, about 40 minutes with two runs at a time) and writes doc/crossings.rst.
+
 ## Ports
 
 | Port | Direction | Level | Function |
@@ -91,4 +93,4 @@ make test    # the measurement and controller tests
 | cabhold/ | measurements (spectrum, pedestal, stress scan, settling) and the netlist converter |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest suites, the controller's Icarus bench and the planted faults |
-| doc/ | the design review, run times and design notes |
+| doc/ | the design review, run times, the crossings page and design notes |
