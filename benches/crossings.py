@@ -141,6 +141,8 @@ def read_log(bench, corner):
 
 def cell(outcome, figure, row, judged):
     """One table entry; anything that is not a figure with its verdict is marked as a failure"""
+    if outcome["exit"] is None:
+        return "FAIL (" + "; ".join(outcome["faults"]) + ")", False
     status, value = outcome["rows"].get(row, ("not judged", None))
     if value is None:
         value = outcome["figures"].get(figure)
@@ -222,11 +224,13 @@ def write_page(head, corners):
     lines += ["Failures", "--------", ""]
     if not failures and not broken:
         lines += ["Every bench ran and met its rows at every crossing.", ""]
+    crashed = {(bench, corner) for bench, corner, outcome in broken if outcome["faults"]}
     for block, bench, figure, corner, text in failures:
-        lines.append(f"- {block}, {bench}.{figure} at {corner}: {text}")
+        if (bench, corner) not in crashed:
+            lines.append(f"- {block}, {bench}.{figure} at {corner}: {text}")
     for bench, corner, outcome in broken:
         reason = "; ".join(outcome["faults"]) or f"signoff sim exited {outcome['exit']}"
-        lines.append(f"- {bench} at {corner}: {reason}")
+        lines.append(f"- {bench} at {corner}, no figure: {reason}")
     lines.append("")
 
     # List every run with its commit
