@@ -26,15 +26,13 @@ Vsamp samp_src 0 pwl(0 0 126n 0 126.1n {vdd} 176n {vdd} 176.1n 0)
 Xclk clk clk_n vio 0 sg13g2_inv_2
 Xsamp samp_en samp_src vio 0 sg13g2_inv_2
 
-Xdut clk samp_en trk trkb zdn dis disb gndp dbl dblb stp VDD 0 cabhold_clkgen
+Xdut clk samp_en trk trkb dis gndp dbl dblb stp VDD 0 cabhold_clkgen
 
 * Load every phase with 30 fF
 * This is the two sides' gates and the wire to the core.
 XCtrk trk 0 cap_cmim w=4.42u l=4.42u
 XCtrkb trkb 0 cap_cmim w=4.42u l=4.42u
-XCzdn zdn 0 cap_cmim w=4.42u l=4.42u
 XCdis dis 0 cap_cmim w=4.42u l=4.42u
-XCdisb disb 0 cap_cmim w=4.42u l=4.42u
 XCgndp gndp 0 cap_cmim w=4.42u l=4.42u
 XCdbl dbl 0 cap_cmim w=4.42u l=4.42u
 XCdblb dblb 0 cap_cmim w=4.42u l=4.42u
@@ -42,7 +40,8 @@ XCstp stp 0 cap_cmim w=4.42u l=4.42u
 
 .control
 set num_threads=1
-save v(clk) v(vio) v(trk) v(trkb) v(zdn) v(dis) v(disb) v(gndp) v(dbl) v(dblb) v(stp) i(Vdd)
+save v(clk) v(vio) v(trk) v(trkb) v(dis) v(gndp) v(dbl) v(dblb) v(stp) i(Vdd)
+save v(xdut.t1_s) v(xdut.t1_m) v(xdut.t1_u) v(xdut.t2_s) v(xdut.t2_m) v(xdut.t2_u) v(xdut.t3_s) v(xdut.t3_m) v(xdut.t3_u) v(xdut.t4_s) v(xdut.t4_m) v(xdut.t4_u) v(xdut.t5_s) v(xdut.t5_m) v(xdut.t5_u) v(xdut.t6_s) v(xdut.t6_m) v(xdut.t6_u) v(xdut.t7_s) v(xdut.t7_m) v(xdut.t7_u) v(xdut.gndp_x) v(xdut.dbl_x) v(xdut.stp_x) v(xdut.dis_x) v(xdut.trkb_x)
 echo "cabhold_clkgen_tb: transient, 4 periods"
 tran 5p 230n
 meas tran vdd find v(vio) at=10n
@@ -52,9 +51,7 @@ let half = 0.5 * vdd
 echo "cabhold_clkgen_tb: hold edge"
 meas tran hold_trk trig v(clk) val=half td=70n fall=1 targ v(trk) val=half td=70n fall=1
 meas tran hold_trkb trig v(clk) val=half td=70n fall=1 targ v(trkb) val=half td=70n rise=1
-meas tran hold_zdn trig v(clk) val=half td=70n fall=1 targ v(zdn) val=half td=70n rise=1
 meas tran hold_dis trig v(clk) val=half td=70n fall=1 targ v(dis) val=half td=70n rise=1
-meas tran hold_disb trig v(clk) val=half td=70n fall=1 targ v(disb) val=half td=70n fall=1
 meas tran hold_gndp trig v(clk) val=half td=70n fall=1 targ v(gndp) val=half td=70n rise=1
 meas tran hold_dbl trig v(clk) val=half td=70n fall=1 targ v(dbl) val=half td=70n rise=1
 meas tran hold_dblb trig v(clk) val=half td=70n fall=1 targ v(dblb) val=half td=70n fall=1
@@ -67,8 +64,6 @@ meas tran track_dbl trig v(clk) val=half td=95n rise=1 targ v(dbl) val=half td=9
 meas tran track_dblb trig v(clk) val=half td=95n rise=1 targ v(dblb) val=half td=95n rise=1
 meas tran track_gndp trig v(clk) val=half td=95n rise=1 targ v(gndp) val=half td=95n fall=1
 meas tran track_dis trig v(clk) val=half td=95n rise=1 targ v(dis) val=half td=95n fall=1
-meas tran track_disb trig v(clk) val=half td=95n rise=1 targ v(disb) val=half td=95n rise=1
-meas tran track_zdn trig v(clk) val=half td=95n rise=1 targ v(zdn) val=half td=95n fall=1
 meas tran track_trk trig v(clk) val=half td=95n rise=1 targ v(trk) val=half td=95n rise=1
 meas tran track_trkb trig v(clk) val=half td=95n rise=1 targ v(trkb) val=half td=95n fall=1
 
@@ -91,11 +86,25 @@ meas tran supply_current avg i(Vdd) from=75n to=125n
 let power_uw = -supply_current * vdd * 1e6
 
 * Check the edge order
-let hold_order = (hold_trkb lt hold_zdn) and (hold_zdn lt hold_dis) and (hold_dis lt hold_gndp) and (hold_gndp lt hold_dbl) and (hold_dbl lt hold_stp)
-let track_order = (track_stp lt track_dbl) and (track_dbl lt track_gndp) and (track_gndp lt track_dis) and (track_gndp lt track_zdn) and (track_dis lt track_trk) and (track_zdn lt track_trk)
+let hold_order = (hold_trkb lt hold_dis) * (hold_dis lt hold_gndp) * (hold_gndp lt hold_dbl) * (hold_dbl lt hold_stp)
+let track_order = (track_stp lt track_dbl) * (track_dbl lt track_gndp) * (track_gndp lt track_dis) * (track_dis lt track_trk)
+
+* Excursion of the internal nodes beyond the rails
+let excursion = 0
+foreach node t1_s t1_m t1_u t2_s t2_m t2_u t3_s t3_m t3_u t4_s t4_m t4_u t5_s t5_m t5_u t6_s t6_m t6_u t7_s t7_m t7_u gndp_x dbl_x stp_x dis_x trkb_x
+  meas tran node_high max v(xdut.$node) from=20n
+  meas tran node_low min v(xdut.$node) from=20n
+  if node_high - vdd > excursion
+    let excursion = node_high - vdd
+  end
+  if -node_low > excursion
+    let excursion = -node_low
+  end
+end
+let excursion_mv = excursion * 1000
 
 * Print the figures
-foreach name hold_trk hold_trkb hold_zdn hold_dis hold_disb hold_gndp hold_dbl hold_dblb hold_stp track_stp track_dbl track_dblb track_gndp track_dis track_disb track_zdn track_trk track_trkb
+foreach name hold_trk hold_trkb hold_dis hold_gndp hold_dbl hold_dblb hold_stp track_stp track_dbl track_dblb track_gndp track_dis track_trk track_trkb
   let value = $name * 1e9
   echo "$name = $&value"
 end
@@ -109,6 +118,7 @@ echo "hold_order_ok = $&hold_order"
 echo "track_order_ok = $&track_order"
 echo "skip_ok = $&skip_ok"
 echo "power_uw = $&power_uw"
+echo "excursion_mv = $&excursion_mv"
 .endc
 
 .end
