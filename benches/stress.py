@@ -2,6 +2,8 @@
 """Largest terminal voltage of every sg13_lv device of the IP"""
 import os
 import re
+import resource
+import shutil
 import sys
 from pathlib import Path
 
@@ -10,7 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from cabhold import bench, stress  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-RUNS = ("stress_track", "stress_hold", "stress_read")
+RUNS = ("stress_track", "stress_hold", "stress_read", "stress_ctrl")
 WATCHED = {
     "mc_vgs_max": (r"\.xmc$", "gs"),
     "ms_vgs_max": (r"\.xms$", "gs"),
@@ -18,9 +20,15 @@ WATCHED = {
     "mp_vds_max": (r"\.xmp$", "ds"),
 }
 
+# The co-simulated controller's pin buffers stand in for its input and output gates. They drive
+# only a bridge, so their edges ring past the rails; the controller's own run scans the real cells.
+STAND_INS = re.compile(r"^xdut\.x(in|out)\w+\.")
+COSIM_MODEL = re.compile(r'sim_args=\["\$ROOT/([^"]+)"\]')
+COSIM_FAILURES = ("Unable to open input file", "mismatched XSPICE/co-simulator")
+
 
 def instance_lines(body):
-    return [line for line in stress.logical_lines(body) if line.startswith("xdut ")]
+    return [line for line in stress.logical_lines(body) if re.match(r"xdut\w*\s", line)]
 
 
 def circuit_text(settings):
@@ -34,6 +42,22 @@ def circuit_text(settings):
     return "\n".join(texts)
 
 
+def local_top(folder):
+    """The top level with the controller's compiled logic copied beside the run
+
+    ngspice lower-cases the model line, so the logic is given by a short relative name.
+    """
+    top = (bench.ROOT / "spice" / "cabhold.spice").read_text()
+    for built in set(COSIM_MODEL.findall(top)):
+        source = bench.ROOT / built
+        if not source.is_file():
+            raise bench.BenchError(f"missing {source}; run make first")
+        shutil.copyfile(source, Path(folder) / "cosim.vvp")
+    path = Path(folder) / "cabhold_top.spice"
+    path.write_text(COSIM_MODEL.sub('sim_args=["./cosim.vvp"]', top))
+    return path
+
+
 def pair_peak(devices, results, pattern, label):
     chosen = [device for device in devices if re.search(pattern, device[0])]
     peaks = []
@@ -45,23 +69,48 @@ def pair_peak(devices, results, pattern, label):
     return max(peaks) if peaks else None
 
 
+def scan(settings, subcircuits, run, top):
+    """Run one deck and return its devices and each node pair's peak"""
+    body = (HERE / f"{run}.sp").read_text()
+    devices = [device for device in stress.flatten(subcircuits, instance_lines(body))
+               if not STAND_INS.match(device[0])]
+    pairs = stress.node_pairs(devices)
+    print(f"stress: {run}, {len(devices)} devices, {len(pairs)} node pairs", file=sys.stderr, flush=True)
+    control = "run\n" + "\n".join(stress.measure_lines(pairs))
+    text = bench.deck(f"cabhold stress {run}", settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], body, control)
+    text = text.replace(f".include {bench.ROOT / 'spice' / 'cabhold.spice'}", f".include {top}")
+    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    output = bench.run_ngspice(text, settings["SIGNOFF_DIR"], run)
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
+    for failure in COSIM_FAILURES:
+        if failure in output:
+            raise bench.BenchError(f"{run}: the co-simulated controller did not load ({failure})")
+    results = stress.read_measures(output, pairs)
+    value, path, model, label, time = stress.worst(devices, results)
+    print(f"stress: {run} worst {path} v{label} = {value:.4f} V at {time * 1e9:.3f} ns, "
+          f"{seconds:.0f} s of CPU", file=sys.stderr, flush=True)
+    return devices, results
+
+
 def main():
+    runs = sys.argv[1:] or RUNS
     settings = bench.environment()
     subcircuits = stress.read_subcircuits(circuit_text(settings))
+    top = local_top(settings["SIGNOFF_DIR"])
+
+    # scan every run, keeping each device's worst
+    devices = {}
     combined = {}
-    devices = None
-    for run in RUNS:
-        body = (HERE / f"{run}.sp").read_text()
-        devices = stress.flatten(subcircuits, instance_lines(body))
-        pairs = stress.node_pairs(devices)
-        print(f"stress: {run}, {len(devices)} devices, {len(pairs)} node pairs", file=sys.stderr, flush=True)
-        control = "run\n" + "\n".join(stress.measure_lines(pairs))
-        text = bench.deck(f"cabhold stress {run}", settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], body, control)
-        output = bench.run_ngspice(text, settings["SIGNOFF_DIR"], run)
-        for pair, (value, time) in stress.read_measures(output, pairs).items():
+    for run in runs:
+        found, results = scan(settings, subcircuits, run, top)
+        for device in found:
+            devices.setdefault(device[0], device)
+        for pair, (value, time) in results.items():
             if pair not in combined or value > combined[pair][0]:
                 combined[pair] = (value, time)
+    devices = list(devices.values())
 
+    # report the worst devices and the watched pairs
     value, path, model, label, time = stress.worst(devices, combined)
     print(f"stress: worst {path} ({model}) v{label} = {value:.4f} V at {time * 1e9:.3f} ns", file=sys.stderr)
     ranked = sorted(

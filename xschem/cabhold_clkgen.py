@@ -8,31 +8,30 @@
 import sys
 
 # Delay line segments, tap to tap
-# Each segment is two inverting stages whose long-channel devices set the delay,
-# each followed by a minimum restoring inverter. Long channels are used because
-# their delay spreads far less from ss_cold to ff_hot than that of minimum gates.
-# side is the cap_cmim side in um loading each slow node (0 for none), the one
-# number that sets the gap.
-STAGES = {
-    # kind: NMOS width, PMOS width, channel length (um)
-    "short": (0.3, 0.7, 0.2),
-    "long": (0.3, 1.2, 0.5),
-}
+# Each segment is two inverting stages of minimum-length drivers loaded by a MIM
+# cap, each followed by a restoring inverter. The drivers are 0.13 um because the
+# gate-drain cap of a long-channel driver kicked its own output 0.2 V past the rails
+# when its input switched (doc/notes/clkgen-slow-stage-overshoot.md). side is the
+# cap_cmim side in um loading each slow node, the one number that sets the gap.
+DRIVER = (0.3, 0.6, 0.13)  # NMOS width, PMOS width, channel length (um)
+RESTORE_LOAD = 1.3  # cap_cmim side on each restoring inverter output and tap (um)
 
 SEGMENTS = [
-    # tap, kind, side, tt delay, gaps it sets
-    ("t1", "short", 0.0, "0.2 ns", "trk to dbl in hold, stp to dbl in track"),
-    ("t2", "short", 0.0, "0.2 ns", "trk to dis in hold, dbl to gndp in track"),
-    ("t3", "short", 0.0, "0.2 ns", "gndp to dis in track"),
-    ("t4", "short", 0.0, "0.2 ns", "dis to trk in track"),
-    ("t5", "long", 1.3, "0.45 ns", "part of dis to gndp in hold"),
-    ("t6", "long", 1.15, "0.5 ns", "gndp to dbl in hold"),
-    ("t7", "long", 3.8, "1.0 ns", "dbl to stp in hold"),
+    # tap, side, tt delay, gaps it sets
+    ("t1", 1.15, "0.25 ns", "trk to dbl in hold, stp to dbl in track"),
+    ("t2", 1.15, "0.25 ns", "trk to dis in hold, dbl to gndp in track"),
+    ("t3", 1.15, "0.25 ns", "gndp to dis in track"),
+    ("t4", 1.15, "0.25 ns", "dis to trk in track"),
+    ("t5", 1.15, "0.25 ns", "part of dis to gndp in hold"),
+    ("t6", 4.0, "0.65 ns", "gndp to dbl in hold"),
+    ("t7", 6.5, "1.2 ns", "dbl to stp in hold"),
 ]
 
 # Phase gates
 # An AND of two taps rises at the later tap and falls at the earlier one, an OR
-# the reverse. The tap h is high in hold.
+# the reverse. The tap h is high in hold. In a NAND the early tap drives the lower
+# NMOS, so the series node is still tied to the output when that tap falls and is
+# never left floating to be pulled below ground.
 PHASES = [
     # gate, early tap, late tap, true output, complement output
     ("nor", "h", "t4", "trkb", "trk"),
@@ -148,27 +147,29 @@ def draw():
 
     # Delay line
     previous = "h"
-    for index, (tap, kind, side, delay, gap) in enumerate(SEGMENTS):
+    for index, (tap, side, delay, gap) in enumerate(SEGMENTS):
         sheet.column(600 + 600 * (index // 2))
         if index % 2:
             sheet.y = 1400
         middle = f"{tap}_m"
         slow = f"{tap}_s"
         slow_two = f"{tap}_u"
-        width_n, width_p, length = STAGES[kind]
+        width_n, width_p, length = DRIVER
         note = f"L={length}u sets a {delay} segment ({gap})"
         balance = f"L={length}u, {width_p}u balances the NMOS edge"
         restore = "restoring inverter, minimum size"
         sheet.mos("pmos", f"MP{tap}a", slow, previous, "VDD", width_p, length, balance)
         sheet.mos("nmos", f"MN{tap}a", slow, previous, "VSS", width_n, length, note)
         inverter(sheet, f"{tap}b", slow, middle, 0.3, 0.5, restore)
+        sheet.cmim(f"C{tap}b", middle, "VSS", RESTORE_LOAD, "damps the kick of the next driver's gate")
         sheet.mos("pmos", f"MP{tap}c", slow_two, middle, "VDD", width_p, length, balance)
         sheet.mos("nmos", f"MN{tap}c", slow_two, middle, "VSS", width_n, length, note)
-        inverter(sheet, f"{tap}d", slow_two, tap, 0.3, 0.5, restore)
+        inverter(sheet, f"{tap}d", slow_two, tap, 0.6, 1.0, "tap driver, holds the tap against the phase gate's output edge")
         if side:
             cap_note = f"side {side} um sets the {delay} gap, {gap}"
             sheet.cmim(f"C{tap}a", slow, "VSS", side, cap_note)
             sheet.cmim(f"C{tap}c", slow_two, "VSS", side, cap_note)
+        sheet.cmim(f"C{tap}d", tap, "VSS", RESTORE_LOAD, "steadies the tap against the phase gate's output edge")
         sheet.cpara(f"CP{tap}", tap, 2, "estimated wire load, tap to phase gate")
         previous = tap
 
@@ -180,7 +181,7 @@ def draw():
         node = f"{true}_g"
         comment = f"{gate.upper()} of {early} and {late}, drives the {true} driver"
         if gate == "nand":
-            nand(sheet, true, early, late, node, 1.2, 1.0, comment)
+            nand(sheet, true, late, early, node, 1.2, 1.0, comment)
         else:
             nor(sheet, true, early, late, node, 0.6, 2.0, comment)
         driver = "output driver, 30 fF in 50 to 100 ps"

@@ -25,8 +25,8 @@ s.mos("nmos", "MS", 0, -300, "vin", "g", "hold", "VSS", "10u", "0.13u", ng=2,
       note="switch, width set by droop at ff_hot (leakage under 1 nA); Ron near 100 ohm at ss_cold")
 s.mos("nmos", "MB", 0, -150, "vin", "w", "b", "VSS", "1u", "0.13u",
       note="bottom plate to vin, gated by the floating latch so it opens before the gate falls")
-s.mos("nmos", "MG", 0, 0, "b", "gndp", "VSS", "VSS", "2u", "0.13u",
-      note="grounds the bottom plate after cut-off, so the top plate drops to k*VDD before g passes t - 1.35 V")
+s.mos("nmos", "MG", 0, 0, "b", "gndp", "VSS", "VSS", "0.5u", "0.13u",
+      note="grounds the bottom plate after cut-off over about 0.4 ns, slow enough for the floating latch to follow t")
 
 # boost capacitor
 s.cap("CB", 300, -300, "t", "b", "20u", "20u",
@@ -41,8 +41,10 @@ s.text(560, -420, "Floating latch: its rails are t and b, so no device sees more
 s.text(560, -390, "trk and trkb kick it through CKW and CKP on both clock edges, setting its state every cycle.", 0.25)
 s.mos("nmos", "MLPN", 600, -300, "p", "w", "b", "VSS", "0.5u", "0.13u",
       note="holds p at b while the bottom plate rises to vin")
-s.mos("pmos", "MLPP", 600, -180, "p", "w", "t", "t", "0.3u", "0.13u")
-s.mos("nmos", "MLWN", 900, -300, "w", "p", "b", "VSS", "0.3u", "0.13u")
+s.mos("pmos", "MLPP", 600, -180, "p", "w", "t", "t", "0.6u", "0.13u",
+      note="pulls p down with t when the bottom plate is grounded")
+s.mos("nmos", "MLWN", 900, -300, "w", "p", "b", "VSS", "0.5u", "0.13u",
+      note="pulls w down with b; wider than this, the kicks no longer flip the latch at tt")
 s.mos("pmos", "MLWP", 900, -180, "w", "p", "t", "t", "0.5u", "0.13u",
       note="holds w, the gate of MB, at t in track")
 s.cap("CKW", 600, -40, "w", "trk", "3u", "3u", note="14 fF kick, near twice the load on w")
