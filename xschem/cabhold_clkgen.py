@@ -41,6 +41,11 @@ PHASES = [
     ("nand", "h", "t7", "stp", None),
 ]
 
+# The latch kick caps and the doubler caps of the core couple their own edges back
+# into these phases, which pushed them 0.1 V past the rails with the 1.6 um drivers.
+STIFF_PHASES = ("trkb", "dbl")
+STIFF_DRIVER = (2.4, 4.8)
+
 PORTS = [("clk", "ipin"), ("samp_en", "ipin"), ("trk", "opin"), ("trkb", "opin"),
          ("dis", "opin"), ("gndp", "opin"),
          ("dbl", "opin"), ("dblb", "opin"), ("stp", "opin"), ("VDD", "iopin"),
@@ -141,7 +146,9 @@ def draw():
 
     # Hold signal
     sheet.column(0)
-    nand(sheet, "h", "clk", "samp_en", "h", 1.0, 1.0,
+    # The controller moves samp_en just after clk falls, so clk drives the lower NMOS and
+    # the series node is still tied to h when samp_en falls.
+    nand(sheet, "h", "samp_en", "clk", "h", 1.0, 1.0,
          "hold input gate, drives the line and two phase gates")
     sheet.cpara("CPh", "h", 3, "estimated wire load, hold line")
 
@@ -185,12 +192,13 @@ def draw():
         else:
             nor(sheet, true, early, late, node, 0.6, 2.0, comment)
         driver = "output driver, 30 fF in 50 to 100 ps"
-        inverter(sheet, f"{true}o", node, true, 1.6, 3.2, driver)
+        width_n, width_p = STIFF_DRIVER if true in STIFF_PHASES else (1.6, 3.2)
+        inverter(sheet, f"{true}o", node, true, width_n, width_p, driver)
         if complement:
             before = f"{complement}_g"
             inverter(sheet, f"{complement}i", node, before, 0.8, 1.6,
                      "predriver of the complement, half the driver to limit skew")
-            inverter(sheet, f"{complement}o", before, complement, 1.6, 3.2, driver)
+            inverter(sheet, f"{complement}o", before, complement, width_n, width_p, driver)
 
     return "\n".join(lines + sheet.lines) + "\n"
 

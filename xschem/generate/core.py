@@ -116,6 +116,9 @@ nand2(s, "SP", 300, -500, "stp", "trim4_b", "stp_pb")
 inverter(s, "SPI", 600, -500, "stp_pb", "stp_p")
 nand2(s, "SN", 900, -500, "stp", "trim4", "stp_nb")
 inverter(s, "SNI", 1200, -500, "stp_nb", "stp_n")
+s.cap("CSPB", 600, -650, "stp_pb", "VSS", "1.3u", "1.3u",
+      note="damps the kick of stp's edge through the NAND, which put 0.1 V past VDD at ss_cold")
+s.cap("CSNB", 1200, -650, "stp_nb", "VSS", "1.3u", "1.3u")
 
 # groups, drivers and units
 x_unit = 0
