@@ -18,12 +18,12 @@ RESTORE_LOAD = 1.3  # cap_cmim side on each restoring inverter output and tap (u
 
 SEGMENTS = [
     # tap, side, tt delay, gaps it sets
-    ("t1", 1.15, "0.25 ns", "trk to dbl in hold, stp to dbl in track"),
-    ("t2", 1.15, "0.25 ns", "trk to dis in hold, dbl to gndp in track"),
-    ("t3", 1.15, "0.25 ns", "gndp to dis in track"),
-    ("t4", 1.15, "0.25 ns", "dis to trk in track"),
-    ("t5", 1.15, "0.25 ns", "part of dis to gndp in hold"),
-    ("t6", 4.0, "0.65 ns", "gndp to dbl in hold"),
+    ("t1", 1.15, "0.3 ns", "trk to dis in hold, stp to dbl in track"),
+    ("t2", 1.15, "0.3 ns", "part of dis to gndp in hold, dbl to gndp in track"),
+    ("t3", 1.15, "0.3 ns", "part of dis to gndp in hold, gndp to dis in track"),
+    ("t4", 1.15, "0.3 ns", "part of dis to gndp in hold, dis to trk in track"),
+    ("t5", 1.15, "0.3 ns", "part of gndp to dbl in hold"),
+    ("t6", 4.0, "0.65 ns", "part of gndp to dbl in hold"),
     ("t7", 6.5, "1.2 ns", "dbl to stp in hold"),
 ]
 
@@ -35,8 +35,8 @@ SEGMENTS = [
 PHASES = [
     # gate, early tap, late tap, true output, complement output
     ("nor", "h", "t4", "trkb", "trk"),
-    ("nor", "t2", "t3", "dis", None),
-    ("nand", "t2", "t5", "gndp", None),
+    ("nor", "t1", "t3", "dis", None),
+    ("nand", "t2", "t4", "gndp", None),
     ("nand", "t1", "t6", "dbl", "dblb"),
     ("nand", "h", "t7", "stp", None),
 ]
