@@ -146,9 +146,10 @@ def draw():
 
     # Hold signal
     sheet.column(0)
-    # The controller moves samp_en just after clk falls, so clk drives the lower NMOS and
-    # the series node is still tied to h when samp_en falls.
-    nand(sheet, "h", "samp_en", "clk", "h", 1.0, 1.0,
+    # samp_en drives the lower NMOS. Its series node still floats once per test-mode hold,
+    # when samp_en falls while clk is low, but the other order floats it on every clock
+    # edge of the hold.
+    nand(sheet, "h", "clk", "samp_en", "h", 1.0, 1.0,
          "hold input gate, drives the line and two phase gates")
     sheet.cpara("CPh", "h", 3, "estimated wire load, hold line")
 
