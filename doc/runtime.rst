@@ -29,10 +29,14 @@ commit 7ebc60c, startup and trim used 2205860, and stress used 48a76e2.
      - normal mode
      - 6,630 ns
      - 1,085 s
-   * - stress
-     - normal mode (two runs) and whole IP (test read)
-     - 1,500 + 800 + 1,100 ns
-     - about 1,600 s
+   * - stress (commit 3231d00)
+     - normal mode (track, hold), co-simulated controller (read), controller alone
+     - 1,500 + 800 + 1,600 + 600 ns
+     - 84 + 32 + 179 + 222 s
+   * - stress_core (commit 3cc595f)
+     - core and clock generator
+     - 330 ns
+     - 21 s
    * - trim, two mismatch samples side by side
      - normal mode
      - 5 x 750 ns each

@@ -1,7 +1,38 @@
 # Overshoot of the slow delay stages
 
-The stress run at tt and 1.32 V found t6_u at 1.525 V and t5_u at 1.51 V, 0.2 V above VDD, and the same nodes 0.15 V below ground on the other edge. These are the outputs of the current-starved stages of the delay line (0.5 um long devices loaded by a small MIM cap). When the stage's input switches quickly, the gate-drain overlap of the slow driver couples about 15 % of the input step onto its output before the driver can respond. The driver's off NMOS then has 1.52 V from drain to source, and the next stage's gate sees the same.
+The stress run at tt and 1.32 V found t6_u at 1.525 V and t5_u at 1.51 V, 0.2 V above VDD, and the same nodes 0.15 V below ground on the other edge. At ss_cold every slow node of the delay line did the same (0.13 to 0.21 V past the rails, up to 1.534 V on a device, commit 0c1a5ab). These were the outputs of the current-starved stages (0.2 um and 0.5 um long drivers). When a stage's input switched, the gate-drain cap of the driver that was on, large in a long channel, coupled the input step onto the output before the driver could respond.
 
-The NAND that makes stp shows a smaller effect on its series node (stp_g to stp_x, 1.49 V), where the lower device's drain is pulled below ground when its gate falls.
+The NANDs that make gndp, dbl and stp showed a second effect. The later tap drove the lower NMOS, so on the track edge it fell while the upper device was already off, and the floating series node was pulled 0.2 V below ground (1.52 V from stp_g to stp_x).
 
-The overshoot is the ratio of the overlap cap to the node's total cap. For a fixed delay that ratio scales with the driver's channel length, so the fix to be tried is a 0.13 um driver with about four times the MIM load, which brings the overshoot near 50 mV. This has not been simulated yet, and the stress row stays in signoff/pending until it is.
+## Fix
+
+- Every delay driver is now 0.13 um long (0.3 um NMOS, 0.6 um PMOS), and each slow node carries a cap_cmim of 1.15 um (4 um on t6, 6.5 um on t7). For a fixed delay the kick scales with the square of the channel length.
+- Each restoring inverter output carries a 1.3 um cap_cmim, and each tap has a 0.6/1.0 um driver and a 1.3 um cap_cmim. A tap that drives the upper NMOS of a NAND is kicked by the NAND's output edge.
+- In each phase NAND the earlier tap drives the lower NMOS, so the series node is still tied to the output when that tap falls.
+- trk, trkb, dbl and dblb have 2.4/4.8 um drivers, because the latch kick caps and the doubler caps of the core couple their own edges back into them (0.1 V below ground on trk with 1.6/3.2 um).
+- dis is taken from t1 and gndp from t4, so the gate discharge starts at about the same time as before the rework (0.79 ns after clk at ss_cold and 1.08 V, against 0.99 ns).
+
+The excursion of the clock generator's internal nodes beyond the rails, printed by the block bench (benches/blocks/cabhold_clkgen_tb.sp), went from 218 mV to 56 mV at ss_cold and 1.32 V. The edge order holds at every corner:
+
+| Block bench, from the clk edge (ns) | tt, 1.2 V | ss_cold, 1.08 V | ss_cold, 1.32 V | ff_hot, 1.32 V |
+|---|---|---|---|---|
+| hold: trk falls | 0.31 | 0.48 | 0.30 | 0.22 |
+| hold: dis rises | 0.49 | 0.79 | 0.48 | 0.33 |
+| hold: gndp rises | 1.19 | 2.00 | 1.19 | 0.80 |
+| hold: dbl rises | 2.06 | 3.60 | 2.12 | 1.37 |
+| hold: stp rises | 3.26 | 5.94 | 3.45 | 2.12 |
+| track: stp falls | 0.22 | 0.34 | 0.21 | 0.16 |
+| track: dbl falls | 0.48 | 0.79 | 0.48 | 0.34 |
+| track: gndp falls | 0.68 | 1.12 | 0.67 | 0.47 |
+| track: dis falls | 0.89 | 1.49 | 0.89 | 0.61 |
+| track: trk rises | 1.21 | 2.03 | 1.21 | 0.83 |
+| track phase | 24.1 | 23.4 | 24.1 | 24.4 |
+| excursion (mV) | 50 | 56 | 56 | 58 |
+| power (uW) | 22.7 | 19.2 | 28.8 | 27.1 |
+
+These are from commit a975978. The track edge is about 0.3 ns later than before, so at ss_cold and 1.08 V the bench's skip check (next track within 2 ns of clk) fails by 30 ps, while the track phase stays above 22 ns.
+
+## Open: the hold gate in test mode
+
+The hold gate h = NAND(clk, samp_en) has the same floating series node, and no input order avoids it. With samp_en on the lower NMOS, h_x floats and is pulled below ground once per test-mode hold, when the controller lowers samp_en just after clk falls (1.586 V from h to h_x at ss_cold in stress_read, commit 3cc595f). With clk on the lower NMOS it floats on every falling clk edge of the hold instead (1.608 V, commit a975978), so samp_en stays on the lower device. A cap on h_x large enough to hold it would share its charge with h when the upper device turns on and glitch the hold line. The fix to be tried is to let samp_en change only while clk is high, for example through a latch in the clock generator that is transparent while clk is high.
+
