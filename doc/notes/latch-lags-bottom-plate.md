@@ -27,6 +27,7 @@ Largest stress on the four latch devices over the track, hold and read runs at 1
 
 | Corner | Peak | Device and pair | Run and time |
 |---|---|---|---|
+| tt | 1.356 V | MLPN drain to source (p to b) | stress_track, 831.2 ns |
 | ss_cold | 1.370 V | MLPN drain to source (p to b) | stress_track, 681.4 ns |
 | ff_hot | 1.332 V | MLPN gate to drain | stress_read, 1555.8 ns |
 

@@ -10,6 +10,7 @@ MP's hold-edge peak is gone. Its largest figure now comes about 1 ns after clk r
 
 | Corner | MP drain to source | Run and time |
 |---|---|---|
+| tt | 1.345 V | stress_read, 1555.8 ns, track edge |
 | ss_cold | 1.364 V | stress_read, 382.6 ns, during the ramp |
 | ss_cold | 1.344 V | stress_hold, 706.0 ns, track edge |
 | ff_hot | 1.344 V | stress_read, 1555.7 ns, track edge |
