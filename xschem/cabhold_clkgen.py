@@ -41,9 +41,10 @@ PHASES = [
     ("nand", "h", "t7", "stp", None),
 ]
 
-# The latch kick caps and the doubler caps of the core couple their own edges back
-# into these phases, which pushed them 0.1 V past the rails with the 1.6 um drivers.
-STIFF_PHASES = ("trkb", "dbl")
+# The latch kick caps of the core couple their own edges back into trk and trkb,
+# which pushed them 0.1 V past the rails with the 1.6 um drivers. dbl and dblb keep
+# 1.6 um drivers, because faster doubler edges left less boost on the switch gate.
+STIFF_PHASES = ("trkb",)
 STIFF_DRIVER = (2.4, 4.8)
 
 PORTS = [("clk", "ipin"), ("samp_en", "ipin"), ("trk", "opin"), ("trkb", "opin"),
