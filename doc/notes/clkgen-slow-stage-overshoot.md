@@ -9,28 +9,28 @@ The NANDs that make gndp, dbl and stp showed a second effect. The later tap drov
 - Every delay driver is now 0.13 um long (0.3 um NMOS, 0.6 um PMOS), and each slow node carries a cap_cmim of 1.15 um (4 um on t6, 6.5 um on t7). For a fixed delay the kick scales with the square of the channel length.
 - Each restoring inverter output carries a 1.3 um cap_cmim, and each tap has a 0.6/1.0 um driver and a 1.3 um cap_cmim. A tap that drives the upper NMOS of a NAND is kicked by the NAND's output edge.
 - In each phase NAND the earlier tap drives the lower NMOS, so the series node is still tied to the output when that tap falls.
-- trk, trkb, dbl and dblb have 2.4/4.8 um drivers, because the latch kick caps and the doubler caps of the core couple their own edges back into them (0.1 V below ground on trk with 1.6/3.2 um).
+- trk and trkb have 2.4/4.8 um drivers, because the latch kick caps of the core couple their own edges back into them (0.1 V below ground on trk with 1.6/3.2 um). dbl and dblb keep 1.6/3.2 um drivers, because stiffer ones slowed the switch gate's rise (gate-rise-after-clkgen-rework.md), and the doubler caps still pull dblb about 0.09 V below ground after it falls.
 - dis is taken from t1 and gndp from t4, so the gate discharge starts at about the same time as before the rework (0.79 ns after clk at ss_cold and 1.08 V, against 0.99 ns).
 
-The excursion of the clock generator's internal nodes beyond the rails, printed by the block bench (benches/blocks/cabhold_clkgen_tb.sp), went from 218 mV to 56 mV at ss_cold and 1.32 V. The edge order holds at every corner:
+The excursion of the clock generator's internal nodes beyond the rails, printed by the block bench (benches/blocks/cabhold_clkgen_tb.sp), went from 218 mV to 60 mV at ss_cold and 1.32 V. The edge order holds at every corner:
 
 | Block bench, from the clk edge (ns) | tt, 1.2 V | ss_cold, 1.08 V | ss_cold, 1.32 V | ff_hot, 1.32 V |
 |---|---|---|---|---|
-| hold: trk falls | 0.31 | 0.48 | 0.30 | 0.22 |
-| hold: dis rises | 0.49 | 0.79 | 0.48 | 0.33 |
-| hold: gndp rises | 1.19 | 2.00 | 1.19 | 0.80 |
-| hold: dbl rises | 2.06 | 3.60 | 2.12 | 1.37 |
-| hold: stp rises | 3.26 | 5.94 | 3.45 | 2.12 |
-| track: stp falls | 0.22 | 0.34 | 0.21 | 0.16 |
-| track: dbl falls | 0.48 | 0.79 | 0.48 | 0.34 |
-| track: gndp falls | 0.68 | 1.12 | 0.67 | 0.47 |
-| track: dis falls | 0.89 | 1.49 | 0.89 | 0.61 |
-| track: trk rises | 1.21 | 2.03 | 1.21 | 0.83 |
+| hold: trk falls | 0.30 | 0.47 | 0.29 | 0.21 |
+| hold: dis rises | 0.48 | 0.78 | 0.47 | 0.33 |
+| hold: gndp rises | 1.18 | 1.99 | 1.18 | 0.79 |
+| hold: dbl rises | 2.05 | 3.59 | 2.11 | 1.36 |
+| hold: stp rises | 3.25 | 5.93 | 3.44 | 2.12 |
+| track: stp falls | 0.21 | 0.33 | 0.20 | 0.15 |
+| track: dbl falls | 0.47 | 0.78 | 0.47 | 0.33 |
+| track: gndp falls | 0.67 | 1.11 | 0.67 | 0.46 |
+| track: dis falls | 0.88 | 1.48 | 0.88 | 0.60 |
+| track: trk rises | 1.21 | 2.02 | 1.20 | 0.83 |
 | track phase | 24.1 | 23.4 | 24.1 | 24.4 |
-| excursion (mV) | 50 | 56 | 56 | 58 |
-| power (uW) | 22.7 | 19.2 | 28.8 | 27.1 |
+| excursion (mV) | 56 | 70 | 60 | 58 |
+| power (uW) | 22.2 | 18.8 | 28.2 | 26.4 |
 
-These are from commit a975978. The track edge is about 0.3 ns later than before, so at ss_cold and 1.08 V the bench's skip check (next track within 2 ns of clk) fails by 30 ps, while the track phase stays above 22 ns.
+These are from commit be57b3c. The track edge is about 0.3 ns later than before, so at ss_cold and 1.08 V the bench's skip check (next track within 2 ns of clk) fails by 30 ps, while the track phase stays above 22 ns.
 
 ## Open: the hold gate in test mode
 
