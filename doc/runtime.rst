@@ -29,10 +29,10 @@ commit 7ebc60c, startup and trim used 2205860, and stress used 48a76e2.
      - normal mode
      - 6,630 ns
      - 1,085 s
-   * - stress (commit 3231d00)
+   * - stress (commit be57b3c)
      - normal mode (track, hold), co-simulated controller (read), controller alone
      - 1,500 + 800 + 1,600 + 600 ns
-     - 84 + 32 + 179 + 222 s
+     - 84 + 30 + 179 + 230 s
    * - stress_core (commit 3cc595f)
      - core and clock generator
      - 330 ns
