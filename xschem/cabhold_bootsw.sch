@@ -32,7 +32,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -580 210 0 0 {name=MG
-w=2u
+w=0.5u
 l=0.13u
 ng=1
 model=sg13_lv_nmos
@@ -63,7 +63,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -90 0 0 {name=MLPP
-w=0.3u
+w=0.6u
 l=0.13u
 ng=1
 model=sg13_lv_pmos
@@ -71,7 +71,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 70 0 1 {name=MLWN
-w=0.3u
+w=0.5u
 l=0.13u
 ng=1
 model=sg13_lv_nmos
@@ -310,8 +310,8 @@ C {gnd.sym} -560 260 0 0 {name=l21 lab=VSS global=false}
 N -560 240 -560 260 {}
 N -600 210 -620 210 {}
 C {lab_pin.sym} -620 210 0 0 {name=l22 sig_type=std_logic lab=gndp}
-T {MG: grounds the bottom plate after cut-off, so the top plate
-drops to k*VDD before g passes t - 1.35 V} -520 280 0 0 0.25 0.25 {layer=8}
+T {MG: grounds the bottom plate after cut-off over about 0.4 ns,
+slow enough for the floating latch to follow t} -520 280 0 0 0.25 0.25 {layer=8}
 C {gnd.sym} -440 200 0 0 {name=l23 lab=VSS global=false}
 T {estimated wire load and
 MIM bottom-plate parasitic} -400 215 0 0 0.2 0.2 {layer=8}
@@ -365,6 +365,7 @@ C {lab_wire.sym} 300 10 0 0 {name=l30 sig_type=std_logic lab=w}
 T {Floating latch: its rails are t and b, so no device sees more than the boost voltage.
 trk and trkb kick it through CKW and CKP on both clock edges, setting its state every cycle.
 MLPN holds p at b while the bottom plate rises to vin. MLWP holds w, the gate of MB, at t in track.
+MLPP pulls p down with t, and MLWN w with b, when the bottom plate is grounded; wider, the kicks no longer flip the latch.
 CKW: 14 fF kick, near twice the load on w. CKP: 25 fF kick, near twice the load on p (MP gate).} 120 190 0 0 0.25 0.25 {layer=8}
 N 720 -560 720 -500 {}
 N 680 -470 660 -470 {}

@@ -46,6 +46,9 @@ def draw():
     inverter(sheet, "SPI", "stp_pb", "stp_p")
     nand(sheet, "SN", "stp", "trim4", "stp_nb")
     inverter(sheet, "SNI", "stp_nb", "stp_n")
+    sheet.cmim("CSPB", "stp_pb", "VSS", "1.3u",
+               "damps the kick of stp's edge through the NAND, which put 0.1 V past VDD at ss_cold")
+    sheet.cmim("CSNB", "stp_nb", "VSS", "1.3u")
 
     # Groups, drivers and units
     for index, (side, hold) in enumerate((("p", "holdp"), ("n", "holdn"))):
