@@ -149,9 +149,9 @@ Second round
        input but before the gate has fallen 1.35 V, so the top plate drops to about k VDD while the
        gate is still above 0.8 V. The bottom-plate switch is already open, so grounding cannot reach
        vin. The window is a slope times a delay, both set by NMOS current, so it tracks over corners.
-     - stress prints ``mp_vds_max``, held by the project's row ``stress_top_plate``: 1.33 V at tt
-       and ff_hot, but 1.428 V at ss_cold in the sign-off run on bb727c7, so this case is still open
-       and listed in signoff/pending.
+     - stress prints ``mp_vds_max``, held by the project's row ``stress_top_plate``. The peak moved
+       with the narrower switch's faster gate fall, and gndp now comes from an earlier tap
+       (doc/notes/top-plate-pmos-hold-edge.md); the figure is in the README's table.
    * - C4
      - A clock that starts after the supply leaves the boost capacitor partly charged, and the first
        doubler kicks put 1.4 to 1.8 V on the charge device.
@@ -160,8 +160,9 @@ Second round
        charge device's VGS while the boost capacitor is still empty. The stress bench ramps the supply
        with the clock parked high and, in a second run, parked low.
      - stress prints ``mc_vgs_max`` over both runs, held by the project's row ``stress_charge``
-       (at most 1.30 V, at ss_cold, in the sign-off run on bb727c7). The stress row still finds 2.07 V
-       from MC's gate to its drain just after the DC start of the test-read run, which is listed.
+       (at most 1.30 V, at ss_cold, in the sign-off run on bb727c7). The 2.07 V that the stress row
+       once found on MC came from the DC start of the test-read run; every stress run now starts from
+       a supply ramp (doc/notes/stress-dc-start.md).
 
 Third round
 -----------
@@ -194,9 +195,14 @@ specification with its cases worked by hand.
        cap empty, the floating latch as gndp grounds the bottom plate, the slow clkgen stages, two
        controller cells and the top-plate PMOS.
      - blocks stress
-     - Each cause fixed where it arises; every stress run starts from a supply ramp from 0 V
-       (doc/notes/ for each cause).
-     - stress and its project rows at every corner; the fault ``unguarded_discharge``.
+     - Every stress run starts from a supply ramp from 0 V, which removed the charge device's case
+       (a false start). The latch case is fixed by a slower bottom-plate ground and wider latch
+       pull-downs, the clkgen case by minimum-length delay drivers with MIM loads, and the top-plate
+       case by an earlier gndp. The controller cells' case is real in the kit's models (a NOR3's
+       series node floats past VDD on clock edges) and is not fixed, so stress stays open with the
+       hold gate's series node and the discharge node x (doc/notes/ for each cause).
+     - stress and its project rows at every corner; the fault ``unguarded_discharge`` on the
+       project's row ``stress_discharge`` (core and clkgen alone, four holds at 1.32 V).
    * - D3
      - The function errors were odd-order and grew with device speed (3.49 LSB at ff_hot), and sfdr
        missed at ff_hot (59.2 dB): the low-vin side turned off on a slower gate slope, after gndp, so

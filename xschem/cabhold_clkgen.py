@@ -23,7 +23,7 @@ SEGMENTS = [
     ("t1", 1.15, "0.3 ns", "trk to dis in hold, stp to dbl in track"),
     ("t2", 1.15, "0.3 ns", "part of dis to gndp in hold, dbl to gndp in track"),
     ("t3", 1.15, "0.3 ns", "part of dis to gndp in hold, gndp to dis in track"),
-    ("t4", 1.15, "0.3 ns", "part of dis to gndp in hold, dis to trk in track"),
+    ("t4", 1.15, "0.3 ns", "dis to trk in track"),
     ("t5", 1.15, "0.3 ns", "part of gndp to dbl in hold"),
     ("t6", 4.0, "0.65 ns", "part of gndp to dbl in hold"),
     ("t7", 6.5, "1.2 ns", "dbl to stp in hold"),
@@ -38,7 +38,7 @@ PHASES = [
     # gate, early tap, late tap, true output, complement output
     ("nor", "h", "t4", "trkb", "trk"),
     ("nor", "t1", "t3", "dis", None),
-    ("nand", "t2", "t4", "gndp", None),
+    ("nand", "t2", "t3", "gndp", None),
     ("nand", "t1", "t6", "dbl", "dblb"),
     ("nand", "h", "t7", "stp", None),
 ]
