@@ -244,5 +244,5 @@ specification with its cases worked by hand.
      - blocks the drawn core
      - Each sampling cap is sixteen 6.4 um cap_cmim instances (no m=), and the schematic rows were
        rerun with them.
-     - function at tt with the units against one square (0.164 and 0.165 LSB); every row in the whole
-       CI run.
+     - function at tt on the normal-mode top level, outside CI, with the units against one square
+       (0.164 and 0.165 LSB); every row in the whole CI run on 46a1306.

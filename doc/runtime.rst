@@ -160,8 +160,24 @@ Sum
 From the runs above, one run of each row at its corners costs about 3,700 s of CPU time for function,
 testpath, startup, droop, power and trim together (trim 1,610 s of it). Taking the first cut's
 ss_cold times below for every corner gives about 52,000 s for the same rows, most of it trim. The sfdr
-bench (about 1,085 s a corner, unchanged) and stress are not part of that sum. A whole ``signoff run``
-with the co-simulated controller has not been made yet.
+bench (about 1,085 s a corner, unchanged) and stress are not part of that sum.
+
+The stress bench runs four decks in series: the normal-mode track and hold runs, the test read with
+the co-simulated controller, and the controller alone as transistors. At ss_cold on commit be57b3c
+they took 84, 30, 179 and 230 s of CPU time, and stress_core (core and clock generator alone, the
+fault's bench) took 21 s on commit 3cc595f.
+
+Whole CI run
+------------
+
+.ci/run on a clean clone of commit 46a1306, with shared/ beside it, an empty HOME and ``CI=true``,
+took 1,234 s (21 minutes) from start to exit on eight cores, while a ``make crossings`` run with two
+ngspice runs at a time shared the machine. Of that, ``signoff run -j 8`` spent 1,211 s on the rows
+and 20 s on the planted fault (stress_core at each corner), and ``make test`` under a second. The
+stress decks in that run took 71 to 81 s (track), 28 to 29 s (hold), 150 to 167 s (read) and 205 to
+211 s (controller) of CPU time at each corner. sfdr (1,085 s at ss_cold on the first cut, its
+stimulus unchanged) is the one run over ten minutes and sets the length of the whole run. The run before it, on commit 588afcf, took
+1,276 s.
 
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
@@ -190,14 +206,10 @@ commit 7ebc60c, startup and trim used 2205860, and stress used 48a76e2.
      - normal mode
      - 6,630 ns
      - 1,085 s
-   * - stress (commit be57b3c)
-     - normal mode (track, hold), co-simulated controller (read), controller alone
-     - 1,500 + 800 + 1,600 + 600 ns
-     - 84 + 30 + 179 + 230 s
-   * - stress_core (commit 3cc595f)
-     - core and clock generator
-     - 330 ns
-     - 21 s
+   * - stress (first cut, commit 48a76e2)
+     - normal mode (two runs) and whole IP (test read)
+     - 1,500 + 800 + 1,100 ns
+     - about 1,600 s
    * - trim, two mismatch samples side by side
      - normal mode
      - 5 x 750 ns each
@@ -218,17 +230,6 @@ commit 7ebc60c, startup and trim used 2205860, and stress used 48a76e2.
 droop and power run at ff_hot and tt only. The droop run took 2,069 s of wall time at ff_hot and the
 power run 1,351 s at tt, each sharing the machine with seven other runs.
 
-First whole sign-off run
-~~~~~~~~~~~~~~~~~~~~~~~~
-
-The first whole ``signoff run`` with the planted fault, on eight cores (``-j 8``) from .ci/run on a
-clean clone of commit bb727c7, took 4,077 s (68 minutes) for its rows. It did not read the
-controller's netlist for the rows that run at every corner, so testpath, startup and function at
-ss_cold and ff_hot stopped at once with an error and are missing from that time. The fault stage then
-reran the stress bench at every corner under the patch, and the run was stopped 70 minutes in, once
-the configuration error was known, before the fault's verdict. From the CPU times above, the missing
-benches add about 270 CPU minutes, so the rows of a whole run on eight cores take about 100 minutes
-and the fault stage about 25 more, four times the 30-minute aim.
-
-A second whole run on commit 6092cba, with that error fixed, was started on a clean clone and had not
-finished when this page was written.
+The first whole ``signoff run``, on commit bb727c7 with the controller as transistors everywhere,
+took 4,077 s for the rows it could run and was stopped in its fault stage. The same rows at the first
+cut's CPU times come to about 100 minutes on eight cores, and the fault stage to about 25 more.

@@ -31,29 +31,32 @@ spice/cabhold.spice also holds two variants of the top level for the benches, wi
 
 ## Results
 
-Every figure below comes from the schematic, because no block is drawn yet. Rows marked CI come from the whole `signoff run` that .ci/run made on commit bb727c7. That run could not read the controller's netlist for the rows that run at every corner (testpath, startup and function away from tt), so those figures come from the benches of a second whole run on 6092cba or from `signoff sim signoff/cabhold.toml BENCH --corner CORNER` runs, at the commit named. The worst corner is given. signoff/pending holds every row that is not met.
+Every figure below comes from the schematic, because no block is drawn yet, and from one whole `signoff run`: the one that .ci/run made on a clean clone of commit 46a1306. The worst corner is given, with the other corners in brackets. signoff/pending holds every row that is not met, and every part that is not built.
 
-| Row | Limit | Worst figure | Corner | Status | Run |
-|---|---|---|---|---|---|
-| function_tt | at most 2 LSB | 0.64 LSB | tt | met | CI, bb727c7 |
-| function | at most 2 LSB | 3.49 LSB (0.64 at tt, 0.48 at ss_cold) | ff_hot | missed | function bench of the whole run on 6092cba |
-| sfdr | at least 62 dB | 59.2 dB (71.3 at tt, 93.8 at ss_cold) | ff_hot | missed | CI, bb727c7 |
-| stress | at most 1.4 V | 2.07 V | ss_cold, 1.32 V | missed | CI, bb727c7 |
-| stress_switch | at most 1.4 V | 1.245 V | ss_cold, 1.32 V | met | CI, bb727c7 |
-| stress_top_plate | at most 1.4 V | 1.428 V (1.33 at tt and ff_hot) | ss_cold, 1.32 V | missed | CI, bb727c7 |
-| stress_charge | at most 1.4 V | 1.300 V | ss_cold, 1.32 V | met | CI, bb727c7 |
-| pedestal_trimmed | at most 0.8 mV | 0.213 mV | ff_hot, seed 10 of 10 | met | CI, bb727c7 |
-| pedestal_pretrim | reported | 0.367 mV | over 30 seeds and corners | stretch | CI, bb727c7 |
-| trim_step | 0.3 to 0.5 mV | 0.403 to 0.408 mV | every corner | met | CI, bb727c7 |
-| droop | at most 2 mV | 0.60 mV (side P) | ff_hot | met | CI, bb727c7 |
-| testpath | at most 0.3 mV | 0.080 mV (0.072 at tt, 0.056 at ff_hot) | ss_cold | met | testpath at every corner on 84da870, controller co-simulated |
-| power | at most 200 uW | 21.7 uW | tt | met | CI, bb727c7 |
-| stability | at least 60 deg | 69.0 deg | ff_hot | met | CI, bb727c7 |
-| startup | at most 8 cycles | 1 cycle | every corner | met | startup at every corner on 84da870, controller co-simulated |
-| model_agreement, sfdr_nyquist | | not built | | pending | |
-| ctrl_bench, ctrl_reset, ctrl_route, ctrl_setup, ctrl_hold | | not built | | pending | |
+| Row | Limit | Worst figure | Corner | Status |
+|---|---|---|---|---|
+| function_tt | at most 2 LSB | 0.155 LSB | tt | met |
+| function | at most 2 LSB | 0.517 LSB (0.155 tt, 0.342 ss_cold) | ff_hot | met |
+| sfdr | at least 62 dB | 66.5 dB (87.4 tt, 75.8 ss_cold), set by HD3 | ff_hot | met |
+| stress | at most 1.4 V | 1.824 V (1.767 tt, 1.705 ff_hot), inside a controller NOR3 | ss_cold, 1.32 V | missed |
+| stress_switch | at most 1.4 V | 1.366 V (1.347 tt, 1.327 ff_hot) | ss_cold, 1.32 V | met |
+| stress_top_plate | at most 1.4 V | 1.347 V (1.346 tt, 1.345 ff_hot) | ss_cold, 1.32 V | met |
+| stress_charge | at most 1.4 V | 1.152 V | ss_cold, 1.32 V | met |
+| stress_discharge | at most 1.4 V | 1.340 V | ss_cold, 1.32 V | met |
+| pedestal_trimmed | at most 0.8 mV | 0.082 mV | ff_hot, seed 5 of 10 | met |
+| pedestal_pretrim | reported | 0.082 mV (0.064 tt, 0.054 ss_cold); every seed's code is 0 | ff_hot | stretch |
+| trim_step | 0.3 to 0.5 mV | 0.407 to 0.412 mV | every corner | met |
+| droop | at most 2 mV | 0.663 mV (side P) | ff_hot | met |
+| testpath | at most 0.3 mV | 0.087 mV (0.075 tt, 0.057 ff_hot) | ss_cold | met |
+| power | at most 200 uW | 25.6 uW | tt | met |
+| stability | at least 60 deg | 69.0 deg (73.1 tt, 74.7 ss_cold) | ff_hot | met |
+| startup | at most 8 cycles | 1 cycle | every corner | met |
+| model_agreement, sfdr_nyquist | | not built | | pending |
+| ctrl_bench, ctrl_reset, ctrl_route, ctrl_setup, ctrl_hold | | not built | | pending |
 
-The testpath and startup rows come from `signoff sim` runs of those benches on 84da870, where the controller runs as its gate-level netlist in Icarus (`cabhold_cosim`); the core is that of 48a76e2. doc/runtime.rst gives the other benches' figures with the co-simulated controller and the shorter trim and power runs.
+The planted fault unguarded_discharge was caught in the same run, by stress_discharge. The whole .ci/run took 1,234 s (21 minutes) on eight cores, while two runs of the crossings shared the machine (doc/runtime.rst).
+
+Outside CI, each block's shortest bench ran at the crossings of the ranges (doc/crossings.rst, `make crossings`), and a planted 2 mV pedestal asymmetry gave the pedestal's drift from tt to the other corners (doc/notes/pedestal-drift-asymmetry.md, run on commit b4caa41, before the switch was narrowed).
 
 ## Getting started
 
