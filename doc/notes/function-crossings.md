@@ -19,3 +19,7 @@ The gate of the P switch falls through 1.5 V at about the same time at both temp
 ## Fast transistors with slow passives, high supply, hot
 
 At ff with res, cap and hbt wcs, 1.32 V and 85 C the function bench gives 2.55 LSB. The error is antisymmetric and grows with the level (±0.74 LSB at ±0.4 V, ±2.55 LSB at ±0.8 V), a differential gain of -0.47 %. This is the gain spread already listed for ff_hot (3.49 LSB on an earlier commit), and it will move with whatever fixes that row.
+
+## After the narrower switch
+
+Both misses are gone on commit 46a1306, with the switch at 3.4 um and the boost cap at 17.9 um (fast-corner-linearity.md). The gate node carries less capacitance, so the same pull-down brings the gate below vin + VT well within 2 ns at ss, 1.08 V and 85 C, and the smaller channel charge removed the gain spread. `make crossings` on that commit gave 0.226 LSB at ss, 1.08 V, 85 C and 0.264 LSB at ff with wcs passives, 1.32 V, 85 C (doc/crossings.rst).
