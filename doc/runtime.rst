@@ -179,6 +179,9 @@ stress decks in that run took 71 to 81 s (track), 28 to 29 s (hold), 150 to 167 
 stimulus unchanged) is the one run over ten minutes and sets the length of the whole run. The run before it, on commit 588afcf, took
 1,276 s.
 
+The last .ci/run, on a clean clone of commit afce6e1 with nothing else running, took 999 s
+(17 minutes): 977 s for the rows and 19 s for the fault, with the same figures as on 46a1306.
+
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
 
