@@ -7,9 +7,11 @@ CELLS := cabhold_core cabhold_clkgen cabhold_testmux cabhold_testbuf
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists test check signoff tt crossings schematics clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-all: netlists ctrl
+.PHONY: all setup netlists layout test check signoff tt crossings schematics clean
+
+all: netlists ctrl layout
 
 # Python packages for the measurements and tests
 setup:
@@ -28,6 +30,15 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem --tcl 'set undo_type memory; set top_is_subckt 1' $*.sch
 	@grep -qi '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+# Drawn core. Magic runs in build/gds, which holds no .mag that it could load by mistake.
+layout: build/gds/cabhold_core.gds
+
+build/gds/cabhold_core.gds: layout/cabhold_core.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/cabhold_core.tcl < /dev/null
+	@test -s $@ || { echo "layout of cabhold_core was not written"; exit 1; }
 
 include mk/ctrl.mk
 
