@@ -299,9 +299,10 @@ proc switch_quad {} {
     }
 }
 
-# Sampling caps: 8 x 4 units in a checkerboard of P and N inside a ring of
-# dummies. Every column carries a TopMetal2 strap for each side, holdp on
-# its left and holdn on its right, down to the two TopMetal1 buses below.
+# Sampling caps: 8 x 4 units inside a ring of dummies. The columns run
+# P N N P N P P N, so both centroids sit at the array's centre and the
+# mirror image of every P column is an N column. Each column's TopMetal2
+# strap lies over its own units only, down to its side's TopMetal1 bus.
 proc sampling_array {y0} {
     set ::mirror 1
     set step 8.0
@@ -325,7 +326,7 @@ proc sampling_array {y0} {
             if {$dummy} {
                 set name CD_${c}_$r
             } else {
-                set side [expr {($c + $r) % 2 ? "n" : "p"}]
+                set side [string index "xpnnpnppnx" $c]
                 set name CS[string toupper $side]_$index($side)
                 incr index($side)
             }
@@ -333,8 +334,7 @@ proc sampling_array {y0} {
             if {$dummy} {
                 dummy_tie $c $r $xc $yc $columns $rows
             } else {
-                set xs [expr {$side eq "p" ? $xc - 2.0 : $xc + 2.0}]
-                pad via6 $xs $yc 1.9
+                pad via6 $xc $yc 1.9
             }
         }
     }
@@ -343,10 +343,9 @@ proc sampling_array {y0} {
     for {set c 1} {$c < $columns - 1} {incr c} {
         set xc [expr {($c - ($columns - 1) / 2.0) * $step}]
         set ytop [expr {$y0 + 3.8 + ($rows - 2) * $step + 1.0}]
-        rect metal7 [expr {$xc - 3.0}] [expr {$bus_p - 1.0}] [expr {$xc - 1.0}] $ytop
-        pad via6 [expr {$xc - 2.0}] $bus_p 1.9
-        rect metal7 [expr {$xc + 1.0}] [expr {$bus_n - 1.0}] [expr {$xc + 3.0}] $ytop
-        pad via6 [expr {$xc + 2.0}] $bus_n 1.9
+        set bus [expr {[string index "xpnnpnppnx" $c] eq "p" ? $bus_p : $bus_n}]
+        rect metal7 [expr {$xc - 1.5}] [expr {$bus - 1.0}] [expr {$xc + 1.5}] $ytop
+        pad via6 $xc $bus 1.9
     }
     set xbus [expr {-$xmin - $step + 1.0}]
     rect metal6 [expr {-$xbus}] [expr {$bus_p - 1.5}] $xbus [expr {$bus_p + 1.5}]
@@ -401,7 +400,7 @@ proc vss_riser {side x y_sheet} {
 # Main
 
 proc main {} {
-    set ::tracks(low) {g w b p x t d1 d2 dm holdp holdn vinp vinn VDD - VSS}
+    set ::tracks(low) {holdp holdn dm d2 d1 t x p b w g vinp vinn VDD - VSS}
     set ::tracks(high) {VDD w p d1 d2 dm gp gn t b gndp dis dbl dblb trk trkb}
     set ::pitch 0.7
     set ::sd_via -0.5
