@@ -186,21 +186,6 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 }
-C {sg13g2_pr/cap_cpara.sym} -380 -130 0 0 {name=CWT
-model=cparasitic
-C=8f
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} -440 170 0 0 {name=CWB
-model=cparasitic
-C=8f
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 300 -530 0 0 {name=CWG
-model=cparasitic
-C=3f
-spiceprefix=X
-}
 T {Bootstrapped switch, one side} -1260 -980 0 0 0.5 0.5 {layer=4}
 T {In track the floating latch closes MP and MB, so CB sits between vin and g and lifts the gate of MS to vin + k*VDD.
 In hold MK, MD and MDF pull g down, MG grounds b, and the doubler charges CB back to VDD through MC.} -1260 -930 0 0 0.25 0.25 {layer=8}
@@ -213,11 +198,8 @@ T {MS: 3.4u keeps its channel charge small, since the share of it that
 reaches Cs depends on vin at ff_hot. Ron near 400 ohm at ss_cold.} 20 -850 0 0 0.25 0.25 {layer=8}
 N -60 -720 -60 -560 {}
 N -60 -560 -60 -250 {}
-N -60 -560 300 -560 {}
-N 300 -560 720 -560 {}
+N -60 -560 720 -560 {}
 N 720 -560 1040 -560 {}
-C {gnd.sym} 300 -500 0 0 {name=l2 lab=VSS global=false}
-T {estimated wire load} 320 -478 0 0 0.2 0.2 {layer=8}
 C {vdd.sym} -1000 -550 0 0 {name=l3 lab=VDD global=false}
 N -1000 -550 -1000 -530 {}
 C {vdd.sym} -760 -550 0 0 {name=l4 lab=VDD global=false}
@@ -275,15 +257,11 @@ T {MCL1, MCL2: two-diode clamp from d1 to t, long for a low threshold.
 Bounds the VGS of MC near 1.35 V at ss_cold while CB is still empty
 after power-up (C4)} -900 -120 0 0 0.25 0.25 {layer=8}
 N -640 -160 -480 -160 {}
-N -480 -160 -380 -160 {}
-N -380 -160 -300 -160 {}
+N -480 -160 -300 -160 {}
 N -300 -160 -60 -160 {}
 N -60 -160 200 -160 {}
 N 200 -160 400 -160 {}
 C {lab_wire.sym} -560 -160 0 0 {name=l16 sig_type=std_logic lab=t}
-C {gnd.sym} -380 -100 0 0 {name=l17 lab=VSS global=false}
-T {estimated wire and
-bottom-plate load} -395 -90 0 1 0.2 0.2 {layer=8}
 N -300 -40 -300 -160 {}
 N -300 20 -300 140 {}
 T {CB: about 480 fF, k near 0.86 at 1.32 V,
@@ -297,8 +275,7 @@ C {lab_pin.sym} -700 210 0 0 {name=l19 sig_type=std_logic lab=w}
 T {MB: bottom plate to vin, gated by the floating
 latch so it opens before the gate falls} -1100 250 0 0 0.25 0.25 {layer=8}
 N -670 140 -560 140 {}
-N -560 140 -440 140 {}
-N -440 140 -300 140 {}
+N -560 140 -300 140 {}
 N -300 140 200 140 {}
 N 200 140 400 140 {}
 C {lab_wire.sym} -620 140 0 0 {name=l20 sig_type=std_logic lab=b}
@@ -312,9 +289,6 @@ N -600 210 -620 210 {}
 C {lab_pin.sym} -620 210 0 0 {name=l22 sig_type=std_logic lab=gndp}
 T {MG: grounds the bottom plate after cut-off over about 0.4 ns,
 slow enough for the floating latch to follow t} -520 280 0 0 0.25 0.25 {layer=8}
-C {gnd.sym} -440 200 0 0 {name=l23 lab=VSS global=false}
-T {estimated wire load and
-MIM bottom-plate parasitic} -400 215 0 0 0.2 0.2 {layer=8}
 N -60 -190 -60 -160 {}
 N -60 -220 -80 -220 {}
 N -80 -220 -80 -190 {}

@@ -54,16 +54,6 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"
 }
 C {cabhold_trimarray.sym} 800 0 0 0 {name=xtrim}
-C {sg13g2_pr/cap_cpara.sym} 1150 -330 0 0 {name=CWHP
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 1150 270 0 0 {name=CWHN
-model=cparasitic
-C=5f
-spiceprefix=X
-}
 T {Track-and-hold core} -720 -640 0 0 0.5 0.5 {layer=4}
 T {Each side has its own bootstrapped switch onto 1 pF. The trim array steps both held nodes from stp.} -720 -590 0 0 0.25 0.25 {layer=8}
 N -700 -360 -100 -360 {}
@@ -93,13 +83,11 @@ C {gnd.sym} 0 400 0 0 {name=l10 lab=VSS global=false}
 N 100 -360 350 -360 {}
 N 350 -360 500 -360 {}
 N 500 -360 1050 -360 {}
-N 1050 -360 1150 -360 {}
-N 1150 -360 1250 -360 {}
+N 1050 -360 1250 -360 {}
 N 100 240 250 240 {}
 N 250 240 500 240 {}
 N 500 240 1000 240 {}
-N 1000 240 1150 240 {}
-N 1150 240 1250 240 {}
+N 1000 240 1250 240 {}
 C {gnd.sym} 500 -300 0 0 {name=l11 lab=VSS global=false}
 C {gnd.sym} 500 300 0 0 {name=l12 lab=VSS global=false}
 T {CSP, CSN: 1 pF sampling caps, kT/C near 64 uV.
@@ -129,7 +117,3 @@ N 1000 240 1000 -40 {}
 N 1000 -40 900 -40 {}
 C {vdd.sym} 800 -100 0 0 {name=l15 lab=VDD global=false}
 C {gnd.sym} 800 100 0 0 {name=l16 lab=VSS global=false}
-C {gnd.sym} 1150 -300 0 0 {name=l17 lab=VSS global=false}
-C {gnd.sym} 1150 300 0 0 {name=l18 lab=VSS global=false}
-T {CWHP, CWHN: estimated held-node
-route to the comparator} 1080 330 0 0 0.2 0.2 {layer=8}
