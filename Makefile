@@ -40,6 +40,12 @@ build/gds/cabhold_core.gds: layout/cabhold_core.tcl
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/cabhold_core.tcl < /dev/null
 	@test -s $@ || { echo "layout of cabhold_core was not written"; exit 1; }
 
+# Plot of the drawn core for the documents, with KLayout's Python module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+doc/cabhold_core_layout.png: build/gds/cabhold_core.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@
+
 include mk/ctrl.mk
 
 test: setup ctrl

@@ -254,8 +254,6 @@ proc bootstrap {s x0} {
     set x [mos MCL2_$s $nmos [expr {$x + $gap}] [list $dm $dm $t] 0.3 0.3 1]
     ptap [expr {$x + $gap + 0.25}]
     set x [expr {$x + 2 * $gap + 0.5}]
-
-
     set row_end $x
 
     # boost caps, clear of the cross-coupled cap
@@ -387,14 +385,14 @@ proc hold_riser {net side x_inner x_outer y_jog y_bus} {
 }
 
 # Rail from the low channel's VSS track up to the cap array's sheet
-proc vss_riser {side x y_sheet} {
+proc vss_riser {side x y_sheet x_sheet} {
     set ::mirror $side
     set ylow [track_y low VSS]
     pad via3 $x $ylow 0.6 0.6
     tap low VSS $x
     rect metal4 [expr {$x - 0.3}] [expr {$ylow - 0.3}] [expr {$x + 0.3}] [expr {$y_sheet + 0.5}]
     pad via4 $x $y_sheet 0.6
-    rect metal5 [expr {$x - 0.3}] [expr {$y_sheet - 0.5}] 40 [expr {$y_sheet + 1.0}]
+    rect metal5 [expr {$x - 0.3}] [expr {$y_sheet - 0.5}] $x_sheet [expr {$y_sheet + 1.0}]
 }
 
 # Main
@@ -443,7 +441,7 @@ proc main {} {
         set ::mirror $side
         tap low VDD $x_edge
         tap low [expr {$side < 0 ? "vinp" : "vinn"}] $x_edge
-        vss_riser $side [expr {$x_edge - 0.5}] [expr {$array_bottom - 2.0}]
+        vss_riser $side [expr {$x_edge - 0.5}] [expr {$array_bottom - 2.0}] [expr {-$array_left - 1.0}]
     }
     draw_tracks
 
