@@ -160,7 +160,7 @@ proc ntap {xc net} {
 # to the high channel. The top plate leaves through a TopMetal1 tab at the
 # lower edge onto a Metal5 island, the bottom plate through a Via4 in the
 # plate's margin.
-proc mim {name size xc yc top_net bottom_net {channel_top high} {channel_bottom high}} {
+proc mim {name size xc yc top_net bottom_net {channel_top high} {channel_bottom high} {xt ""} {xb ""}} {
     set params [list w $size l $size]
     if {$size < 2} { lappend params lmin 1.14 wmin 1.14 }
     set half [expr {$size / 2.0 + 0.6}]
@@ -170,12 +170,13 @@ proc mim {name size xc yc top_net bottom_net {channel_top high} {channel_bottom 
         pad mimcc $xc $yc 1.14
     }
     set plate_low [expr {$yc - $half}]
-    if {$size < 2} {
+    if {$xt ne ""} {
+    } elseif {$size < 2} {
         set xt $xc
     } else {
         set xt [expr {$xc - $size / 2.0 + 1.02}]
     }
-    set xb [expr {$xc + $half - 0.35}]
+    if {$xb eq ""} { set xb [expr {$xc + $half - 0.35}] }
 
     # top plate tab and island
     set island [expr {$plate_low - 1.6}]
@@ -193,15 +194,17 @@ proc mim {name size xc yc top_net bottom_net {channel_top high} {channel_bottom 
 
 # Metal4 from a via down to the net's track
 proc drop {net x ytop channel} {
-    lappend ::drops $x
+    lappend ::drops($::mirror) $x
     set ytrack [track_y $channel $net]
     pad via3 $x $ytrack 0.3 0.3
     tap $channel $net $x
     rect metal4 [expr {$x - 0.15}] [expr {$ytrack - 0.15}] [expr {$x + 0.15}] $ytop
 }
 
-# Bootstrap circuit of one side, drawn outward from local x0. The boost
-# caps sit in a band above the high channel. Returns the outer local x.
+# Bootstrap circuit of one side, drawn outward from local x0. Devices that
+# share a floating net sit together, and the small caps sit right above
+# them, so that the latch and doubler nets stay short. The boost cap CB
+# lies in a second band above. Returns the outer local x.
 proc bootstrap {s x0} {
     set nmos sg13_lv_nmos
     set pmos sg13_lv_pmos
@@ -211,14 +214,21 @@ proc bootstrap {s x0} {
     set vin vin$s
     set gap 0.6
 
-    # discharge cascode next to the switch
+    # discharge cascode and its lower node
     set x [expr {$x0 + $gap}]
     ptap [expr {$x + 0.25}]
     set x [expr {$x + 0.5 + $gap}]
     set x [mos MK_$s $nmos $x [list $g VDD $x_net] 5 0.3 4]
+    set x [mos MD_$s $nmos [expr {$x + $gap}] [list $x_net dis VSS] 0.6 1.2 1]
+    set x [mos MDF_$s $nmos [expr {$x + $gap}] [list $x_net dbl VSS] 0.5 0.13 1]
+    set well_left [expr {$x + 1.0}]
+    set x [mos MXU_$s $pmos [expr {$well_left + 0.3}] [list $x_net dis VDD] 0.5 0.13 1]
+    ntap [expr {$x + 0.9}] VDD
+    set well_right [expr {$x + 1.45}]
+    rect nwell $well_left -0.3 $well_right 2.7
 
     # top-plate PMOS and latch PMOS in the floating well
-    set well_left [expr {$x + 1.0}]
+    set well_left [expr {$well_right + 1.0}]
     set x [expr {$well_left + 0.3}]
     set x [mos MP_$s $pmos $x [list $g $p $t] 1.5 0.13 1]
     set x [mos MLPP_$s $pmos [expr {$x + 0.3}] [list $p $w $t] 0.6 0.13 1]
@@ -226,6 +236,7 @@ proc bootstrap {s x0} {
     ntap [expr {$x + 0.9}] $t
     set well_right [expr {$x + 1.45}]
     rect nwell $well_left -0.3 $well_right 2.7
+    set latch_left $well_left
 
     # latch NMOS and bottom-plate switches
     set x [expr {$well_right + 1.0}]
@@ -233,59 +244,65 @@ proc bootstrap {s x0} {
     set x [mos MLWN_$s $nmos [expr {$x + $gap}] [list $w $p $b] 0.5 0.13 1]
     set x [mos MB_$s $nmos [expr {$x + $gap}] [list $vin $w $b] 1 0.13 1]
     set x [mos MG_$s $nmos [expr {$x + $gap}] [list $b gndp VSS] 0.5 0.13 1]
+    set latch_right $x
     ptap [expr {$x + $gap + 0.25}]
     set x [expr {$x + 2 * $gap + 0.5}]
 
-    # pull-up of the cascode's lower node in a VDD well
-    set well_left [expr {$x + 0.4}]
-    set x [mos MXU_$s $pmos [expr {$well_left + 0.3}] [list $x_net dis VDD] 0.5 0.13 1]
-    ntap [expr {$x + 0.9}] VDD
-    set well_right [expr {$x + 1.45}]
-    rect nwell $well_left -0.3 $well_right 2.7
-
-    # pull-downs, charge device and clock doubler
-    set x [expr {$well_right + 1.0}]
-    set x [mos MD_$s $nmos $x [list $x_net dis VSS] 0.6 1.2 1]
-    set x [mos MDF_$s $nmos [expr {$x + $gap}] [list $x_net dbl VSS] 0.5 0.13 1]
-    set x [mos MC_$s $nmos [expr {$x + $gap}] [list VDD $d1 $t] 2 0.13 1]
-    set x [mos MN1_$s $nmos [expr {$x + $gap}] [list VDD $d2 $d1] 0.5 0.13 1]
-    set x [mos MN2_$s $nmos [expr {$x + $gap}] [list VDD $d1 $d2] 0.5 0.13 1]
-    set x [mos MCL1_$s $nmos [expr {$x + $gap}] [list $d1 $d1 $dm] 0.3 0.3 1]
+    # charge device, clamp and clock doubler
+    set doubler_left $x
+    set x [mos MC_$s $nmos $x [list VDD $d1 $t] 2 0.13 1]
     set x [mos MCL2_$s $nmos [expr {$x + $gap}] [list $dm $dm $t] 0.3 0.3 1]
+    set x [mos MCL1_$s $nmos [expr {$x + $gap}] [list $d1 $d1 $dm] 0.3 0.3 1]
+    set x [mos MN2_$s $nmos [expr {$x + $gap}] [list VDD $d1 $d2] 0.5 0.13 1]
+    set x [mos MN1_$s $nmos [expr {$x + $gap}] [list VDD $d2 $d1] 0.5 0.13 1]
     ptap [expr {$x + $gap + 0.25}]
     set x [expr {$x + 2 * $gap + 0.5}]
     set row_end $x
 
-    # boost caps, clear of the cross-coupled cap
+    # small caps above their devices
     set base $::mim_base
-    set x [expr {$x0 + 6.5}]
-    set ::drops {}
-    foreach {name size top bottom} [list CB 17.9 $t $b CKW 3 $w trk CKP 4 $p trkb \
-            CD1 3 $d1 dbl CD2 3 $d2 dblb] {
+    set cursor [expr {$latch_left - 1.0}]
+    foreach {name size top bottom} [list CKP 4 $p trkb CKW 3 $w trk CD1 3 $d1 dbl CD2 3 $d2 dblb] {
         set half [expr {$size / 2.0 + 0.6}]
-        mim ${name}_$s $size [expr {$x + $half}] [expr {$base + $half}] $top $bottom
-        set x [expr {$x + 2 * $half + 1.5}]
+        if {$name eq "CD1"} { set cursor [expr {max($cursor, $doubler_left)}] }
+        mim ${name}_$s $size [expr {$cursor + $half}] [expr {$base + $half}] $top $bottom
+        set cursor [expr {$cursor + 2 * $half + 1.5}]
     }
-    set mim_end $x
+    set mim_end $cursor
 
-    # Links between the channels. A link must not share x with a cap's drop,
-    # because the two Metal4 lines overlap between the high tracks.
-    set x [expr {$row_end + 0.8}]
+    # boost cap over the latch, its plates dropped next to MP and MB
+    set half [expr {17.9 / 2.0 + 0.6}]
+    set xc [expr {($latch_left + $latch_right) / 2.0}]
+    mim CB_$s 17.9 $xc [expr {$::cb_base + $half}] $t $b high high \
+        [clear_of_drops [expr {$latch_left + 1.0}]] [clear_of_drops [expr {$latch_right - 1.0}]]
+    set mim_end [expr {max($mim_end, $xc + $half)}]
+
+    # links between the channels, each near its own devices
     foreach {low high} [list VDD VDD $g $g $w $w $p $p $t $t $b $b $d1 $d1 $d2 $d2 $dm $dm] {
-        while {[near_drop $x]} {
-            set x [expr {$x + 0.2}]
+        set xs {}
+        foreach x [concat $::taps(low,$low) $::taps(high,$high)] {
+            lappend xs [expr {$::mirror * $x}]
         }
+        set x [clear_of_drops [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]]
         link $low $x $high
-        set x [expr {$x + 0.8}]
+        lappend ::drops($::mirror) $x
     }
-    return [expr {max($x, $mim_end)}]
+    return [expr {max($row_end, $mim_end)}]
 }
 
-proc near_drop {x} {
-    foreach drop $::drops {
-        if {abs($drop - $x) < 0.8} { return 1 }
+# Nearest local x, searching both ways, that is 0.8 um from every Metal4
+# drop and link of the side
+proc clear_of_drops {x} {
+    for {set step 0} {$step < 200} {incr step} {
+        foreach candidate [list [expr {$x + 0.2 * $step}] [expr {$x - 0.2 * $step}]] {
+            set clear 1
+            foreach drop $::drops($::mirror) {
+                if {abs($drop - $candidate) < 0.8} { set clear 0; break }
+            }
+            if {$clear} { return $candidate }
+        }
     }
-    return 0
+    error "no free column near $x"
 }
 
 # Sampling switches, ABBA: side P's fingers outside, side N's inside
@@ -398,14 +415,17 @@ proc vss_riser {side x y_sheet x_sheet} {
 # Main
 
 proc main {} {
-    set ::tracks(low) {holdp holdn dm d2 d1 t x p b w g vinp vinn VDD - VSS}
-    set ::tracks(high) {VDD w p d1 d2 dm gp gn t b gndp dis dbl dblb trk trkb}
+    set ::tracks(low) {holdp holdn g x t b w p d1 d2 dm vinp vinn VDD - VSS}
+    set ::tracks(high) {VDD gp gn w p t b d1 d2 dm dis gndp dbl dblb trk trkb}
     set ::pitch 0.7
     set ::sd_via -0.5
     set ::gate_via 6.3
     set ::low_top -1.4
     set ::high_bottom 7.2
     set ::mim_base [expr {$::high_bottom + 0.7 * 15 + 3.2}]
+    set ::cb_base [expr {$::mim_base + 5.2 + 3.5}]
+    set ::drops(-1) {3.5}
+    set ::drops(1) {3.5}
     set trim_width 40.0
     set trim_height 30.0
 
@@ -416,9 +436,9 @@ proc main {} {
     switch_quad
     set cross_y [expr {$::mim_base + 1.175}]
     set ::mirror -1
-    mim CXP 1.15 6.0 $cross_y gp holdn high low
+    mim CXP 1.15 5.5 $cross_y gp holdn high low
     set ::mirror 1
-    mim CXN 1.15 6.0 $cross_y gn holdp high low
+    mim CXN 1.15 5.5 $cross_y gn holdp high low
 
     # Both bootstrap circuits
     set ::mirror -1
@@ -427,7 +447,7 @@ proc main {} {
     bootstrap n 3.5
 
     # Trim array keep-out, held-node risers and the sampling caps
-    set trim_bottom [expr {$::mim_base + 21.0}]
+    set trim_bottom [expr {$::cb_base + 19.1 + 2.0}]
     set array_bottom [expr {$trim_bottom + $trim_height + 14.0}]
     set y_jog [expr {$trim_bottom - 1.0}]
     set x_riser [expr {$trim_width / 2.0 + 1.5}]
