@@ -218,7 +218,9 @@ proc bootstrap {s x0} {
     set x [expr {$x0 + $gap}]
     ptap [expr {$x + 0.25}]
     set x [expr {$x + 0.5 + $gap}]
-    set x [mos MK_$s $nmos $x [list $g VDD $x_net] 5 0.3 4]
+    # Eight fingers of 2.5 um instead of the schematic's four of 5 um keep
+    # the row low, which shortens every gate stub to the high channel.
+    set x [mos MK_$s $nmos $x [list $g VDD $x_net] 2.5 0.3 8]
     set x [mos MD_$s $nmos [expr {$x + $gap}] [list $x_net dis VSS] 0.6 1.2 1]
     set x [mos MDF_$s $nmos [expr {$x + $gap}] [list $x_net dbl VSS] 0.5 0.13 1]
     set well_left [expr {$x + 1.0}]
@@ -262,7 +264,7 @@ proc bootstrap {s x0} {
     # small caps above their devices
     set base $::mim_base
     set cursor [expr {$latch_left - 1.0}]
-    foreach {name size top bottom} [list CKP 4 $p trkb CKW 3 $w trk CD1 3 $d1 dbl CD2 3 $d2 dblb] {
+    foreach {name size top bottom} [list CKP 6 $p trkb CKW 5 $w trk CD1 3 $d1 dbl CD2 3 $d2 dblb] {
         set half [expr {$size / 2.0 + 0.6}]
         if {$name eq "CD1"} { set cursor [expr {max($cursor, $doubler_left)}] }
         mim ${name}_$s $size [expr {$cursor + $half}] [expr {$base + $half}] $top $bottom
@@ -415,15 +417,15 @@ proc vss_riser {side x y_sheet x_sheet} {
 # Main
 
 proc main {} {
-    set ::tracks(low) {holdp holdn g x t b w p d1 d2 dm vinp vinn VDD - VSS}
-    set ::tracks(high) {VDD gp gn w p t b d1 d2 dm dis gndp dbl dblb trk trkb}
+    set ::tracks(low) {holdp holdn g x w t b d1 d2 dm p vinp vinn VDD - VSS}
+    set ::tracks(high) {VDD - gp gn - trk w t b d1 d2 dm p trkb dis gndp dbl dblb}
     set ::pitch 0.7
     set ::sd_via -0.5
-    set ::gate_via 6.3
+    set ::gate_via 3.8
     set ::low_top -1.4
-    set ::high_bottom 7.2
-    set ::mim_base [expr {$::high_bottom + 0.7 * 15 + 3.2}]
-    set ::cb_base [expr {$::mim_base + 5.2 + 3.5}]
+    set ::high_bottom 4.7
+    set ::mim_base [expr {$::high_bottom + $::pitch * ([llength $::tracks(high)] - 1) + 3.2}]
+    set ::cb_base [expr {$::mim_base + 7.2 + 3.5}]
     set ::drops(-1) {3.5}
     set ::drops(1) {3.5}
     set trim_width 40.0
@@ -432,13 +434,15 @@ proc main {} {
     load cabhold_core
     box values 0 0 0 0
 
-    # Switches and cross-coupled caps
+    # Switches and cross-coupled caps. The caps drop to the held-node
+    # tracks on their inner side, so that those tracks end before the
+    # bootstrap's own tracks begin and see the same neighbours on both sides.
     switch_quad
     set cross_y [expr {$::mim_base + 1.175}]
     set ::mirror -1
-    mim CXP 1.15 5.5 $cross_y gp holdn high low
+    mim CXP 1.15 5.0 $cross_y gp holdn high low 5.0 4.175
     set ::mirror 1
-    mim CXN 1.15 5.5 $cross_y gn holdp high low
+    mim CXN 1.15 5.0 $cross_y gn holdp high low 5.0 4.175
 
     # Both bootstrap circuits
     set ::mirror -1

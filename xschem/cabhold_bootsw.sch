@@ -88,15 +88,15 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 }
 C {sg13g2_pr/cap_cmim.sym} 80 70 0 0 {name=CKW
 model=cap_cmim
-w=3u
-l=3u
+w=5u
+l=5u
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"
 }
 C {sg13g2_pr/cap_cmim.sym} 520 30 0 1 {name=CKP
 model=cap_cmim
-w=4u
-l=4u
+w=6u
+l=6u
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"
 }
@@ -340,7 +340,8 @@ T {Floating latch: its rails are t and b, so no device sees more than the boost 
 trk and trkb kick it through CKW and CKP on both clock edges, setting its state every cycle.
 MLPN holds p at b while the bottom plate rises to vin. MLWP holds w, the gate of MB, at t in track.
 MLPP pulls p down with t, and MLWN w with b, when the bottom plate is grounded; wider, the kicks no longer flip the latch.
-CKW: 14 fF kick, near twice the load on w. CKP: 25 fF kick, near twice the load on p (MP gate).} 120 190 0 0 0.25 0.25 {layer=8}
+CKW: 41 fF kick, near twice the load on w. CKP: 59 fF kick, near twice the load on p (MP gate).
+Both loads include about 11 fF of drawn wiring. At 3u and 4u the extracted core's latch no longer flipped at tt.} 120 190 0 0 0.25 0.25 {layer=8}
 N 720 -560 720 -500 {}
 N 680 -470 660 -470 {}
 C {lab_pin.sym} 660 -470 0 0 {name=l31 sig_type=std_logic lab=VDD}
