@@ -414,6 +414,527 @@ proc vss_riser {side x y_sheet x_sheet} {
     rect metal5 [expr {$x - 0.3}] [expr {$y_sheet - 0.5}] $x_sheet [expr {$y_sheet + 1.0}]
 }
 
+# Trim array centred under the sampling caps. Its held-node pins join the
+# risers above its top edge, its rails reach the core's rails on Metal5,
+# and its input pins get their labels in this cell.
+proc place_trim {y0 x_riser x_edge} {
+    set ::mirror 1
+    set width 48.2
+    set x0 [expr {-$width / 2.0}]
+    set top [expr {$y0 + 45.9}]
+    box values [fmt $x0]um [fmt $y0]um [fmt $x0]um [fmt $y0]um
+    getcell cabhold_trimarray
+    identify xtrim
+    select clear
+
+    # held-node pins to the risers
+    set yh [expr {$top + 2.9}]
+    foreach {x1 x2 side} {6.5 8.4 -1 39.8 41.7 1} {
+        set xa [expr {$x0 + $x1}]
+        set xb [expr {$x0 + $x2}]
+        set xr [expr {$side * $x_riser}]
+        rect metal6 $xa $top $xb [expr {$yh + 0.9}]
+        rect metal6 [expr {min($xa, $xr - 0.82)}] [expr {$yh - 0.9}] [expr {max($xb, $xr + 0.82)}] [expr {$yh + 0.9}]
+        pad via5 $xr $yh 0.62
+        pad metal5 $xr $yh 1.0
+        pad via4 $xr $yh 0.4
+    }
+
+    # input pins
+    foreach {net x1} {vtrim 20.9 trim3 21.9 trim1 22.9 stp 23.9 trim0 24.9 trim4 25.9 trim2 26.9} {
+        set xa [expr {$x0 + $x1}]
+        rect metal3 $xa $y0 [expr {$xa + 0.4}] [expr {$y0 + 0.6}]
+        label_at $net metal3 [expr {$xa + 0.2}] [expr {$y0 + 0.3}]
+    }
+
+    # rails
+    set xs [expr {$width / 2.0 + 2.5}]
+    foreach {yc xr} [list [expr {$y0 + 1.2}] [expr {$x_edge - 1.5}] [expr {$y0 + 9.9}] [expr {$x_edge - 0.5}]] {
+        foreach side {-1 1} {
+            set ::mirror $side
+            rect metal1 [expr {$width / 2.0 - 0.1}] [expr {$yc - 0.3}] [expr {$xs + 0.15}] [expr {$yc + 0.3}]
+            foreach via {via1 via2 via3 via4} { pad $via $xs $yc 0.4 }
+            rect metal5 [expr {$xs - 0.15}] [expr {$yc - 0.3}] [expr {$xr + 0.3}] [expr {$yc + 0.3}]
+            pad via4 $xr $yc 0.3
+        }
+    }
+    set ::mirror 1
+}
+
+# Rail from the low channel's VDD track up to the trim array's VDD
+proc vdd_riser {side x y_top} {
+    set ::mirror $side
+    set ylow [track_y low VDD]
+    pad via3 $x $ylow 0.3 0.3
+    tap low VDD $x
+    rect metal4 [expr {$x - 0.15}] [expr {$ylow - 0.15}] [expr {$x + 0.15}] [expr {$y_top + 0.15}]
+}
+
+# Cell cabhold_trimarray, lower-left corner at (0, 0), 48.2 x 45.9 um.
+# The cell is mirrored about x = 24.1 (holdp side left, holdn side right).
+#
+# | Pin    | Layer     | Position (um)                        | Width (um) |
+# |--------|-----------|--------------------------------------|------------|
+# | holdp  | TopMetal1 | x 6.5 to 8.4, top edge y = 45.9      | 1.9        |
+# | holdn  | TopMetal1 | x 39.8 to 41.7, top edge y = 45.9    | 1.9        |
+# | vtrim  | Metal3    | x 20.9 to 21.3, bottom edge y = 0    | 0.4        |
+# | trim3  | Metal3    | x 21.9 to 22.3, bottom edge          | 0.4        |
+# | trim1  | Metal3    | x 22.9 to 23.3, bottom edge          | 0.4        |
+# | stp    | Metal3    | x 23.9 to 24.3, bottom edge          | 0.4        |
+# | trim0  | Metal3    | x 24.9 to 25.3, bottom edge          | 0.4        |
+# | trim4  | Metal3    | x 25.9 to 26.3, bottom edge          | 0.4        |
+# | trim2  | Metal3    | x 26.9 to 27.3, bottom edge          | 0.4        |
+# | VDD    | Metal1    | rail y 0.9 to 1.5, x 0 to 48.2       | 0.6        |
+# | VSS    | Metal1    | rail y 9.6 to 10.2, x 0 to 48.2      | 0.6        |
+#
+# The pin stubs on Metal3 reach from y = 0 to y = 0.6. The holdp bus runs along
+# the top edge from x = 6.5 to 35.55, and the holdn stub rises from its bus
+# below. TopMetal2 is used inside the cell (risers up to y = 45.85 at
+# x = 8.4 to 10.4, 21.0 to 23.0, 29.4 to 31.4 and 33.6 to 35.6), so the pins
+# are reached on TopMetal1 at the labelled ends.
+
+# Draw cabhold_trimarray
+proc trimarray_draw {} {
+    load cabhold_trimarray
+
+    # Set the floorplan
+    set centre 24.1
+    set top 45.9
+    set pitch 1.5
+    set yp 2.3
+    set yn 8.8
+    set ys 11.0
+    set vdd_rail {0.9 1.5}
+    set vss_rail {9.6 10.2}
+    set track_y {3.3 0.5}
+    set switch_y {12.2 0.6}
+    set collector_y {14.8 0.6}
+    set unit_x 4.2
+    set unit_y 3.6
+    set array_y 19.8
+    set bus_n 41.3
+    set bus_p 44.95
+    set cuts {}
+
+    # Paint a rectangle, x measured from the centre line
+    set rect {{layer x1 y1 x2 y2} {
+        upvar 1 centre centre
+        set coords [list [expr {min($x1, $x2) + $centre}] [expr {min($y1, $y2)}] \
+            [expr {max($x1, $x2) + $centre}] [expr {max($y1, $y2)}]]
+        box values {*}[lmap value $coords {format %.3f $value}]
+        paint $layer
+    }}
+
+    # Queue a cut, painted after every metal
+    set cut {{layer x y size} {
+        upvar 1 cuts cuts
+        set half [expr {$size / 2.0}]
+        lappend cuts [list $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+    }}
+
+    # Stack vias between two metal levels
+    set via {{x y low high} {
+        upvar 1 rect rect cut cut cuts cuts centre centre
+        for {set level $low} {$level <= $high} {incr level} {
+            set size [expr {($level == $low || $level == $high) ? 0.3 : 0.4}]
+            set half [expr {$size / 2.0}]
+            apply $rect metal$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+            if {$level < $high} {
+                apply $cut via$level $x $y 0.2
+            }
+        }
+    }}
+
+    # Note a connection on a horizontal Metal3 track
+    set hook {{key y x} {
+        upvar 1 tracks tracks track_level track_level
+        lappend tracks($key) $x
+        set track_level($key) $y
+    }}
+
+    # Place a kit transistor by the centre of its channel
+    set mos {{kind name w x y gate} {
+        upvar 1 centre centre
+        box values 0 0 0 0
+        if {$gate eq "top"} {
+            magic::gencell sg13g2::sg13_lv_$kind $name w $w l 0.13 nf 1 \
+                viasrc 0 viadrn 0 viagate 0 topc 1 botc 0
+        } else {
+            magic::gencell sg13g2::sg13_lv_$kind $name w $w l 0.13 nf 1 \
+                viasrc 0 viadrn 0 viagate 0 topc 0 botc 1
+        }
+        select cell $name
+        lassign [box values] x1 y1 x2 y2
+        set poly [expr {$w > 0.4 ? 0.62 : 0.52}]
+        set channel_y [expr {$gate eq "top" ? $y2 - $poly : $y1 + $poly}]
+        set dx [expr {$x + $centre - ($x1 + $x2) / 2.0}]
+        set dy [expr {$y - $channel_y}]
+        if {abs($dx) > 0.001} {
+            move [expr {$dx > 0 ? "e" : "w"}] [format %.3f [expr {abs($dx)}]]
+        }
+        if {abs($dy) > 0.001} {
+            move [expr {$dy > 0 ? "n" : "s"}] [format %.3f [expr {abs($dy)}]]
+        }
+        select clear
+    }}
+
+    # Place a kit MIM capacitor by its centre
+    # The generator insets the top contact by 0.2 um, which leaves a unit under
+    # 1.54 um without a TopVia1 cut (MIM.h). The inset is cut to what one
+    # 0.42 um cut with 0.36 um of MIM around it needs.
+    set mim {{name x y size} {
+        upvar 1 centre centre
+        box values 0 0 0 0
+        magic::gencell sg13g2::cap_cmim $name w $size l $size lmin 1.14 wmin 1.14 \
+            cap_surround [format %.3f [expr {($size - 1.14) / 2.0}]]
+        select cell $name
+        lassign [box values] x1 y1 x2 y2
+        set dx [expr {$x + $centre - ($x1 + $x2) / 2.0}]
+        set dy [expr {$y - ($y1 + $y2) / 2.0}]
+        if {abs($dx) > 0.001} {
+            move [expr {$dx > 0 ? "e" : "w"}] [format %.3f [expr {abs($dx)}]]
+        }
+        if {abs($dy) > 0.001} {
+            move [expr {$dy > 0 ? "n" : "s"}] [format %.3f [expr {abs($dy)}]]
+        }
+        select clear
+    }}
+
+    # Bring a source or drain contact out to a via pad half a micron aside
+    set pad {{x y dir} {
+        upvar 1 rect rect via via cut cut cuts cuts centre centre
+        set out [expr {$x + $dir * 0.5}]
+        apply $rect metal1 [expr {$x + $dir * 0.2}] [expr {$y - 0.08}] $out [expr {$y + 0.08}]
+        apply $via $out $y 1 2
+        return $out
+    }}
+
+    # Run a source contact straight into a supply rail
+    set strap {{x y dir edge} {
+        upvar 1 rect rect centre centre
+        apply $rect metal1 [expr {$x + $dir * 0.18}] $y [expr {$x + $dir * 0.36}] $edge
+    }}
+
+    # Land a gate contact on Metal2, stepped away from the channel
+    set gate_via {{x y dir {offset 0.47}} {
+        upvar 1 rect rect via via cut cut cuts cuts centre centre
+        set at [expr {$y + $dir * $offset}]
+        apply $via $x $at 1 2
+        return $at
+    }}
+
+    # Draw the rails and taps
+    apply $rect metal1 -$centre [lindex $vdd_rail 0] $centre [lindex $vdd_rail 1]
+    apply $rect metal1 -$centre [lindex $vss_rail 0] $centre [lindex $vss_rail 1]
+    apply $rect nwell -$centre 0.5 $centre 2.95
+    apply $rect nsd [expr {-$centre + 0.5}] 1.0 [expr {$centre - 0.5}] 1.4
+    apply $rect psd [expr {-$centre + 0.5}] 9.7 [expr {$centre - 0.5}] 10.1
+    lappend cuts [list nsc [expr {-$centre + 0.6}] 1.12 [expr {$centre - 0.6}] 1.28]
+    lappend cuts [list psc [expr {-$centre + 0.6}] 9.82 [expr {$centre - 0.6}] 9.98]
+
+    # Assign the Metal3 tracks
+    set track_base [lindex $track_y 0]
+    set track_step [lindex $track_y 1]
+    set index 0
+    foreach name {stp trim0 trim1 trim2 trim3 trim4 trim4_b stp_s off on} {
+        set level($name) [expr {$track_base + $index * $track_step}]
+        incr index
+    }
+    set switch_base [lindex $switch_y 0]
+    foreach name {vtrim off on bot} index {0 1 2 3} {
+        set switch_level($name) [expr {$switch_base + $index * [lindex $switch_y 1]}]
+    }
+
+    # Draw a logic column, a PMOS and its NMOS on one gate line
+    set column {{side x gate_key inner_key inner_rows nmos_w outer_n pname nname} {
+        upvar 1 mos mos rect rect via via cut cut cuts cuts centre centre hook hook \
+            tracks tracks track_level track_level pad pad strap strap gate_via gate_via \
+            yp yp yn yn level level vdd_rail vdd_rail vss_rail vss_rail
+        set inner [expr {-$side}]
+        apply $mos pmos $pname 0.3 $x $yp top
+        apply $mos nmos $nname $nmos_w $x $yn bottom
+
+        # Join the gates across the channel
+        set low [apply $gate_via $x $yp 1]
+        set high [apply $gate_via $x $yn -1]
+        apply $rect metal2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
+        apply $via $x $level($gate_key) 2 3
+        apply $hook $gate_key $level($gate_key) $x
+
+        # Take the inner contacts to their track
+        set column_x [apply $pad $x $yp $inner]
+        if {$inner_rows eq "both"} {
+            apply $pad $x $yn $inner
+            apply $rect metal2 [expr {$column_x - 0.1}] $yp [expr {$column_x + 0.1}] $yn
+        } else {
+            apply $rect metal2 [expr {$column_x - 0.1}] $yp [expr {$column_x + 0.1}] $level($inner_key)
+        }
+        apply $via $column_x $level($inner_key) 2 3
+        apply $hook $inner_key $level($inner_key) $column_x
+
+        # Strap the outer contacts to the rails
+        apply $strap $x $yp $side [lindex $vdd_rail 1]
+        if {$outer_n eq "VSS"} {
+            apply $strap $x $yn $side [lindex $vss_rail 0]
+        }
+    }}
+
+    # Link two series NMOS in one row
+    set link {{side x1 x2 y} {
+        upvar 1 rect rect centre centre
+        apply $rect metal1 [expr {$x1 + $side * 0.2}] [expr {$y - 0.08}] [expr {$x2 - $side * 0.2}] [expr {$y + 0.08}]
+    }}
+
+    # Invert the sign bit
+    apply $column 1 0.0 trim4 trim4_b both 0.15 VSS ISP ISN
+
+    foreach side {-1 1} letter {P N} {
+        set lower [string tolower $letter]
+
+        # Gate stp with the sign bit
+        set d0 2.0
+        set sign_key [expr {$side < 0 ? "trim4_b" : "trim4"}]
+        set level(sel_$lower) $level(off)
+        set level(stp_$lower) $level(stp_s)
+        set c0 [expr {$side * $d0}]
+        set c1 [expr {$side * ($d0 + $pitch)}]
+        set c2 [expr {$side * ($d0 + 2 * $pitch)}]
+        apply $column $side $c0 stp sel_$lower both 0.3 link S${letter}PA S${letter}NA
+        apply $column $side $c1 $sign_key sel_$lower top 0.3 VSS S${letter}PB S${letter}NB
+        apply $column $side $c2 sel_$lower stp_$lower both 0.15 VSS S${letter}IP S${letter}IN
+        apply $link $side $c0 $c1 $yn
+
+        # Add the kick-back capacitor
+        set cap_x [expr {$side * 2.6}]
+        set island [expr {$side * 5.0}]
+        apply $mim CS${letter}B $cap_x $ys 1.3
+        apply $rect metal6 $cap_x [expr {$ys - 0.82}] [expr {$island + $side * 0.63}] [expr {$ys + 0.82}]
+        apply $rect metal5 [expr {$island - 0.41}] [expr {$ys - 0.41}] [expr {$island + 0.41}] [expr {$ys + 0.41}]
+        apply $cut via5 $island $ys 0.62
+        apply $via $island $ys 4 5
+        apply $rect metal4 [expr {$island - 0.1}] $level(off) [expr {$island + 0.1}] $ys
+        apply $via $island $level(off) 3 4
+        apply $hook sel_$lower $level(off) $island
+
+        # Draw the bit slices
+        foreach bit {0 1 2 3} {
+            set group $letter$bit
+            set net [string tolower $group]
+            set d0 [expr {6.5 + 4.5 * $bit}]
+            set c0 [expr {$side * $d0}]
+            set c1 [expr {$side * ($d0 + $pitch)}]
+            set c2 [expr {$side * ($d0 + 2 * $pitch)}]
+            set level(off_$net) $level(off)
+            set level(on_$net) $level(on)
+            apply $column $side $c0 stp_$lower off_$net both 0.3 link G${group}PA G${group}NA
+            apply $column $side $c1 trim$bit off_$net top 0.3 VSS G${group}PB G${group}NB
+            apply $column $side $c2 off_$net on_$net both 0.15 VSS D${group}P D${group}N
+            apply $link $side $c0 $c1 $yn
+
+            # Place MZ and MT above the slice
+            apply $mos nmos MZ$group 0.5 $c0 $ys top
+            apply $mos nmos MT$group 0.5 $c1 $ys top
+            apply $link $side $c0 $c1 $ys
+            apply $strap $c0 $ys [expr {-$side}] [lindex $vss_rail 1]
+
+            # Drive the switch gates over Metal4
+            set gate_zero [apply $gate_via $c0 $ys 1 0.57]
+            apply $rect metal2 [expr {$c0 - 0.1}] $gate_zero [expr {$c0 + 0.1}] $switch_level(off)
+            apply $via $c0 $switch_level(off) 2 3
+            apply $hook off_$net/S $switch_level(off) $c0
+            set gate_trim [apply $gate_via $c1 $ys 1 0.57]
+            apply $rect metal2 [expr {$c1 - 0.1}] $gate_trim [expr {$c1 + 0.1}] $switch_level(on)
+            apply $via $c1 $switch_level(on) 2 3
+            apply $hook on_$net/S $switch_level(on) $c1
+            set riser [expr {$side * ($d0 + 0.75)}]
+            apply $rect metal4 [expr {$riser - 0.1}] $level(off) [expr {$riser + 0.1}] $switch_level(off)
+            apply $via $riser $level(off) 3 4
+            apply $via $riser $switch_level(off) 3 4
+            apply $hook off_$net $level(off) $riser
+            apply $hook off_$net/S $switch_level(off) $riser
+            set riser [expr {$side * ($d0 + 2.25)}]
+            apply $rect metal4 [expr {$riser - 0.1}] $level(on) [expr {$riser + 0.1}] $switch_level(on)
+            apply $via $riser $level(on) 3 4
+            apply $via $riser $switch_level(on) 3 4
+            apply $hook on_$net $level(on) $riser
+            apply $hook on_$net/S $switch_level(on) $riser
+
+            # Feed vtrim to MT
+            set feed [apply $pad $c1 $ys $side]
+            apply $rect metal2 [expr {$feed - 0.1}] $ys [expr {$feed + 0.1}] $switch_level(vtrim)
+            apply $via $feed $switch_level(vtrim) 2 3
+            apply $hook vtrim $switch_level(vtrim) $feed
+
+            # Raise the bottom-plate net to its collector
+            set middle [expr {$side * ($d0 + 0.75)}]
+            apply $via $middle $ys 1 2
+            apply $rect metal2 [expr {$middle - 0.1}] $ys [expr {$middle + 0.1}] $switch_level(bot)
+            apply $via $middle $switch_level(bot) 2 3
+            apply $hook bot_$net/S $switch_level(bot) $middle
+            set riser [expr {$side * 4.2 * ($bit + 1)}]
+            set collector [expr {[lindex $collector_y 0] + [lindex $collector_y 1] * (2 * $bit + ($side > 0))}]
+            set collector_level(bot_$net) $collector
+            apply $via $riser $switch_level(bot) 3 4
+            apply $hook bot_$net/S $switch_level(bot) $riser
+            apply $rect metal4 [expr {$riser - 0.1}] $switch_level(bot) [expr {$riser + 0.1}] $collector
+            apply $via $riser $collector 3 4
+            apply $hook bot_$net/C $collector $riser
+        }
+    }
+
+    # Drop the pins to the bottom edge
+    foreach name {vtrim trim3 trim1 stp trim0 trim4 trim2} x {-3.0 -2.0 -1.0 0.0 1.0 2.0 3.0} {
+        set y [expr {$name eq "vtrim" ? $switch_level(vtrim) : $level($name)}]
+        apply $rect metal3 [expr {$x - 0.2}] 0.0 [expr {$x + 0.2}] 0.6
+        apply $via $x 0.3 3 4
+        apply $rect metal4 [expr {$x - 0.1}] 0.3 [expr {$x + 0.1}] $y
+        apply $via $x $y 3 4
+        apply $hook $name $y $x
+    }
+
+    # Tie VSS to the plates and the ring
+    apply $rect metal5 -1.4 [expr {$ys - 0.3}] 1.4 [expr {$ys + 0.3}]
+    set rail_middle [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2.0}]
+    apply $via 0.0 $rail_middle 1 4
+    apply $rect metal4 -0.1 $rail_middle 0.1 $array_y
+    apply $via 0.0 $ys 4 5
+    apply $via 0.0 $array_y 4 5
+
+    # List the rows and bits of each P column, N mirrors it
+    # Each side has 16 places for 15 units. The spare (s) sits in row 1 as a
+    # dummy, so the top-plate column above it stays unbroken.
+    set placement {
+        1 {1 2 2 3 3 3 4 3}
+        4 {1 s 2 1 3 0 4 2}
+        6 {1 2 2 3 3 3 4 1}
+        7 {1 3 2 3 3 3 4 2}
+    }
+    set offsets {
+        1 {2 -0.4 3 0.4}
+        4 {0 -0.55 1 0.0 2 0.55}
+        6 {1 -0.55 2 0.0 3 0.55}
+        7 {2 -0.4 3 0.4}
+    }
+
+    # Place the units and their tracks
+    foreach side {-1 1} letter {P N} {
+        foreach group {0 1 2 3} {
+            set used([string tolower $letter]$group) 0
+        }
+        foreach {column rows} $placement {
+            set x [expr {-$side * ($column - 4.5) * $unit_x}]
+            set first 4
+            foreach {row bit} $rows {
+                set y [expr {$array_y + $row * $unit_y}]
+                if {$bit eq "s"} {
+                    apply $mim DS$letter $x $y 1.15
+                    apply $rect metal5 [expr {$x - 1.175}] $array_y [expr {$x + 1.175}] $y
+                    apply $rect metal6 [expr {$x - 0.82}] $array_y [expr {$x + 0.82}] $y
+                    continue
+                }
+                set first [expr {min($first, $row)}]
+                set net [string tolower $letter]$bit
+                apply $mim CU$letter${bit}_$used($net) $x $y 1.15
+                incr used($net)
+                set track [expr {$x - $side * [dict get [dict get $offsets $column] $bit]}]
+                apply $cut via4 $track $y 0.2
+                set highest($net,$column) $y
+            }
+            foreach bit [dict keys [dict get $offsets $column]] {
+                set net [string tolower $letter]$bit
+                set track [expr {$x - $side * [dict get [dict get $offsets $column] $bit]}]
+                apply $rect metal4 [expr {$track - 0.15}] $collector_level(bot_$net) [expr {$track + 0.15}] [expr {$highest($net,$column) + 0.15}]
+                apply $via $track $collector_level(bot_$net) 3 4
+                apply $hook bot_$net/C $collector_level(bot_$net) $track
+            }
+
+            # Lift the top-plate column over the ring
+            # The ring's TopMetal1 is closed, so each column crosses it on TopMetal2.
+            set y4 [expr {$array_y + 4 * $unit_y}]
+            apply $rect metal6 [expr {$x - 0.82}] [expr {$array_y + $first * $unit_y - 0.82}] [expr {$x + 0.82}] $y4
+            apply $rect metal6 [expr {$x - 0.95}] [expr {$y4 - 0.95}] [expr {$x + 0.95}] [expr {$y4 + 0.95}]
+            apply $cut via6 $x $y4 1.9
+            set bus [expr {$letter eq "P" ? $bus_p : $bus_n}]
+            apply $rect metal7 [expr {$x - 1.0}] [expr {$y4 - 1.0}] [expr {$x + 1.0}] [expr {$bus + 0.95}]
+            apply $cut via6 $x $bus 1.9
+        }
+    }
+
+    # Join the held-node buses
+    set inner_end [expr {2.5 * $unit_x}]
+    set pin_end 17.6
+    apply $rect metal6 -$pin_end [expr {$bus_p - 0.95}] [expr {$inner_end + 0.95}] [expr {$bus_p + 0.95}]
+    apply $rect metal6 [expr {-$inner_end - 0.95}] [expr {$bus_n - 0.95}] $pin_end [expr {$bus_n + 0.95}]
+    apply $rect metal6 [expr {$pin_end - 1.9}] $bus_n $pin_end $top
+
+    # Draw the dummy ring on VSS
+    set ring 0
+    for {set column 0} {$column < 10} {incr column} {
+        for {set row 0} {$row < 6} {incr row} {
+            if {$column > 0 && $column < 9 && $row > 0 && $row < 5} {
+                continue
+            }
+            apply $mim DR$ring [expr {($column - 4.5) * $unit_x}] [expr {$array_y + $row * $unit_y}] 1.15
+            incr ring
+        }
+    }
+    set left [expr {-4.5 * $unit_x}]
+    set right [expr {4.5 * $unit_x}]
+    set ring_top [expr {$array_y + 5 * $unit_y}]
+    foreach {layer half} {metal5 1.175 metal6 0.82} {
+        apply $rect $layer [expr {$left - $half}] [expr {$array_y - $half}] [expr {$right + $half}] [expr {$array_y + $half}]
+        apply $rect $layer [expr {$left - $half}] [expr {$ring_top - $half}] [expr {$right + $half}] [expr {$ring_top + $half}]
+        apply $rect $layer [expr {$left - $half}] $array_y [expr {$left + $half}] $ring_top
+        apply $rect $layer [expr {$right - $half}] $array_y [expr {$right + $half}] $ring_top
+    }
+    for {set gap 0} {$gap < 9} {incr gap} {
+        set x [expr {($gap - 4) * $unit_x}]
+        apply $cut via5 $x $array_y 0.62
+        apply $cut via5 $x $ring_top 0.62
+    }
+    for {set gap 0} {$gap < 5} {incr gap} {
+        set y [expr {$array_y + ($gap + 0.5) * $unit_y}]
+        apply $cut via5 $left $y 0.62
+        apply $cut via5 $right $y 0.62
+    }
+
+    # Paint the Metal3 tracks
+    foreach key [array names tracks] {
+        set xs [lsort -real $tracks($key)]
+        set y $track_level($key)
+        apply $rect metal3 [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.1}] [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.1}]
+    }
+
+    # Paint the cuts last
+    foreach item $cuts {
+        apply $rect {*}$item
+    }
+
+    # Label the ports
+    set ports {
+        holdp metal6 -16.65 45.65
+        holdn metal6 16.65 45.65
+        vtrim metal3 -3.0 0.3
+        trim3 metal3 -2.0 0.3
+        trim1 metal3 -1.0 0.3
+        stp metal3 0.0 0.3
+        trim0 metal3 1.0 0.3
+        trim4 metal3 2.0 0.3
+        trim2 metal3 3.0 0.3
+        VDD metal1 -23.6 1.2
+        VSS metal1 -23.6 9.9
+    }
+    set index 1
+    foreach {name layer x y} $ports {
+        box values [format %.3f [expr {$x + $centre - 0.1}]] [format %.3f [expr {$y - 0.1}]] \
+            [format %.3f [expr {$x + $centre + 0.1}]] [format %.3f [expr {$y + 0.1}]]
+        label $name c $layer
+        port make $index
+        incr index
+    }
+    select clear
+}
+
 # Main
 
 proc main {} {
@@ -428,9 +949,10 @@ proc main {} {
     set ::cb_base [expr {$::mim_base + 7.2 + 3.5}]
     set ::drops(-1) {3.5}
     set ::drops(1) {3.5}
-    set trim_width 40.0
-    set trim_height 30.0
+    set trim_width 48.2
+    set trim_height 45.9
 
+    trimarray_draw
     load cabhold_core
     box values 0 0 0 0
 
@@ -452,21 +974,23 @@ proc main {} {
 
     # Trim array keep-out, held-node risers and the sampling caps
     set trim_bottom [expr {$::cb_base + 19.1 + 2.0}]
-    set array_bottom [expr {$trim_bottom + $trim_height + 14.0}]
+    set array_bottom [expr {$trim_bottom + $trim_height + 18.0}]
     set y_jog [expr {$trim_bottom - 1.0}]
     set x_riser [expr {$trim_width / 2.0 + 1.5}]
     hold_riser holdp -1 3.5 $x_riser $y_jog [expr {$array_bottom - 5.5}]
     hold_riser holdn 1 3.5 $x_riser $y_jog [expr {$array_bottom - 10.5}]
     lassign [sampling_array $array_bottom] array_left array_top
 
-    # Rails
-    set x_edge [expr {$extent + 1.0}]
+    # Rails and the trim array
+    set x_edge [expr {$extent + 2.0}]
     foreach side {-1 1} {
         set ::mirror $side
         tap low VDD $x_edge
         tap low [expr {$side < 0 ? "vinp" : "vinn"}] $x_edge
         vss_riser $side [expr {$x_edge - 0.5}] [expr {$array_bottom - 2.0}] [expr {-$array_left - 1.0}]
+        vdd_riser $side [expr {$x_edge - 1.5}] [expr {$trim_bottom + 1.2}]
     }
+    place_trim $trim_bottom $x_riser $x_edge
     draw_tracks
 
     # Labels

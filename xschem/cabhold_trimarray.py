@@ -65,11 +65,6 @@ def draw():
             sheet.mos("nmos", f"MZ{group.upper()}", f"bot_{group}", f"off_{group}", "VSS", 0.5, 0.13)
             for unit in range(2 ** bit):
                 sheet.cmim(f"CU{group.upper()}_{unit}", hold, f"bot_{group}", UNIT)
-
-    # Wiring estimates
-    sheet.column(3000)
-    sheet.cpara("CWSP", "stp_p", 3, "estimated wire load")
-    sheet.cpara("CWSN", "stp_n", 3, "estimated wire load")
     return sheet.render()
 
 

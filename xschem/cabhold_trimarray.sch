@@ -1244,19 +1244,3 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l"
 }
 C {devices/lab_pin.sym} 2400 3270 0 0 {name=l375 sig_type=std_logic lab=holdn}
 C {devices/lab_pin.sym} 2400 3330 0 0 {name=l376 sig_type=std_logic lab=bot_n3}
-C {sg13g2_pr/cap_cpara.sym} 3000 0 0 0 {name=CWSP
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3000 -30 0 0 {name=l377 sig_type=std_logic lab=stp_p}
-C {devices/lab_pin.sym} 3000 30 0 0 {name=l378 sig_type=std_logic lab=VSS}
-T {estimated wire load} 3090 -20 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 3000 100 0 0 {name=CWSN
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3000 70 0 0 {name=l379 sig_type=std_logic lab=stp_n}
-C {devices/lab_pin.sym} 3000 130 0 0 {name=l380 sig_type=std_logic lab=VSS}
-T {estimated wire load} 3090 80 0 0 0.2 0.2 {layer=8}
