@@ -264,7 +264,7 @@ proc bootstrap {s x0} {
     # small caps above their devices
     set base $::mim_base
     set cursor [expr {$latch_left - 1.0}]
-    foreach {name size top bottom} [list CKP 6 $p trkb CKW 5 $w trk CD1 3 $d1 dbl CD2 3 $d2 dblb] {
+    foreach {name size top bottom} [list CKP 6 $p trkb CKW 4 $w trk CD1 4 $d1 dbl CD2 4 $d2 dblb] {
         set half [expr {$size / 2.0 + 0.6}]
         if {$name eq "CD1"} { set cursor [expr {max($cursor, $doubler_left)}] }
         mim ${name}_$s $size [expr {$cursor + $half}] [expr {$base + $half}] $top $bottom
@@ -273,9 +273,9 @@ proc bootstrap {s x0} {
     set mim_end $cursor
 
     # boost cap over the latch, its plates dropped next to MP and MB
-    set half [expr {17.9 / 2.0 + 0.6}]
+    set half [expr {20.5 / 2.0 + 0.6}]
     set xc [expr {($latch_left + $latch_right) / 2.0}]
-    mim CB_$s 17.9 $xc [expr {$::cb_base + $half}] $t $b high high \
+    mim CB_$s 20.5 $xc [expr {$::cb_base + $half}] $t $b high high \
         [clear_of_drops [expr {$latch_left + 1.0}]] [clear_of_drops [expr {$latch_right - 1.0}]]
     set mim_end [expr {max($mim_end, $xc + $half)}]
 
@@ -973,7 +973,7 @@ proc main {} {
     bootstrap n 3.5
 
     # Trim array keep-out, held-node risers and the sampling caps
-    set trim_bottom [expr {$::cb_base + 19.1 + 2.0}]
+    set trim_bottom [expr {$::cb_base + 21.7 + 2.0}]
     set array_bottom [expr {$trim_bottom + $trim_height + 18.0}]
     set y_jog [expr {$trim_bottom - 1.0}]
     set x_riser [expr {$trim_width / 2.0 + 1.5}]

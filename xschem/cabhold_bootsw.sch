@@ -41,8 +41,8 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 }
 C {sg13g2_pr/cap_cmim.sym} -300 -10 0 0 {name=CB
 model=cap_cmim
-w=17.9u
-l=17.9u
+w=20.5u
+l=20.5u
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"
 }
@@ -88,8 +88,8 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 }
 C {sg13g2_pr/cap_cmim.sym} 80 70 0 0 {name=CKW
 model=cap_cmim
-w=5u
-l=5u
+w=4u
+l=4u
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"
 }
@@ -158,15 +158,15 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 }
 C {sg13g2_pr/cap_cmim.sym} -760 -330 0 0 {name=CD1
 model=cap_cmim
-w=3u
-l=3u
+w=4u
+l=4u
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"
 }
 C {sg13g2_pr/cap_cmim.sym} -1000 -250 0 1 {name=CD2
 model=cap_cmim
-w=3u
-l=3u
+w=4u
+l=4u
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"
 }
@@ -226,7 +226,7 @@ C {lab_pin.sym} -1000 -190 0 0 {name=l9 sig_type=std_logic lab=dblb}
 N -760 -300 -760 -270 {}
 C {lab_pin.sym} -760 -270 0 0 {name=l10 sig_type=std_logic lab=dbl}
 T {MN1, MN2: cross-coupled doubler} -1140 -660 0 0 0.25 0.25 {layer=8}
-T {CD1, CD2: 14 fF against about 13 fF on d1,
+T {CD1, CD2: 25 fF against about 22 fF on d1 with its drawn wiring,
 eta near 0.5, below k (R4)} -1100 -150 0 0 0.25 0.25 {layer=8}
 N -760 -400 -640 -400 {}
 N -640 -400 -520 -400 {}
@@ -264,7 +264,7 @@ N 200 -160 400 -160 {}
 C {lab_wire.sym} -560 -160 0 0 {name=l16 sig_type=std_logic lab=t}
 N -300 -40 -300 -160 {}
 N -300 20 -300 140 {}
-T {CB: about 480 fF, k near 0.86 at 1.32 V,
+T {CB: about 640 fF, k near 0.86 at 1.32 V with the drawn wiring on g, t and w,
 sized with MS so MK and MS see no more than before} -320 40 0 1 0.25 0.25 {layer=8}
 N -1160 -760 -1160 140 {}
 N -1160 140 -730 140 {}
@@ -340,8 +340,9 @@ T {Floating latch: its rails are t and b, so no device sees more than the boost 
 trk and trkb kick it through CKW and CKP on both clock edges, setting its state every cycle.
 MLPN holds p at b while the bottom plate rises to vin. MLWP holds w, the gate of MB, at t in track.
 MLPP pulls p down with t, and MLWN w with b, when the bottom plate is grounded; wider, the kicks no longer flip the latch.
-CKW: 41 fF kick, near twice the load on w. CKP: 59 fF kick, near twice the load on p (MP gate).
-Both loads include about 11 fF of drawn wiring. At 3u and 4u the extracted core's latch no longer flipped at tt.} 120 190 0 0 0.25 0.25 {layer=8}
+CKW: 27 fF kick, about 1.5 times the load on w. CKP: 59 fF kick, near twice the load on p (MP gate).
+Both loads include about 11 fF of drawn wiring. At 3u and 4u the extracted core's latch no longer flipped at tt.
+CKW hangs on t in track, so it is kept smaller than CKP, which hangs on b.} 120 190 0 0 0.25 0.25 {layer=8}
 N 720 -560 720 -500 {}
 N 680 -470 660 -470 {}
 C {lab_pin.sym} 660 -470 0 0 {name=l31 sig_type=std_logic lab=VDD}
