@@ -6,11 +6,11 @@ In the same layout the vinp track ran next to the holdn track in the low channel
 
 | Coupling (extracted, whole core with the trim array) | holdp | holdn |
 |---|---|---|
-| to VSS | 46.3 fF | 44.9 fF |
+| to VSS | 46.4 fF | 45.0 fF |
 | to its own gate (gp, gn) | 0.12 fF | 0.12 fF |
 | to the opposite gate | 1.60 fF | 1.68 fF |
 | to its own input | 1.22 fF | 1.50 fF |
 | to the opposite input | 0.06 fF | 0.62 fF |
 | between holdp and holdn | 39.3 fF | |
 
-The gate coupling onto the two held nodes (own gate plus opposite gate) differs by 0.07 fF, which is about 0.08 mV of pedestal for a 1.1 V gate fall after cut-off.
+The gate coupling onto the two held nodes (own gate plus opposite gate) differs by 0.07 fF, which is about 0.08 mV of pedestal for a 1.1 V gate fall after cut-off. A short run of the whole IP at tt with both inputs at 0.6 V and the trim code at 0 held a difference of 0.14 mV on the extracted core, 0.02 mV with the held nodes' wiring capacitance left out, and none with every wiring capacitance left out.
