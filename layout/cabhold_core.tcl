@@ -947,6 +947,7 @@ proc main {} {
     set ::high_bottom 4.7
     set ::mim_base [expr {$::high_bottom + $::pitch * ([llength $::tracks(high)] - 1) + 3.2}]
     set ::cb_base [expr {$::mim_base + 7.2 + 3.5}]
+    # Reserve the held-node risers' column for the links' search
     set ::drops(-1) {3.5}
     set ::drops(1) {3.5}
     set trim_width 48.2
@@ -972,20 +973,21 @@ proc main {} {
     set ::mirror 1
     bootstrap n 3.5
 
-    # Trim array keep-out, held-node risers and the sampling caps
+    # Held-node risers around the trim array, and the sampling caps
     set trim_bottom [expr {$::cb_base + 21.7 + 2.0}]
     set array_bottom [expr {$trim_bottom + $trim_height + 18.0}]
     set y_jog [expr {$trim_bottom - 1.0}]
     set x_riser [expr {$trim_width / 2.0 + 1.5}]
     hold_riser holdp -1 3.5 $x_riser $y_jog [expr {$array_bottom - 5.5}]
     hold_riser holdn 1 3.5 $x_riser $y_jog [expr {$array_bottom - 10.5}]
-    lassign [sampling_array $array_bottom] array_left array_top
+    set array_left [lindex [sampling_array $array_bottom] 0]
 
     # Rails and the trim array
     set x_edge [expr {$extent + 2.0}]
     foreach side {-1 1} {
         set ::mirror $side
         tap low VDD $x_edge
+        tap low VSS $x_edge
         tap low [expr {$side < 0 ? "vinp" : "vinn"}] $x_edge
         vss_riser $side [expr {$x_edge - 0.5}] [expr {$array_bottom - 2.0}] [expr {-$array_left - 1.0}]
         vdd_riser $side [expr {$x_edge - 1.5}] [expr {$trim_bottom + 1.2}]
@@ -996,9 +998,9 @@ proc main {} {
     # Labels
     set ::mirror 1
     foreach net {VDD VSS vinp} {
-        label_at $net metal3 [expr {-$x_edge + 0.3}] [track_y low $net]
+        label_at $net metal3 [expr {-$x_edge - 0.1}] [track_y low $net]
     }
-    label_at vinn metal3 [expr {$x_edge - 0.3}] [track_y low vinn]
+    label_at vinn metal3 [expr {$x_edge + 0.1}] [track_y low vinn]
     foreach net {trk trkb dis gndp dbl dblb gp} {
         label_at $net metal3 [expr {[lindex [lsort -real $::taps(high,$net)] 0] - 0.2}] [track_y high $net]
     }
