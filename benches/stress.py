@@ -14,10 +14,10 @@ from cabhold import bench, stress  # noqa: E402
 HERE = Path(__file__).resolve().parent
 RUNS = ("stress_track", "stress_hold", "stress_read", "stress_ctrl")
 WATCHED = {
-    "mc_vgs_max": (r"\.xmc$", "gs"),
-    "ms_vgs_max": (r"\.xms$", "gs"),
-    "mk_vds_max": (r"\.xmk$", "ds"),
-    "mp_vds_max": (r"\.xmp$", "ds"),
+    "mc_vgs_max": (r"\.xmc$", "gs", ("sg13_lv_nmos", "d1", ("t",))),
+    "ms_vgs_max": (r"\.xms$", "gs", ("sg13_lv_nmos", "g", ())),
+    "mk_vds_max": (r"\.xmk$", "ds", ("sg13_lv_nmos", "vdd", ("g", "x"))),
+    "mp_vds_max": (r"\.xmp$", "ds", ("sg13_lv_pmos", None, ("g", "t"))),
 }
 
 # The co-simulated controller's pin buffers stand in for its input and output gates. They drive
@@ -58,8 +58,8 @@ def local_top(folder):
     return path
 
 
-def pair_peak(devices, results, pattern, label):
-    chosen = [device for device in devices if re.search(pattern, device[0])]
+def pair_peak(devices, results, pattern, label, nets):
+    chosen = [device for device in devices if re.search(pattern, device[0])] or stress.by_nets(devices, *nets)
     peaks = []
     for path, _, drain, gate, source, _ in chosen:
         terminals = {"d": drain, "g": gate, "s": source}
@@ -117,8 +117,8 @@ def main():
         ((stress.worst([device], combined), device[0]) for device in devices), reverse=True)[:8]
     for (peak, _, _, peak_label, peak_time), name in ranked:
         print(f"stress:   {name} v{peak_label} {peak:.4f} V at {peak_time * 1e9:.3f} ns", file=sys.stderr)
-    for figure, (pattern, pair_label) in WATCHED.items():
-        peak = pair_peak(devices, combined, pattern, pair_label)
+    for figure, (pattern, pair_label, nets) in WATCHED.items():
+        peak = pair_peak(devices, combined, pattern, pair_label, nets)
         if peak is not None:
             print(f"{figure} = {peak[0]:.4f}")
     print(f"worst_time_ns = {time * 1e9:.3f}")

@@ -16,6 +16,36 @@ class NetlistError(ValueError):
     pass
 
 
+# Core nets by their last name, as the schematic gives them (xbootp.t) and as
+# the flat extracted core does (xbootp_t)
+CORE_PATH = re.compile(r"core\.")
+CORE_NETS = {
+    "g": re.compile(r"\.(g|gp|gn)$"),
+    "x": re.compile(r"[._]x$"),
+    "t": re.compile(r"[._]t$"),
+    "d1": re.compile(r"[._]d1$"),
+    "vdd": re.compile(r"(^|\.)vdd$"),
+}
+
+
+def by_nets(devices, model, gate, channel):
+    """Core devices of one model whose gate and channel nets play the given roles
+
+    The extracted core names its devices X0, X1 and so on, so the watched ones
+    are found by what they connect to. gate may be None.
+    """
+    found = []
+    for device in devices:
+        path, kind, drain, gate_net, source, _ = device
+        if kind != model or not CORE_PATH.search(path):
+            continue
+        if gate is not None and not CORE_NETS[gate].search(gate_net):
+            continue
+        if all(any(CORE_NETS[role].search(net) for net in (drain, source)) for role in channel):
+            found.append(device)
+    return found
+
+
 def logical_lines(text):
     """Join continuations and drop comments, in lower case"""
     lines = []

@@ -99,3 +99,29 @@ def test_measure_lines_use_vectors_with_the_right_sign():
     assert lines[3] == "let stress_pair = 0 - v(c)"
     assert lines[6] == "let stress_pair = v(d)"
     assert not any("," in line for line in lines)
+
+
+EXTRACTED = [
+    ("xdut.xcore.x3", "sg13_lv_nmos", "xdut.xcore.gp", "vdd", "xdut.xcore.xbootp_x", "0"),
+    ("xdut.xcore.x4", "sg13_lv_nmos", "xdut.xcore.xbootp_x", "xdut.xcore.dis", "0", "0"),
+    ("xdut.xcore.x5", "sg13_lv_pmos", "xdut.xcore.gp", "xdut.xcore.xbootp_p", "xdut.xcore.xbootp_t", "xdut.xcore.xbootp_t"),
+    ("xdut.xcore.x6", "sg13_lv_nmos", "vdd", "xdut.xcore.xbootp_d1", "xdut.xcore.xbootp_t", "0"),
+    ("xdut.xcore.x7", "sg13_lv_nmos", "vdd", "xdut.xcore.xbootp_d1", "xdut.xcore.xbootp_d2", "0"),
+    ("xdut.xclkgen.x8", "sg13_lv_nmos", "xdut.xclkgen.g", "vdd", "xdut.xclkgen.x", "0"),
+]
+SCHEMATIC = [
+    ("xdut.xcore.xbootn.xmk", "sg13_lv_nmos", "xdut.xcore.gn", "vdd", "xdut.xcore.xbootn.x", "0"),
+    ("xdut.xcore.xbootn.xms", "sg13_lv_nmos", "inn", "xdut.xcore.gn", "holdn", "0"),
+]
+
+
+def test_watched_devices_found_by_their_nets():
+    assert [d[0] for d in stress.by_nets(EXTRACTED, "sg13_lv_nmos", "vdd", ("g", "x"))] == ["xdut.xcore.x3"]
+    assert [d[0] for d in stress.by_nets(EXTRACTED, "sg13_lv_pmos", None, ("g", "t"))] == ["xdut.xcore.x5"]
+    assert [d[0] for d in stress.by_nets(EXTRACTED, "sg13_lv_nmos", "d1", ("t",))] == ["xdut.xcore.x6"]
+    assert [d[0] for d in stress.by_nets(SCHEMATIC, "sg13_lv_nmos", "vdd", ("g", "x"))] == ["xdut.xcore.xbootn.xmk"]
+    assert [d[0] for d in stress.by_nets(SCHEMATIC, "sg13_lv_nmos", "g", ())] == ["xdut.xcore.xbootn.xms"]
+
+
+def test_watched_device_missing_gives_nothing():
+    assert stress.by_nets(EXTRACTED, "sg13_lv_nmos", "g", ()) == []
