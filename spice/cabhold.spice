@@ -10,7 +10,7 @@ xtestbuf tin vtest vtest buf_en VDD VSS cabhold_testbuf
 xctrl clk rst_n test_en sdi sen samp_en selp seln buf_en hold_o VDD VSS cabhold_ctrl
 
 * estimated wire loads between blocks
-xwires holdp holdn tin trk trkb dis gndp dbl dblb stp VSS cabhold_wires
+xwires holdp holdn tin trk trkb dis gndp dbl dblb stp samp_en selp seln buf_en VSS cabhold_wires
 .ends cabhold
 
 * Normal mode only: the controller is replaced by tie cells holding its
@@ -27,7 +27,7 @@ xtieseln seln VDD VSS sg13g2_tielo
 xtiebuffer buf_en VDD VSS sg13g2_tielo
 
 * estimated wire loads between blocks
-xwires holdp holdn tin trk trkb dis gndp dbl dblb stp VSS cabhold_wires
+xwires holdp holdn tin trk trkb dis gndp dbl dblb stp samp_en selp seln buf_en VSS cabhold_wires
 .ends cabhold_normal
 
 * Controller co-simulated: its gate-level netlist runs in Icarus behind kit
@@ -64,11 +64,11 @@ xoutbuffer buf_en buf_en_out VDD VSS sg13g2_buf_1
 xouthold hold_o hold_o_out VDD VSS sg13g2_buf_1
 
 * estimated wire loads between blocks
-xwires holdp holdn tin trk trkb dis gndp dbl dblb stp VSS cabhold_wires
+xwires holdp holdn tin trk trkb dis gndp dbl dblb stp samp_en selp seln buf_en VSS cabhold_wires
 .ends cabhold_cosim
 
 * Estimated wire loads between blocks, shared by the three top levels
-.subckt cabhold_wires holdp holdn tin trk trkb dis gndp dbl dblb stp VSS
+.subckt cabhold_wires holdp holdn tin trk trkb dis gndp dbl dblb stp samp_en selp seln buf_en VSS
 xholdp holdp VSS cparasitic c=8f
 xholdn holdn VSS cparasitic c=8f
 xtin tin VSS cparasitic c=5f
@@ -79,4 +79,8 @@ xgndp gndp VSS cparasitic c=6f
 xdbl dbl VSS cparasitic c=6f
 xdblb dblb VSS cparasitic c=6f
 xstp stp VSS cparasitic c=6f
+xsample samp_en VSS cparasitic c=5f
+xselp selp VSS cparasitic c=5f
+xseln seln VSS cparasitic c=5f
+xbuffer buf_en VSS cparasitic c=5f
 .ends cabhold_wires

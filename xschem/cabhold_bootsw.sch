@@ -117,8 +117,8 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -270 0 0 {name=MD
-w=0.6u
-l=1.2u
+w=0.3u
+l=0.6u
 ng=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -404,5 +404,7 @@ the discharge current with x near 0.9 V, and g - x stays under 1.35 V (R3).
 MXU: holds x at VDD in track, so MK has VGS = 0.
 MD: current-limited pull-down, about 100 uA. MS is off within 2 ns of clk
 falling at ss_cold, before the input may move (0.3u was 0.4 ns late).
+0.3/0.6 keeps 0.6/1.2's current with a quarter of the gate, whose
+rise kicked x 0.09 V above VDD.
 MDF: finishes the discharge once g is low, so the held node is isolated
 from input steps.} 700 -200 0 0 0.25 0.25 {layer=8}

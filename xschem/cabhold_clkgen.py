@@ -83,11 +83,17 @@ def draw():
 
     # Hold signal
     sheet.column(0)
-    # samp_en drives the lower NMOS. Its series node still floats once per test-mode hold,
-    # when samp_en falls while clk is low, but the other order floats it on every clock
-    # edge of the hold.
+    # samp_en drives the lower NMOS. When it falls while clk is low, its gate pulls the
+    # floating series node below ground, so MNhx then ties that node to h. Chx holds the
+    # node when clk rises with samp_en low, which would otherwise kick it past VDD.
     nand(sheet, "h", "clk", "samp_en", "h", 1.0, 1.0,
          "hold input gate, drives the line and two phase gates")
+    inverter(sheet, "hs", "samp_en", "samp_en_b", 0.6, 1.2, "drives MNhx, fast enough to catch the kick")
+    sheet.cmim("Chs", "samp_en_b", "VSS", f"{RESTORE_LOAD}e-6", "damps the kick of samp_en's edge")
+    sheet.mos("nmos", "MNhx", "h", "samp_en_b", "h_x", 1.0, 0.13,
+              "series-node tie, on only while samp_en is low")
+    sheet.cmim("Chx", "h_x", "VSS", f"{RESTORE_LOAD}e-6",
+               "keeps clk's rise from lifting the tied node past VDD")
     sheet.cpara("CPh", "h", 3, "estimated wire load, hold line")
 
     # Delay line
@@ -137,6 +143,9 @@ def draw():
             inverter(sheet, f"{complement}i", node, before, 0.8, 1.6,
                      "predriver of the complement, half the driver to limit skew")
             inverter(sheet, f"{complement}o", before, complement, width_n, width_p, driver)
+            if complement == "dblb":
+                sheet.cmim("Cdblb", "dblb", "VSS", "4e-6",
+                           "holds dblb below VDD when dbl and the doubler kick it at the hold edge")
 
     return sheet.render()
 

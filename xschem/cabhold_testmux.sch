@@ -184,3 +184,25 @@ N 560 100 700 100 {}
 C {gnd.sym} 560 160 0 0 {name=l17 lab=VSS global=false}
 T {estimated wire load,
 run to the buffer} 545 115 0 1 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} -200 -340 0 0 {name=CSp
+model=cap_cmim
+w=1.3u
+l=1.3u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"
+}
+N -200 -310 -200 -290 {}
+C {gnd.sym} -200 -290 0 0 {name=l20 lab=VSS global=false}
+T {Slows selp_b against the
+edge of selp, which kicks
+a bare minimum inverter
+past VDD} -170 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 500 0 0 {name=CSn
+model=cap_cmim
+w=1.3u
+l=1.3u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"
+}
+N -200 530 -200 550 {}
+C {gnd.sym} -200 550 0 0 {name=l21 lab=VSS global=false}

@@ -32,7 +32,10 @@ The excursion of the clock generator's internal nodes beyond the rails, printed 
 
 These are from commit be57b3c. The track edge is about 0.3 ns later than before, so at ss_cold and 1.08 V the bench's skip check (next track within 2 ns of clk) fails by 30 ps, while the track phase stays above 22 ns.
 
-## Open: the hold gate in test mode
+## The hold gate in test mode
 
-The hold gate h = NAND(clk, samp_en) has the same floating series node, and no input order avoids it. With samp_en on the lower NMOS, h_x floats and is pulled below ground once per test-mode hold, when the controller lowers samp_en just after clk falls (1.586 V from h to h_x at ss_cold in stress_read, commit 3cc595f). With clk on the lower NMOS it floats on every falling clk edge of the hold instead (1.608 V, commit a975978), so samp_en stays on the lower device. A cap on h_x large enough to hold it would share its charge with h when the upper device turns on and glitch the hold line. The fix to be tried is to let samp_en change only while clk is high, for example through a latch in the clock generator that is transparent while clk is high.
+The hold gate h = NAND(clk, samp_en) has the same floating series node, and no input order avoids it. With samp_en on the lower NMOS, h_x floats and is pulled below ground once per test-mode hold, when the controller lowers samp_en just after clk falls (1.586 V from h to h_x at ss_cold in stress_read, commit 3cc595f). With clk on the lower NMOS it floats on every falling clk edge of the hold instead (1.608 V, commit a975978), so samp_en stays on the lower device.
 
+A PMOS from h to h_x with clk on its gate was tried first. It held h_x at VDD while clk was low, and clk's rising edge then lifted the node to 1.72 V, because MNha cannot conduct with its source at VDD. The fix is an NMOS, MNhx, from h to h_x, driven by the complement of samp_en (MPhs and MNhs, 1.2/0.6 um, with a 1.3 um cap_cmim to damp samp_en's edge). It is on only while samp_en is low, so it is off in normal mode and the gate works as before. When samp_en falls it pulls h_x up towards h less a threshold. A 1.3 um cap_cmim (Chx) on h_x keeps clk's next rising edge from lifting the node past VDD, which it did by 0.09 V at ff_hot without it. In normal mode h_x sits at ground through MNhb, so the cap does not load the hold line.
+
+In copies of the stress_read deck (schematic, 1.32 V, working tree after commit 5f0b86c) the largest drain-to-source voltage of MNha is 1.358 V at ss_cold and 1.338 V at ff_hot, and the largest gate-to-drain voltage of MNhb 1.381 V and 1.361 V.

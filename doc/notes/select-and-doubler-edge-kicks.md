@@ -1,0 +1,16 @@
+# Edge kicks on lightly loaded inverters and on dblb
+
+With the hold gate and the discharge node fixed, the stress runs at ss_cold and 1.32 V still found four nodes just past a rail, each the output of an inverter whose input edge was faster than the output could follow:
+
+| Node | Device, pair | Peak | Run |
+|---|---|---|---|
+| selp_b (test mux) | MINp, drain to source | 1.515 V | stress_read |
+| samp_en_b (clock generator) | MNhs, drain to source | 1.462 V | stress_read |
+| testbuf power-down gates | MPU1, MPU2, gate to source | 1.433 V | stress_read |
+| dblb (clock generator) | MNdblbo, drain to source | 1.412 V | stress_track |
+
+The first three come from the controller's outputs. The top levels loaded selp, seln, samp_en and buf_en with nothing but the gates that they drive, so their edges took about 20 ps, and a minimum inverter with only a pass gate as load was kicked 0.19 V past VDD through its gate-drain capacitance. The route from the controller to the mux, the buffer and the clock generator is tens of microns long, so cabhold_wires now gives each of these four nets 5 fF, as it does the other nets between blocks. The mux's select inverters also carry a 1.3 um cap_cmim each (CSp, CSn), as the clock generator's restoring inverters do. With both, the test read gave 1.423 V on MINp before the caps and no mux device among the eight worst after them.
+
+dblb rises to 1.41 V at the hold edge, because dbl rises and d1 with it at the same moment, and the doubler's coupling through CD2 lifts dblb before its driver turns. A 4 um cap_cmim on dblb (Cdblb) lowered the peak to 1.368 V in a copy of the stress_track deck at ss_cold, and delays dblb's fall by 24 ps. The doubler's peak on d1 fell from 2.149 V to 2.099 V, and the top plate's peak did not move.
+
+Every figure is from the schematic, on the working tree after commit 5f0b86c.
