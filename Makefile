@@ -7,13 +7,13 @@ CELLS := cabhold_core cabhold_clkgen cabhold_testmux cabhold_testbuf
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists test check signoff tt crossings schematics clean
+.PHONY: all setup netlists test check signoff tt crossings schematics rules clean
 
 all: netlists ctrl
 
 # Python packages for the measurements and tests
 setup:
-	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+	@$(PYTHON) -c 'import numpy, pytest, klayout.db' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest klayout
 	@mkdir -p $(HOME)/.xschem
 
 # Regenerate the schematics that scripts write
@@ -41,6 +41,12 @@ check: signoff test
 
 tt: setup all
 	signoff sim signoff/cabhold.toml function --corner tt
+
+# Latch-up and wide-line spacing margins of the drawn core
+CORE_GDS := build/gds/cabhold_core.gds
+rules: setup
+	@test -f $(CORE_GDS) || { echo "rules: $(CORE_GDS) is missing, so nothing was measured (make layout writes it)"; exit 1; }
+	$(PYTHON) layout/rules.py $(CORE_GDS) --top cabhold_core $(RULES_FLAGS)
 
 # Block benches at the crossings of the ranges, outside CI
 crossings: all
