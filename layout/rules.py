@@ -28,13 +28,19 @@ TIE_DISTANCE = 20.0
 
 # Wide-line spacing: rule, layer, line wider than, parallel run above, space (um).
 # M1.e and M1.f are in section 5.16, Mn.e and Mn.f in section 5.17 and TM2.bR in section 5.25.
-WIDE_RULES = [("M1.e", "Metal1", 0.3, 1.0, 0.22), ("M1.f", "Metal1", 10.0, 10.0, 0.6)]
-for _level in range(2, 6):
-    WIDE_RULES += [
-        (f"M{_level}.e", f"Metal{_level}", 0.39, 1.0, 0.24),
-        (f"M{_level}.f", f"Metal{_level}", 10.0, 10.0, 0.6),
-    ]
-WIDE_RULES.append(("TM2.bR", "TopMetal2", 5.0, 50.0, 5.0))
+WIDE_RULES = [
+    ("M1.e", "Metal1", 0.3, 1.0, 0.22),
+    ("M1.f", "Metal1", 10.0, 10.0, 0.6),
+    ("M2.e", "Metal2", 0.39, 1.0, 0.24),
+    ("M2.f", "Metal2", 10.0, 10.0, 0.6),
+    ("M3.e", "Metal3", 0.39, 1.0, 0.24),
+    ("M3.f", "Metal3", 10.0, 10.0, 0.6),
+    ("M4.e", "Metal4", 0.39, 1.0, 0.24),
+    ("M4.f", "Metal4", 10.0, 10.0, 0.6),
+    ("M5.e", "Metal5", 0.39, 1.0, 0.24),
+    ("M5.f", "Metal5", 10.0, 10.0, 0.6),
+    ("TM2.bR", "TopMetal2", 5.0, 50.0, 5.0),
+]
 
 # Spaces are searched this far beyond each rule
 REACH = 2.0
@@ -199,9 +205,10 @@ def check_latchup(layout, top, unused):
             result.detail = f"not measured, no Activ {number}/{datatype} shapes; list Activ with --unused if the design has none"
         return result
 
-    empty = kdb.Region()
-    nwell = layer_region(layout, top, "NWell") or empty
-    psd = layer_region(layout, top, "pSD") or empty
+    nwell = layer_region(layout, top, "NWell")
+    psd = layer_region(layout, top, "pSD")
+    nwell = kdb.Region() if nwell is None else nwell
+    psd = kdb.Region() if psd is None else psd
     nplus = (activ - psd - nwell).merged()
     ties = ((activ & psd) - nwell).merged()
     if nplus.is_empty():

@@ -118,3 +118,40 @@ def test_named_top_cell(tmp_path):
     write_gds(case, gds)
     code, results = run(gds, "--top", "rules_case", "--unused", *case["unused"])
     assert code == 0 and results["M1.e"][1] == "0.010"
+
+
+def test_unknown_unused_layer_fails(tmp_path):
+    case = read_case(ROOT / "tests" / "cases" / "rules" / "m1_space_023.txt")
+    gds = tmp_path / "case.gds"
+    write_gds(case, gds)
+    code, results = run(gds, "--unused", "Metal9", *case["unused"])
+    assert code != 0 and not results
+
+
+def test_two_top_cells_need_a_name(tmp_path):
+    layout = klayout_db.Layout()
+    layout.dbu = 0.001
+    for name in ("first", "second"):
+        layout.create_cell(name).shapes(layout.layer(8, 0)).insert(klayout_db.DBox(0, 0, 5, 0.5))
+    gds = tmp_path / "two.gds"
+    layout.write(str(gds))
+    code, results = run(gds)
+    assert code != 0 and not results
+
+
+def test_hierarchy_is_flattened(tmp_path):
+    # Place the narrow line from a rotated child so the 0.21 um space exists only after flattening
+    layout = klayout_db.Layout()
+    layout.dbu = 0.001
+    metal1 = layout.layer(8, 0)
+    top = layout.create_cell("rules_case")
+    child = layout.create_cell("narrow")
+    top.shapes(metal1).insert(klayout_db.DBox(0, 0, 5, 0.5))
+    child.shapes(metal1).insert(klayout_db.DBox(0, 0, 0.16, 3))
+    top.insert(klayout_db.DCellInstArray(child.cell_index(), klayout_db.DCplxTrans(1, 90, False, 4.16, 0.71)))
+    gds = tmp_path / "hierarchy.gds"
+    layout.write(str(gds))
+    code, results = run(gds, "--top", "rules_case", "--unused", "Activ", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal2")
+    assert code != 0
+    assert results["M1.e"][:2] == ("FAIL", "-0.010")
+    assert (float(results["M1.e"][2]), float(results["M1.e"][3])) == pytest.approx((2.66, 0.605), abs=0.0015)
