@@ -67,7 +67,7 @@ def run(*arguments):
 
 
 def test_cases_present():
-    assert len(CASES) >= 20
+    assert len(CASES) >= 23
 
 
 @pytest.mark.parametrize("path", CASES, ids=[path.stem for path in CASES])
