@@ -71,7 +71,7 @@ make test    # the measurement and controller tests
 
 `make crossings` runs each block's shortest bench at the crossings of the ranges that the three corners leave out (benches/crossings.toml, outside CI, about 40 minutes with two runs at a time) and writes doc/crossings.rst.
 
-`make rules` runs layout/rules.py on the drawn core (build/gds/cabhold_core.gds) and prints the margin of two of the kit's layout rules with the place of the worst case. LU.b asks that every point of N+ active outside an n-well lies within 20 µm of a substrate tie, and the wide-line rules (M1.e, M1.f, M2.e to M5.f and TM2.bR) ask for more space beside wide lines over long parallel runs. The target fails when a margin is negative, when the core's GDS, its top cell or a layer is missing, or when the file can't be read. A layer that the core doesn't use must be named in `RULES_FLAGS` (for example `RULES_FLAGS="--unused TopMetal2"`), and the script then fails if that layer has shapes.
+`make rules` runs layout/rules.py on the drawn core (build/gds/cabhold_core.gds) and prints the margin of two of the kit's layout rules with the place of the worst case. LU.b requires every point of N+ active outside an n-well to lie within 20 µm of a substrate tie, and the wide-line rules (M1.e, M1.f, M2.e to M5.f and TM2.bR) require more space beside wide lines over long parallel runs. The target fails when a margin is negative, when the core's GDS, its top cell or a layer is missing, or when the file can't be read. A layer that the core doesn't use must be named in `RULES_FLAGS` (for example `RULES_FLAGS="--unused TopMetal2"`), and the script then fails if that layer has shapes.
 
 ## Ports
 
