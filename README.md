@@ -69,6 +69,8 @@ make test    # the measurement and controller tests
 
 `signoff run signoff/cabhold.toml` runs every row at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. CI (`.ci/run`) builds everything from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test`.
 
+signoff/cabhold_core.toml judges the core alone, once it is drawn: DRC, LVS, extraction, and one row of its own (core_track_error, at most 0.5 LSB of tracking error after a full-scale step, from benches/core.sp). Until its layout exists the row runs on the schematic and stands in signoff/pending.
+
 `make crossings` runs each block's shortest bench at the crossings of the ranges that the three corners leave out (benches/crossings.toml, outside CI, about 40 minutes with two runs at a time) and writes doc/crossings.rst.
 
 ## Ports
@@ -96,6 +98,6 @@ make test    # the measurement and controller tests
 | rtl/, flow/, mk/ | the controller, its synthesis script and make rules |
 | benches/ | ngspice decks and command benches for every row; benches/blocks/ has each block's own bench |
 | cabhold/ | measurements (spectrum, pedestal, stress scan, settling) and the netlist converter |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the IP and of the core alone, the locked limits and the pending list |
 | tests/ | pytest suites, the controller's Icarus bench and the planted faults |
 | doc/ | the design review, run times, the crossings page and design notes |
