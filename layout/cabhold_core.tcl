@@ -221,7 +221,7 @@ proc bootstrap {s x0} {
     # Eight fingers of 2.5 um instead of the schematic's four of 5 um keep
     # the row low, which shortens every gate stub to the high channel.
     set x [mos MK_$s $nmos $x [list $g VDD $x_net] 2.5 0.3 8]
-    set x [mos MD_$s $nmos [expr {$x + $gap}] [list $x_net dis VSS] 0.6 1.2 1]
+    set x [mos MD_$s $nmos [expr {$x + $gap}] [list $x_net dis VSS] 0.3 0.6 1]
     set x [mos MDF_$s $nmos [expr {$x + $gap}] [list $x_net dbl VSS] 0.5 0.13 1]
     set well_left [expr {$x + 1.0}]
     set x [mos MXU_$s $pmos [expr {$well_left + 0.3}] [list $x_net dis VDD] 0.5 0.13 1]
