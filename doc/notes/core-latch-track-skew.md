@@ -22,4 +22,4 @@ The clock generator's block bench gives 47 ps at ff_hot and 1.32 V (track_trkb 0
 
 ## Fix
 
-The kick and boost caps were resized when the core was drawn (doc/notes/latch-kick-after-extraction.md): CKW is now 4 um, CKP 6 um, CD1 and CD2 4 um and CB 20.5 um. On the extracted core the bench gave 0.00006 LSB at tt, 0.00013 LSB at ss_cold and 0.00026 LSB at ff_hot, with the same 70 ps lead of trkb (merge commit 2154dd1). The latch flips at ff_hot now because the larger CKW lifts w past the point where MLPN holds it. The stress rows must be rerun on the resized caps.
+The kick and boost caps were resized when the core was drawn (doc/notes/latch-kick-after-extraction.md): CKW is now 4 um, CKP 6 um, CD1 and CD2 4 um and CB 20.5 um. On the extracted core the bench gave 0.00006 LSB at tt, 0.00013 LSB at ss_cold and 0.00026 LSB at ff_hot, with the same 70 ps lead of trkb (merge commit 2154dd1). Which of the resized caps makes the latch flip there was not separated. The stress rows must be rerun on the resized caps.
