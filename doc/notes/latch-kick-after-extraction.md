@@ -13,4 +13,4 @@ Larger kick caps then flipped the latch, but the wiring on g, t and w, and CKW i
 | CD1, CD2 | 3 um | 4 um | doubler lift with about 9 fF of wiring on d1 and d2 |
 | CB | 17.9 um | 20.5 um | k with about 37 fF more on g, t and w |
 
-On the extracted core (signoff extract, commit of the resize) with vin = 1.0 V at tt, the gate settles at 2.008 V against 2.011 V for the first schematic, and d1 peaks at 1.92 V against 1.90 V. At ss_cold CB is charged to VDD by the third hold. The function bench on the extracted core gave 0.60 LSB at tt with a gate rise of 1.75 ns, and 0.63 LSB at ss_cold with a gate rise of 3.42 ns. Every row must be rerun on the resized circuit, the stress rows first, because CB, CKW, CKP, CD1 and CD2 all set device voltages at the clock edges.
+On the extracted core (signoff extract, commit fb338c5) with vin = 1.0 V at tt, the gate settles at 2.008 V against 2.011 V for the first schematic, and d1 peaks at 1.92 V against 1.90 V. At ss_cold CB is charged to VDD by the third hold. The function bench on the extracted core gave 0.60 LSB at tt with a gate rise of 1.75 ns, 0.63 LSB at ss_cold with a gate rise of 3.42 ns, and 0.96 LSB at ff_hot with a gate rise of 1.26 ns. The stress_core bench at ss_cold and 1.32 V gave 1.26 V on MK (stress_discharge), 1.03 V on MC, 1.27 V on MS and 1.33 V on MP, and its worst device was a trim-array PMOS on stp_pb at 1.43 V, which has not been traced. Every row must be rerun on the resized circuit, the stress rows first, because CB, CKW, CKP, CD1 and CD2 all set device voltages at the clock edges.
