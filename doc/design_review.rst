@@ -198,9 +198,13 @@ specification with its cases worked by hand.
      - Every stress run starts from a supply ramp from 0 V, which removed the charge device's case
        (a false start). The latch case is fixed by a slower bottom-plate ground and wider latch
        pull-downs, the clkgen case by minimum-length delay drivers with MIM loads, and the top-plate
-       case by an earlier gndp. The controller cells' case is real in the kit's models (a NOR3's
-       series node floats past VDD on clock edges) and is not fixed, so stress stays open with the
-       hold gate's series node and the discharge node x (doc/notes/ for each cause).
+       case by an earlier gndp. The hold gate's series node is tied to h while samp_en is low, the
+       discharge pull-down MD is 0.3/0.6 um (same current, a quarter of the gate that kicked node
+       x), and the select, samp_en and dblb edges are damped by wire loads and MIM caps. The
+       controller cells' case is real in the kit's models (a series node of every stacked gate
+       floats past the rail on an input edge): three syntheses with restricted cell sets gave
+       1.703, 1.717 and 1.669 V against 1.824 V, so stress stays open on the controller alone
+       (doc/notes/ for each cause).
      - stress and its project rows at every corner; the fault ``unguarded_discharge`` on the
        project's row ``stress_discharge`` (core and clkgen alone, four holds at 1.32 V).
    * - D3

@@ -14,3 +14,7 @@ The first three come from the controller's outputs. The top levels loaded selp, 
 dblb rises to 1.41 V at the hold edge, because dbl rises and d1 with it at the same moment, and the doubler's coupling through CD2 lifts dblb before its driver turns. A 4 um cap_cmim on dblb (Cdblb) lowered the peak to 1.368 V in a copy of the stress_track deck at ss_cold, and delays dblb's fall by 24 ps. The doubler's peak on d1 fell from 2.149 V to 2.099 V, and the top plate's peak did not move.
 
 Every figure is from the schematic, on the working tree after commit 5f0b86c.
+
+## stp and the trim array's select NANDs
+
+On the extracted core the stress runs at ss_cold found the trim array's select NAND output stp_pb 0.11 V below ground on stp's falling edge (1.438 V from drain to source on the NAND's PMOS, stress_read), and 0.11 V above VDD on the rising edge. The schematic had hidden it behind an estimated wire load on the neighbouring net. In copies of the stress_hold deck on the extracted core, a 2 um cap on stp_pb in place of the 1.3 um one left 1.401 V, and a weaker stp driver helped more: 1.2/0.6 um gave 1.410 V and 0.6/0.3 um gave 1.393 V, with stp still falling from 1.0 V to 0.3 V in 76 ps. stp only switches the trim gates about 3 ns after the switch is off, so its driver is now 0.6/0.3 um and the cap stays as drawn.
