@@ -250,3 +250,47 @@ specification with its cases worked by hand.
        rerun with them.
      - function at tt on the normal-mode top level, outside CI, with the units against one square
        (0.164 and 0.165 LSB); every row in the whole CI run on 46a1306.
+
+Drawn core
+----------
+
+Failures found while the core was drawn and extracted, and at the end of the stress work. Each note
+in doc/notes/ gives the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - On the first extracted core the floating latch of each bootstrapped switch stayed in its hold
+       state (about 280 LSB of function error at tt), because the drawn wiring put about 11 fF on w
+       and p. The wiring also cut the boost factor and the doubler's lift.
+     - blocks function
+     - CKW 4 um, CKP 6 um, CD1 and CD2 4 um, CB 20.5 um, sized against the extracted loads
+       (doc/notes/latch-kick-after-extraction.md).
+     - function and core_track_error on the extracted core at every corner.
+   * - L2
+     - The core's own bench, with trkb 70 ps ahead of trk on the track edge at ff_hot, left the
+       latches in their hold state on the schematic (125 LSB).
+     - risks function
+     - Met on the extracted core with the resized caps and the same 70 ps lead
+       (doc/notes/core-latch-track-skew.md).
+     - core_track_error in signoff/cabhold_core.toml.
+   * - L3
+     - The extracted core showed stp's edge kicking the trim array's select NANDs 0.11 V past the
+       rails (1.438 V), which the schematic's wire-load estimate had hidden.
+     - blocks stress
+     - stp's driver is 0.6/0.3 um (doc/notes/select-and-doubler-edge-kicks.md).
+     - stress at every corner.
+   * - L4
+     - A via missing between a switch and its sampling cap would pass every simulation of the
+       schematic.
+     - risks the drawn core
+     - LVS of the core in CI; the planted fault ``layout_missing_via`` leaves out the Via4 of the
+       held-node riser.
+     - lvs in signoff/cabhold_core.toml and its fault entry.

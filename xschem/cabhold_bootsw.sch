@@ -32,7 +32,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -580 210 0 0 {name=MG
-w=0.5u
+w=0.3u
 l=0.13u
 ng=1
 model=sg13_lv_nmos
@@ -287,8 +287,9 @@ C {gnd.sym} -560 260 0 0 {name=l21 lab=VSS global=false}
 N -560 240 -560 260 {}
 N -600 210 -620 210 {}
 C {lab_pin.sym} -620 210 0 0 {name=l22 sig_type=std_logic lab=gndp}
-T {MG: grounds the bottom plate after cut-off over about 0.4 ns,
-slow enough for the floating latch to follow t} -520 280 0 0 0.25 0.25 {layer=8}
+T {MG: grounds the bottom plate after cut-off,
+slow enough for the floating latch to follow t. 0.3u, because the
+drawn CKP loads p and let it lag b by 1.41 V with 0.5u} -520 280 0 0 0.25 0.25 {layer=8}
 N -60 -190 -60 -160 {}
 N -60 -220 -80 -220 {}
 N -80 -220 -80 -190 {}

@@ -20,7 +20,7 @@ doc/cabhold_bootsw.png shows the schematic of one bootstrapped switch.
 
 | Cell | Form | Contents |
 |---|---|---|
-| cabhold_core | xschem, with cabhold_bootsw and cabhold_trimarray | both switches, sampling caps, cross-coupled feedthrough caps, trim array |
+| cabhold_core | xschem, with cabhold_bootsw and cabhold_trimarray; drawn in Magic (layout/cabhold_core.tcl) | both switches, sampling caps, cross-coupled feedthrough caps, trim array |
 | cabhold_clkgen | xschem | delay line and phase gates from clk and samp_en |
 | cabhold_testmux | xschem | one transmission gate a side onto tin |
 | cabhold_testbuf | xschem | two-stage Miller amplifier, NMOS input pair, rppd-referenced bias, power-down |
@@ -69,7 +69,7 @@ make test    # the measurement and controller tests
 
 `signoff run signoff/cabhold.toml` runs every row at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. CI (`.ci/run`) builds everything from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test`.
 
-signoff/cabhold_core.toml judges the core alone, once it is drawn: DRC, LVS, extraction, and one row of its own (core_track_error, at most 0.5 LSB of tracking error after a full-scale step, from benches/core.sp). Until its layout exists the row runs on the schematic and stands in signoff/pending.
+cabhold_core is drawn by one Magic script, layout/cabhold_core.tcl, which `make layout` (part of `make all`) runs to write build/gds/cabhold_core.gds. doc/cabhold_core_layout.png shows it (made by layout/plot.py). signoff/cabhold_core.toml judges the core alone: the kit's DRC deck, LVS, a capacitance-only extraction, the planted layout fault, and one row of its own (core_track_error, at most 0.5 LSB of tracking error after a full-scale step, from benches/core.sp). Every bench of signoff/cabhold.toml then simulates the extracted core, while the clock generator, the test mux, the test buffer and the controller stay schematic.
 
 `make crossings` runs each block's shortest bench at the crossings of the ranges that the three corners leave out (benches/crossings.toml, outside CI, about 40 minutes with two runs at a time) and writes doc/crossings.rst.
 
@@ -97,9 +97,10 @@ signoff/cabhold_core.toml judges the core alone, once it is drawn: DRC, LVS, ext
 |---|---|
 | xschem/ | leaf-cell schematics and symbols. The switch, the core sheet, the test mux and the test buffer are drawn by hand. cabhold_trimarray.py and cabhold_clkgen.py write the two regular sheets through sheet.py (`make schematics`). |
 | spice/ | the hand-written top level |
+| layout/ | the core's Magic script, its plot and the project's own rule measures (rules.py) |
 | rtl/, flow/, mk/ | the controller, its synthesis script and make rules |
 | benches/ | ngspice decks and command benches for every row; benches/blocks/ has each block's own bench |
 | cabhold/ | measurements (spectrum, pedestal, stress scan, settling) and the netlist converter |
 | signoff/ | the sign-off configurations of the IP and of the core alone, the locked limits and the pending list |
-| tests/ | pytest suites, the controller's Icarus bench and the planted faults |
+| tests/ | pytest suites, the controller's Icarus bench, the planted faults and the rule script's cases (tests/cases/rules/) |
 | doc/ | the design review, run times, the crossings page and design notes |

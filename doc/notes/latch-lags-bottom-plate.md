@@ -31,3 +31,7 @@ Largest stress on the four latch devices over the track, hold and read runs at 1
 | ss_cold | 1.370 V | MLPN drain to source (p to b) | stress_track, 681.4 ns |
 | ff_hot | 1.332 V | MLPN gate to drain | stress_read, 1555.8 ns |
 
+
+## After the core was drawn
+
+The drawn core's CKP is 6 um (doc/notes/latch-kick-after-extraction.md), so p carries about 60 fF to trkb, and the latch PMOS MLPP, which pulls p down after t, fell behind again: the whole CI run on commit ab1f924 gave 1.413 V gate to source on MLWN (p against b) at ss_cold and 1.32 V, on the extracted core. In copies of the stress_hold deck on that extracted core, p against b peaked at 1.408 V as drawn, at 1.330 V with MLPP at 1.2 um, at 1.369 V with CKP at 5 um, and at 1.350 V and 1.333 V with MG at 0.35 um and 0.25 um. A wider MLPP kept the latch from flipping in the core bench at ff_hot with trkb 70 ps ahead of trk (145 LSB), so MG, which is off in track, is now 0.3 um, and the latch sizes are unchanged. On the re-extracted core the core bench gave 0.00026 LSB at ff_hot, function 1.017 LSB at ff_hot and sfdr 66.67 dB at ff_hot, and the stress run at ss_cold no longer lists a latch device among its worst.
