@@ -746,18 +746,14 @@ proc trimarray_draw {} {
             apply $rect metal2 [expr {$c1 - 0.1}] $gate_trim [expr {$c1 + 0.1}] $switch_level(on)
             apply $via $c1 $switch_level(on) 2 3
             apply $hook on_$net/S $switch_level(on) $c1
-            set riser [expr {$side * ($d0 + 0.75)}]
-            apply $rect metal4 [expr {$riser - 0.1}] $level(off) [expr {$riser + 0.1}] $switch_level(off)
-            apply $via $riser $level(off) 3 4
-            apply $via $riser $switch_level(off) 3 4
-            apply $hook off_$net $level(off) $riser
-            apply $hook off_$net/S $switch_level(off) $riser
-            set riser [expr {$side * ($d0 + 2.25)}]
-            apply $rect metal4 [expr {$riser - 0.1}] $level(on) [expr {$riser + 0.1}] $switch_level(on)
-            apply $via $riser $level(on) 3 4
-            apply $via $riser $switch_level(on) 3 4
-            apply $hook on_$net $level(on) $riser
-            apply $hook on_$net/S $switch_level(on) $riser
+            foreach {state offset} {off 0.75 on 2.25} {
+                set riser [expr {$side * ($d0 + $offset)}]
+                apply $rect metal4 [expr {$riser - 0.1}] $level($state) [expr {$riser + 0.1}] $switch_level($state)
+                apply $via $riser $level($state) 3 4
+                apply $via $riser $switch_level($state) 3 4
+                apply $hook ${state}_$net $level($state) $riser
+                apply $hook ${state}_$net/S $switch_level($state) $riser
+            }
 
             # Feed vtrim to MT
             set feed [apply $pad $c1 $ys $side]

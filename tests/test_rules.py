@@ -104,19 +104,20 @@ def test_absent_file_fails(tmp_path):
     assert code != 0 and not results
 
 
-def test_missing_top_cell_fails(tmp_path):
+def run_with_top(tmp_path, top):
     case = read_case(ROOT / "tests" / "cases" / "rules" / "m1_space_023.txt")
     gds = tmp_path / "case.gds"
     write_gds(case, gds)
-    code, results = run(gds, "--top", "nocell", "--unused", *case["unused"])
+    return run(gds, "--top", top, "--unused", *case["unused"])
+
+
+def test_missing_top_cell_fails(tmp_path):
+    code, results = run_with_top(tmp_path, "nocell")
     assert code != 0 and not results
 
 
 def test_named_top_cell(tmp_path):
-    case = read_case(ROOT / "tests" / "cases" / "rules" / "m1_space_023.txt")
-    gds = tmp_path / "case.gds"
-    write_gds(case, gds)
-    code, results = run(gds, "--top", "rules_case", "--unused", *case["unused"])
+    code, results = run_with_top(tmp_path, "rules_case")
     assert code == 0 and results["M1.e"][1] == "0.010"
 
 
