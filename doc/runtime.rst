@@ -182,6 +182,15 @@ stimulus unchanged) is the one run over ten minutes and sets the length of the w
 The last .ci/run, on a clean clone of commit afce6e1 with nothing else running, took 999 s
 (17 minutes): 977 s for the rows and 19 s for the fault, with the same figures as on 46a1306.
 
+With the core drawn, every row simulates its extracted netlist. .ci/run on a clean clone of commit
+ff6ff0e took 1,054 s (18 minutes) on eight cores, while two short trim runs of the pedestal-drift
+record shared the machine for part of it. ``signoff run -j 8`` spent 1,004 s on the rows of
+signoff/cabhold.toml and 23 s on the fault unguarded_discharge, and signoff/cabhold_core.toml took
+about 20 s (DRC 5 s, LVS 1 s, the core bench 8 s, the layout fault 4 s). The stress decks took
+74 to 89 s (track), 29 to 34 s (hold), 154 to 165 s (read) and 200 to 212 s (controller) of CPU time
+at each corner, and stress_core 20 s. The run before it, on commit ab1f924 with the same benches,
+took 975 s.
+
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
 

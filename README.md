@@ -31,32 +31,33 @@ spice/cabhold.spice also holds two variants of the top level for the benches, wi
 
 ## Results
 
-Every figure below comes from the schematic, because no block is drawn yet, and from one whole `signoff run`: the one that .ci/run made on a clean clone of commit 46a1306. The worst corner is given, with the other corners in brackets. signoff/pending holds every row that is not met, and every part that is not built.
+Every figure below comes from one whole `signoff run`: the one that .ci/run made on a clean clone of commit ff6ff0e. In every row the core (both switches, the sampling caps and the trim array) is its extracted layout, and the clock generator, the test mux, the test buffer and the controller are schematic. The worst corner is given, with the other corners in brackets. signoff/pending holds every row that is not met, and every part that is not built.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| function_tt | at most 2 LSB | 0.155 LSB | tt | met |
-| function | at most 2 LSB | 0.517 LSB (0.155 tt, 0.342 ss_cold) | ff_hot | met |
-| sfdr | at least 62 dB | 66.5 dB (87.4 tt, 75.8 ss_cold), set by HD3 | ff_hot | met |
-| stress | at most 1.4 V | 1.824 V (1.767 tt, 1.705 ff_hot), inside a controller NOR3 | ss_cold, 1.32 V | missed |
-| stress_switch | at most 1.4 V | 1.366 V (1.347 tt, 1.327 ff_hot) | ss_cold, 1.32 V | met |
-| stress_top_plate | at most 1.4 V | 1.347 V (1.346 tt, 1.345 ff_hot) | ss_cold, 1.32 V | met |
-| stress_charge | at most 1.4 V | 1.152 V | ss_cold, 1.32 V | met |
-| stress_discharge | at most 1.4 V | 1.340 V | ss_cold, 1.32 V | met |
-| pedestal_trimmed | at most 0.8 mV | 0.082 mV | ff_hot, seed 5 of 10 | met |
-| pedestal_pretrim | reported | 0.082 mV (0.064 tt, 0.054 ss_cold); every seed's code is 0 | ff_hot | stretch |
-| trim_step | 0.3 to 0.5 mV | 0.407 to 0.412 mV | every corner | met |
-| droop | at most 2 mV | 0.663 mV (side P) | ff_hot | met |
-| testpath | at most 0.3 mV | 0.087 mV (0.075 tt, 0.057 ff_hot) | ss_cold | met |
-| power | at most 200 uW | 25.6 uW | tt | met |
+| function_tt | at most 2 LSB | 0.588 LSB | tt | met |
+| function | at most 2 LSB | 1.017 LSB (0.588 tt, 0.615 ss_cold) | ff_hot | met |
+| sfdr | at least 62 dB | 66.7 dB (87.1 tt, 72.1 ss_cold), set by HD3 | ff_hot | met |
+| stress | at most 1.4 V | 1.824 V (1.767 tt, 1.705 ff_hot), inside a controller NOR3; 1.410 V outside the controller | ss_cold, 1.32 V | missed |
+| stress_switch | at most 1.4 V | 1.270 V (1.256 tt, 1.239 ff_hot) | ss_cold, 1.32 V | met |
+| stress_top_plate | at most 1.4 V | 1.322 V (1.321 tt, 1.321 ss_cold) | ff_hot, 1.32 V | met |
+| stress_charge | at most 1.4 V | 1.035 V (0.944 tt, 0.997 ff_hot) | ss_cold, 1.32 V | met |
+| stress_discharge | at most 1.4 V | 1.255 V (1.163 tt, 1.068 ff_hot) | ss_cold, 1.32 V | met |
+| pedestal_trimmed | at most 0.8 mV | 0.221 mV (0.189 tt, 0.215 ss_cold) | ff_hot, seed 9 of 10 | met |
+| pedestal_pretrim | reported | 0.284 mV (0.248 tt, 0.203 ss_cold); 3 of 33 codes are -1, the rest 0 | ff_hot | stretch |
+| trim_step | 0.3 to 0.5 mV | 0.411 to 0.418 mV | every corner | met |
+| droop | at most 2 mV | 0.607 mV | ff_hot | met |
+| testpath | at most 0.3 mV | 0.095 mV (0.064 tt, 0.052 ff_hot) | ss_cold | met |
+| power | at most 200 uW | 31.3 uW | tt | met |
 | stability | at least 60 deg | 69.0 deg (73.1 tt, 74.7 ss_cold) | ff_hot | met |
 | startup | at most 8 cycles | 1 cycle | every corner | met |
+| core_track_error (signoff/cabhold_core.toml) | at most 0.5 LSB | 0.0003 LSB | ff_hot | met |
 | model_agreement, sfdr_nyquist | | not built | | pending |
 | ctrl_bench, ctrl_reset, ctrl_route, ctrl_setup, ctrl_hold | | not built | | pending |
 
-The planted fault unguarded_discharge was caught in the same run, by stress_discharge. The whole .ci/run took 1,234 s (21 minutes) on eight cores, while two runs of the crossings shared the machine (doc/runtime.rst).
+signoff/cabhold_core.toml ended in SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match, the extraction, core_track_error and the planted layout fault. The core measures 99.0 by 180.9 um (17,913 um2), and `make rules` gave an LU.b margin of 10.4 um and a smallest wide-line margin of 0.01 um (M3.e). Both planted faults were caught: unguarded_discharge by stress_discharge, and layout_missing_via by LVS. The whole .ci/run took 1,054 s (18 minutes) on eight cores (doc/runtime.rst).
 
-Outside CI, each block's shortest bench ran at the crossings of the ranges (doc/crossings.rst, `make crossings`), and a planted 2 mV pedestal asymmetry gave the pedestal's drift from tt to the other corners (doc/notes/pedestal-drift-asymmetry.md, run on commit b4caa41, before the switch was narrowed).
+Outside CI, each block's shortest bench ran at the crossings of the ranges on the schematic (doc/crossings.rst, `make crossings`, on commit 46a1306), and a planted 2 mV pedestal asymmetry gave the pedestal's drift from tt to the other corners on the extracted core (doc/notes/pedestal-drift-asymmetry.md, commit b334203).
 
 ## Getting started
 
