@@ -191,6 +191,9 @@ about 20 s (DRC 5 s, LVS 1 s, the core bench 8 s, the layout fault 4 s). The str
 at each corner, and stress_core 20 s. The run before it, on commit ab1f924 with the same benches,
 took 975 s.
 
+The last .ci/run, on a clean clone of commit c3b13fe with nothing else running, took 993 s
+(17 minutes), with every row figure equal to the run on ff6ff0e.
+
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
 
