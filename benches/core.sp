@@ -1,4 +1,5 @@
 cabhold core: tracking after a full-scale step, core alone
+.include ../spice/cabhold.spice
 .include sg13g2_stdcell.spice
 
 * supplies
@@ -49,16 +50,8 @@ xtrim4 trim4 vbench 0 sg13g2_tielo
 xdut vdd 0 vtrim inp inn holdp holdn trk trkb dis gndp dbl dblb stp
 + trim0 trim1 trim2 trim3 trim4 cabhold_core
 
-* estimated wire loads and comparator inputs
-xwireholdp holdp 0 cparasitic c=8f
-xwireholdn holdn 0 cparasitic c=8f
-xwiretrk trk 0 cparasitic c=6f
-xwiretrkb trkb 0 cparasitic c=6f
-xwiredis dis 0 cparasitic c=6f
-xwiregndp gndp 0 cparasitic c=6f
-xwiredbl dbl 0 cparasitic c=6f
-xwiredblb dblb 0 cparasitic c=6f
-xwirestp stp 0 cparasitic c=6f
+* estimated wire loads as between the blocks of the top level, and comparator inputs
+xwires holdp holdn tin trk trkb dis gndp dbl dblb stp samp_en selp seln buf_en 0 cabhold_wires
 xcomparatorp 0 holdp 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 xcomparatorn 0 holdn 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 

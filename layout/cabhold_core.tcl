@@ -162,19 +162,16 @@ proc ntap {xc net} {
 # plate's margin.
 proc mim {name size xc yc top_net bottom_net {channel_top high} {channel_bottom high} {xt ""} {xb ""}} {
     set params [list w $size l $size]
-    if {$size < 2} { lappend params lmin 1.14 wmin 1.14 }
+    if {$size < 2} {
+        # The generator's 0.2 um contact inset leaves a unit under 1.54 um
+        # without a TopVia1 cut, so it is cut to what one cut needs.
+        lappend params lmin 1.14 wmin 1.14 cap_surround [format %.3f [expr {($size - 1.14) / 2.0}]]
+    }
     set half [expr {$size / 2.0 + 0.6}]
     device $name cap_cmim [expr {$xc - $half}] [expr {$yc - $half}] $params
-    if {$size < 2} {
-        # the generator leaves small units without a TopVia1
-        pad mimcc $xc $yc 1.14
-    }
     set plate_low [expr {$yc - $half}]
-    if {$xt ne ""} {
-    } elseif {$size < 2} {
-        set xt $xc
-    } else {
-        set xt [expr {$xc - $size / 2.0 + 1.02}]
+    if {$xt eq ""} {
+        set xt [expr {$size < 2 ? $xc : $xc - $size / 2.0 + 1.02}]
     }
     if {$xb eq ""} { set xb [expr {$xc + $half - 0.35}] }
 
