@@ -47,12 +47,12 @@ PHASES = [
 # which pushed them 0.1 V past the rails with the 1.6 um drivers. dbl and dblb keep
 # 1.6 um drivers, because faster doubler edges left less boost on the switch gate.
 STIFF_PHASES = ("trkb",)
+STIFF_DRIVER = (2.4, 4.8)
 
 # stp only switches the trim array's gates, long after the switch is off. Its edge is kept
 # slow, because a fast one kicked the trim array's select NANDs 0.11 V past the rails.
-SLOW_DRIVER = (0.3, 0.6)
 SLOW_PHASES = ("stp",)
-STIFF_DRIVER = (2.4, 4.8)
+SLOW_DRIVER = (0.3, 0.6)
 
 PORTS = [("clk", "ipin"), ("samp_en", "ipin"), ("trk", "opin"), ("trkb", "opin"),
          ("dis", "opin"), ("gndp", "opin"),
@@ -141,8 +141,10 @@ def draw():
         else:
             nor(sheet, true, early, late, node, 0.6, 2.0, comment)
         driver = "output driver, 30 fF in 50 to 100 ps"
-        width_n, width_p = STIFF_DRIVER if true in STIFF_PHASES else (1.6, 3.2)
-        if true in SLOW_PHASES:
+        width_n, width_p = (1.6, 3.2)
+        if true in STIFF_PHASES:
+            width_n, width_p = STIFF_DRIVER
+        elif true in SLOW_PHASES:
             width_n, width_p = SLOW_DRIVER
             driver = "slow output driver, spares the trim array's NANDs"
         inverter(sheet, f"{true}o", node, true, width_n, width_p, driver)
