@@ -194,6 +194,11 @@ took 975 s.
 The last .ci/run, on a clean clone of commit c3b13fe with nothing else running, took 993 s
 (17 minutes), with every row figure equal to the run on ff6ff0e.
 
+The last .ci/run, on a clean clone of commit ffdfe25 with nothing else running, took 976 s
+(16 minutes): 922 s for the rows of signoff/cabhold.toml and 26 s for its fault, with every row
+figure equal to the run on ff6ff0e except stress_discharge (1.2557 V at ss_cold against 1.2551 V),
+whose core-level bench now takes its wire loads from the top level's block, which also loads samp_en.
+
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
 

@@ -31,7 +31,7 @@ spice/cabhold.spice also holds two variants of the top level for the benches, wi
 
 ## Results
 
-Every figure below comes from one whole `signoff run`: the one that .ci/run made on a clean clone of commit ff6ff0e. In every row the core (both switches, the sampling caps and the trim array) is its extracted layout, and the clock generator, the test mux, the test buffer and the controller are schematic. The worst corner is given, with the other corners in brackets. signoff/pending holds every row that is not met, and every part that is not built.
+Every figure below comes from one whole `signoff run`: the one that .ci/run made on a clean clone of commit ffdfe25. In every row the core (both switches, the sampling caps and the trim array) is its extracted layout, and the clock generator, the test mux, the test buffer and the controller are schematic. The worst corner is given, with the other corners in brackets. signoff/pending holds every row that is not met, and every part that is not built.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ Every figure below comes from one whole `signoff run`: the one that .ci/run made
 | stress_switch | at most 1.4 V | 1.270 V (1.256 tt, 1.239 ff_hot) | ss_cold, 1.32 V | met |
 | stress_top_plate | at most 1.4 V | 1.322 V (1.321 tt, 1.321 ss_cold) | ff_hot, 1.32 V | met |
 | stress_charge | at most 1.4 V | 1.035 V (0.944 tt, 0.997 ff_hot) | ss_cold, 1.32 V | met |
-| stress_discharge | at most 1.4 V | 1.255 V (1.163 tt, 1.068 ff_hot) | ss_cold, 1.32 V | met |
+| stress_discharge | at most 1.4 V | 1.256 V (1.163 tt, 1.067 ff_hot) | ss_cold, 1.32 V | met |
 | pedestal_trimmed | at most 0.8 mV | 0.221 mV (0.189 tt, 0.215 ss_cold) | ff_hot, seed 9 of 10 | met |
 | pedestal_pretrim | reported | 0.284 mV (0.248 tt, 0.203 ss_cold); 3 of 33 codes are -1, the rest 0 | ff_hot | stretch |
 | trim_step | 0.3 to 0.5 mV | 0.411 to 0.418 mV | every corner | met |
@@ -55,7 +55,7 @@ Every figure below comes from one whole `signoff run`: the one that .ci/run made
 | model_agreement, sfdr_nyquist | | not built | | pending |
 | ctrl_bench, ctrl_reset, ctrl_route, ctrl_setup, ctrl_hold | | not built | | pending |
 
-signoff/cabhold_core.toml ended in SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match, the extraction, core_track_error and the planted layout fault. The core measures 99.0 by 180.9 um (17,913 um2), and `make rules` gave an LU.b margin of 10.4 um and a smallest wide-line margin of 0.01 um (M3.e). Both planted faults were caught: unguarded_discharge by stress_discharge, and layout_missing_via by LVS. The whole .ci/run took 1,054 s (18 minutes) on eight cores (doc/runtime.rst).
+signoff/cabhold_core.toml ended in SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match, the extraction, core_track_error and the planted layout fault. The core measures 99.0 by 180.9 um (17,913 um2), and `make rules` gave an LU.b margin of 10.4 um and a smallest wide-line margin of 0.01 um (M3.e). Both planted faults were caught: unguarded_discharge by stress_discharge, and layout_missing_via by LVS. The whole .ci/run took 976 s (16 minutes) on eight cores (doc/runtime.rst).
 
 Outside CI, each block's shortest bench ran at the crossings of the ranges on the schematic (doc/crossings.rst, `make crossings`, on commit 46a1306), and a planted 2 mV pedestal asymmetry gave the pedestal's drift from tt to the other corners on the extracted core (doc/notes/pedestal-drift-asymmetry.md, commit b334203).
 
