@@ -23,3 +23,14 @@ $(CTRL_DIR)/cabhold_ctrl_cosim.vvp: rtl/cabhold_ctrl_cosim.sv $(CTRL_DIR)/cabhol
 	iverilog -g2012 -s cabhold_ctrl_cosim -o $@ $^ $(CELL_VERILOG)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v \
 		2>&1 | { grep -v 'sorry: ifnone with an edge-sensitive path' || true; }
 	@test -s $@ || { echo "iverilog wrote no $@"; exit 1; }
+
+# Controller bench and reset test
+# Both read the gate-level netlist named here and never rebuild it.
+CTRL_NETLIST ?= $(CTRL_DIR)/cabhold_ctrl.v
+
+.PHONY: ctrl-bench ctrl-reset
+ctrl-bench:
+	$(PYTHON) benches/ctrl_bench.py --netlist $(CTRL_NETLIST)
+
+ctrl-reset:
+	$(PYTHON) benches/ctrl_reset.py --netlist $(CTRL_NETLIST)
