@@ -139,8 +139,9 @@ Second round
      - blocks testpath in production use
      - The clock gate stays enabled while test_en is high or any controller state is not at its reset
        value; with test_en low the next falling edge clears every state.
-     - the controller's transistor-level smoke bench (``exit_ok``); the controller's self-checking
-       bench is not built yet.
+     - ctrl_bench drops test_en during a hold (in either clock phase) and during an acquisition, on
+       the RTL in Verilator and on the gate-level netlist in Icarus, and then runs a read; also the
+       controller's transistor-level smoke bench (``exit_ok``).
    * - C3
      - Turning the top-plate PMOS off before the gate is discharged leaves the top plate near 2.2 V
        while the gate falls to 0 V, about 2.2 V across the PMOS.
