@@ -53,15 +53,19 @@ Every figure below comes from one whole `signoff run`: the one that .ci/run made
 | startup | at most 8 cycles | 1 cycle | every corner | met |
 | core_track_error (signoff/cabhold_core.toml) | at most 0.5 LSB | 0.0003 LSB | ff_hot | met |
 | model_agreement, sfdr_nyquist | | not built | | pending |
-| ctrl_bench, ctrl_reset, ctrl_route, ctrl_setup, ctrl_hold | | not built | | pending |
+| ctrl_bench | 0 failures | 0, after the run (see below) | tt | met |
+| ctrl_reset | 0 unknown outputs | 0, after the run (see below) | tt | met |
+| ctrl_route, ctrl_setup, ctrl_hold | | not built | | pending |
 
 signoff/cabhold_core.toml ended in SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match, the extraction, core_track_error and the planted layout fault. The core measures 99.0 by 180.9 um (17,913 um2), and `make rules` gave an LU.b margin of 10.4 um and a smallest wide-line margin of 0.01 um (M3.e). Both planted faults were caught: unguarded_discharge by stress_discharge, and layout_missing_via by LVS. The whole .ci/run took 976 s (16 minutes) on eight cores (doc/runtime.rst).
+
+The controller's benches and its planted fault were added after that run, and their figures come from `signoff sim` at tt on commit 3db0c05, in logic simulation of the RTL and of the synthesised gate-level netlist. ctrl_bench made 164 checks on each and found no failure, and ctrl_reset found no unknown output over 18 resets. In a copy with hold_count_off_by_one applied and the controller rebuilt, ctrl_bench counted 38 failures (19 on each view).
 
 Outside CI, each block's shortest bench ran at the crossings of the ranges on the schematic (doc/crossings.rst, `make crossings`, on commit 46a1306), and a planted 2 mV pedestal asymmetry gave the pedestal's drift from tt to the other corners on the extracted core (doc/notes/pedestal-drift-asymmetry.md, commit b334203).
 
 ## Getting started
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with XSPICE and its Icarus shim (ivlng.so and libvvp.so in its library folder), xschem, Yosys with read_slang, Icarus Verilog and `signoff`, the project's sign-off tool. Two commands do the rest of the set-up (Python packages, the xschem folder, netlists and the controller's synthesis) on a fresh machine:
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with XSPICE and its Icarus shim (ivlng.so and libvvp.so in its library folder), xschem, Yosys with read_slang, Icarus Verilog 13, Verilator 5 and `signoff`, the project's sign-off tool. Two commands do the rest of the set-up (Python packages, the xschem folder, netlists and the controller's synthesis) on a fresh machine:
 
 ```
 make tt      # the main function at typical, through signoff
@@ -75,6 +79,25 @@ cabhold_core is drawn by one Magic script, layout/cabhold_core.tcl, which `make 
 `make crossings` runs each block's shortest bench at the crossings of the ranges that the three corners leave out (benches/crossings.toml, outside CI, about 40 minutes with two runs at a time) and writes doc/crossings.rst.
 
 `make rules` runs layout/rules.py on the drawn core (build/gds/cabhold_core.gds) and prints the margin of two of the kit's layout rules with the place of the worst case. LU.b requires every point of N+ active outside an n-well to lie within 20 µm of a substrate tie, and the wide-line rules (M1.e, M1.f, M2.e to M5.f and TM2.bR) require more space beside wide lines over long parallel runs. The target fails when a margin is negative, when the core's GDS, its top cell or a layer is missing, or when the file can't be read. A layer that the core doesn't use must be named in `RULES_FLAGS` (for example `RULES_FLAGS="--unused TopMetal2"`), and the script then fails if that layer has shapes.
+
+## Controller benches
+
+The controller has two logic benches, which signoff runs once each as command benches (`make ctrl-bench` and `make ctrl-reset`). Both read the gate-level netlist that the Make variable `CTRL_NETLIST` names, build/ctrl/cabhold_ctrl.v from `make ctrl` by default, and neither rebuilds it. A missing tool, a failed compilation or a missing summary line makes the bench exit with an error.
+
+ctrl_bench (benches/ctrl_bench_tb.sv) drives the controller and the real-number model from a 20 MHz clock, with a differential sine of 0.8 V peak on vinp and vinn. It runs once on the RTL in Verilator and once on the gate-level netlist with the kit's cell Verilog in Icarus, and prints the sum of both runs' failures as `failures`. Commands are shifted in MSB first on falling clk edges while sen is high. The bench checks these cases:
+
+| Case | Expected |
+|---|---|
+| Normal mode after reset | samp_en high, selp, seln, buf_en and hold_o low, and the model holds vinp and vinn at every falling edge |
+| Reads with N = 1, 2, 8, 37, 128 and 255, on both sides | eight acquisition cycles, then samp_en low and hold_o high for exactly N cycles, and vtest equal to the selected side's input at the sampling edge and different from the other side's |
+| N = 0, and commands of 1, 8, 10, 17 and 18 bits | no hold and no change of side for 30 cycles |
+| A command during a hold, during an acquisition, or across the end of a hold | the running read keeps its count and side, and no second read follows |
+| test_en low during a hold (in either clock phase) or an acquisition | samp_en high and buf_en, selp and seln low at the next falling edge, and a later command works |
+| rst_n low during a hold | outputs at their reset values at once |
+
+A monitor also counts every change of samp_en while clk is high.
+
+ctrl_reset (benches/ctrl_reset_tb.sv) runs only on the gate-level netlist in Icarus. Every run starts either with every flop unknown or with a state of random bits (seeds 1 to 8) forced into each flop and the clock gate, keeps the clock running for four cycles, holds rst_n low for three cycles and then releases it, once with test_en low and once with test_en high. The outputs are sampled every 5 ns from 1 ns after rst_n falls until 40 cycles after the release, and in test mode also through one read. `unknown_outputs` counts each output that is X or Z at a sample, and `wrong_outputs` counts samples whose known outputs are not at their reset values. The script fails if the netlist holds a storage cell other than a kit flop or clock gate, because its state could not be loaded.
 
 ## Ports
 
@@ -100,8 +123,8 @@ cabhold_core is drawn by one Magic script, layout/cabhold_core.tcl, which `make 
 | spice/ | the hand-written top level |
 | layout/ | the core's Magic script, its plot and the project's own rule measures (rules.py) |
 | rtl/, flow/, mk/ | the controller, its synthesis script and make rules |
-| benches/ | ngspice decks and command benches for every row; benches/blocks/ has each block's own bench |
+| benches/ | ngspice decks and command benches for every row, and the controller's logic benches; benches/blocks/ has each block's own bench |
 | cabhold/ | measurements (spectrum, pedestal, stress scan, settling) and the netlist converter |
 | signoff/ | the sign-off configurations of the IP and of the core alone, the locked limits and the pending list |
-| tests/ | pytest suites, the controller's Icarus bench, the planted faults and the rule script's cases (tests/cases/rules/) |
+| tests/ | pytest suites, the controller's Icarus smoke bench, the planted faults and the rule script's cases (tests/cases/rules/) |
 | doc/ | the design review, run times, the crossings page and design notes |
