@@ -9,13 +9,13 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup netlists layout test check signoff tt crossings schematics rules clean
+.PHONY: all setup netlists layout test check signoff tt crossings schematics rules clean trim-transfer plots
 
 all: netlists ctrl layout
 
 # Python packages for the measurements and tests
 setup:
-	@$(PYTHON) -c 'import numpy, pytest, klayout.db' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest klayout
+	@$(PYTHON) -c 'import numpy, pytest, klayout.db, matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest klayout matplotlib
 	@mkdir -p $(HOME)/.xschem
 
 # Regenerate the schematics that scripts write
@@ -68,6 +68,20 @@ rules: setup
 # Block benches at the crossings of the ranges, outside CI
 crossings: all
 	$(PYTHON) benches/crossings.py $(CROSSINGS_FLAGS)
+
+# Curves for the datasheet, outside CI
+# RUN is a whole signoff run's folder and RUN_NAME the words that name it on each plot.
+RUN ?= build/signoff/cabhold
+RUN_NAME ?= signoff run in $(RUN)
+TRANSFER_RUN_NAME ?= trim_transfer run in build/datasheet
+
+trim-transfer: all
+	signoff sim benches/datasheet.toml trim_transfer --corner tt --out build/datasheet
+
+plots: setup
+	$(PYTHON) doc/plots/spectrum.py $(RUN)/spec/sfdr/tt "$(RUN_NAME), extracted core, tt" doc/spectrum.png
+	$(PYTHON) doc/plots/pedestal.py $(RUN)/spec/trim "$(RUN_NAME), extracted core" doc/pedestal.png
+	$(PYTHON) doc/plots/trim_transfer.py build/datasheet/spec/trim_transfer/tt "$(TRANSFER_RUN_NAME), extracted core" doc/trim_transfer.png
 
 clean:
 	rm -rf build
