@@ -7,6 +7,15 @@ import sys
 
 SUPPLIES = ("VDD", "VSS")
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+
+# Fillers only continue the rows and wells, and their kit subcircuits are empty
+DROPPED_CELLS = {
+    "sg13g2_fill_1": "filler, no devices",
+    "sg13g2_fill_2": "filler, no devices",
+    "sg13g2_fill_4": "filler, no devices",
+    "sg13g2_fill_8": "filler, no devices",
+}
 
 IDENT = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*)"
 BIT_REF = re.compile(r"^(" + IDENT + r")\s*(?:\[\s*(\d+)\s*(?::\s*(\d+)\s*)?\])?$")
@@ -44,6 +53,27 @@ def read_cell_ports(path):
     if not cells:
         raise NetlistError(f"no .subckt lines in {path}")
     return cells
+
+
+def read_output_pins(path):
+    """Return {cell: {output pin, ...}} from a Liberty file."""
+    with open(path) as handle:
+        text = handle.read()
+    outputs = {}
+    cells = list(re.finditer(r"\bcell\s*\(\s*\"?(\w+)\"?\s*\)", text))
+    for index, cell in enumerate(cells):
+        end = cells[index + 1].start() if index + 1 < len(cells) else len(text)
+        body = text[cell.end():end]
+        pins = outputs.setdefault(cell.group(1), set())
+        for pin in re.finditer(r"\bpin\s*\(\s*\"?(\w+)\"?\s*\)", body):
+            direction = re.search(r"\bdirection\s*:\s*\"?(\w+)", body[pin.end():])
+            if direction is None:
+                raise NetlistError(f"pin {pin.group(1)} of {cell.group(1)} has no direction in {path}")
+            if direction.group(1) == "output":
+                pins.add(pin.group(1))
+    if not outputs:
+        raise NetlistError(f"no cells in {path}")
+    return outputs
 
 
 def cell_definitions(path, names):
@@ -244,8 +274,14 @@ class Nets:
         self.parent[self.find(first)] = self.find(second)
 
 
-def convert(text, cell_ports):
-    """Return the SPICE text of one .subckt for a mapped Verilog module."""
+def convert(text, cell_ports, output_pins=None, dropped=None):
+    """Return the SPICE text of one .subckt for a mapped Verilog module.
+
+    An output pin that the netlist leaves out gets a node of its own, as on a clock tree's
+    dummy load; any other missing pin is an error. Instances of DROPPED_CELLS are left out
+    and counted in dropped.
+    """
+    output_pins = output_pins or {}
     module = parse_verilog(text)
     for supply in SUPPLIES:
         if supply in module.widths:
@@ -294,6 +330,10 @@ def convert(text, cell_ports):
     # Write the instances
     lines = []
     for cell, instance, pins in module.instances:
+        if cell in DROPPED_CELLS:
+            if dropped is not None:
+                dropped[cell] = dropped.get(cell, 0) + 1
+            continue
         if cell not in cell_ports:
             raise NetlistError(f"unknown cell '{cell}' (instance {instance})")
         for pin in pins:
@@ -304,9 +344,9 @@ def convert(text, cell_ports):
             if port in SUPPLIES:
                 nodes.append(port)
                 continue
-            if port not in pins:
+            if port not in pins and port not in output_pins.get(cell, ()):
                 raise NetlistError(f"pin '{port}' of {cell} {instance} is missing")
-            if pins[port] == "":
+            if pins.get(port, "") == "":
                 nodes.append(spice_name(f"{instance}_{port}_open"))
                 continue
             bits = module.expand(pins[port])
@@ -326,24 +366,30 @@ def convert(text, cell_ports):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m cabhold.netlist",
-        description="Convert a Yosys netlist mapped to sg13g2 cells into a SPICE subcircuit.")
-    parser.add_argument("verilog", help="netlist written by write_verilog -noattr")
+        description="Convert a netlist of sg13g2 cells into a SPICE subcircuit.")
+    parser.add_argument("verilog", help="flat netlist, such as the flow's 6_final.v")
     parser.add_argument("spice", help="SPICE file to write")
     parser.add_argument("--cells", help="SPICE library with the cells' .subckt lines "
                         "(default: the kit's standard cells under $PDK_ROOT)")
+    parser.add_argument("--liberty", help="Liberty file with the cells' pin directions "
+                        "(default: the kit's typical standard cells under $PDK_ROOT)")
     arguments = parser.parse_args(argv)
 
     try:
-        cells_path = arguments.cells
-        if cells_path is None:
+        cells_path, liberty_path = arguments.cells, arguments.liberty
+        if cells_path is None or liberty_path is None:
             if "PDK_ROOT" not in os.environ:
-                raise NetlistError("PDK_ROOT is not set and --cells was not given")
-            cells_path = os.path.join(os.environ["PDK_ROOT"], KIT_CELLS)
+                raise NetlistError("PDK_ROOT is not set and --cells or --liberty was not given")
+            cells_path = cells_path or os.path.join(os.environ["PDK_ROOT"], KIT_CELLS)
+            liberty_path = liberty_path or os.path.join(os.environ["PDK_ROOT"], KIT_LIBERTY)
         print(f"netlist: reading cell ports from {cells_path}")
         cell_ports = read_cell_ports(cells_path)
+        print(f"netlist: reading pin directions from {liberty_path}")
+        output_pins = read_output_pins(liberty_path)
         with open(arguments.verilog) as handle:
             text = handle.read()
-        spice = convert(text, cell_ports)
+        dropped = {}
+        spice = convert(text, cell_ports, output_pins, dropped)
         used = sorted(set(re.findall(r"^X\S+ .* (\S+)$", spice, re.MULTILINE)))
         definitions = cell_definitions(cells_path, used)
     except (NetlistError, OSError) as error:
@@ -357,6 +403,8 @@ def main(argv=None):
         handle.write("\n* Kit cells used above, copied from the kit at build time so that the netlist\n"
                      "* stands alone where a simulator is handed it without the kit's library\n")
         handle.write(definitions)
+    for cell, count in sorted(dropped.items()):
+        print(f"netlist: dropped {count} x {cell} ({DROPPED_CELLS[cell]})")
     count = spice.count("\nX")
     print(f"netlist: wrote {count} instances to {arguments.spice}")
     return 0

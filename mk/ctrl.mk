@@ -1,15 +1,29 @@
-# Controller synthesis
+# Controller place and route
 
 CTRL_DIR := build/ctrl
+CTRL_FLOW := $(CTRL_DIR)/flow
+CTRL_RESULTS := $(CTRL_FLOW)/results/ihp-sg13g2/cabhold_ctrl/base
+FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: ctrl
 ctrl: $(CTRL_DIR)/cabhold_ctrl.spice $(CTRL_DIR)/cabhold_ctrl_cosim.vvp
 
-# Synthesise to kit cells
-# abc writes its scratch files under TMPDIR, so point it at /tmp.
-$(CTRL_DIR)/cabhold_ctrl.v: rtl/cabhold_ctrl.sv flow/synth.tcl
-	mkdir -p $(CTRL_DIR)
-	TMPDIR=/tmp yosys -q -l $(CTRL_DIR)/synth.log -c flow/synth.tcl -- $@
+# Run the kit's stock flow from RTL to the routed, filled layout
+# Its own Makefile writes only under WORK_HOME. The old run is removed first because the flow
+# skips steps whose outputs look current. abc writes its scratch files under TMPDIR.
+$(CTRL_RESULTS)/6_final.v: rtl/cabhold_ctrl.sv $(wildcard flow/*)
+	rm -rf $(CTRL_FLOW)
+	mkdir -p $(CTRL_FLOW)
+	@echo "ctrl: running the flow from $(FLOW_HOME), log in $(CTRL_FLOW)/flow.log"
+	TMPDIR=/tmp $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+		WORK_HOME=$(CURDIR)/$(CTRL_FLOW) NUM_CORES=2 finish > $(CTRL_FLOW)/flow.log 2>&1 \
+		|| { tail -n 40 $(CTRL_FLOW)/flow.log; echo "ctrl: the flow failed"; exit 1; }
+	@awk '/^Log +Elapsed/ {table = ""} {table = table $$0 "\n"} END {printf "%s", table}' $(CTRL_FLOW)/flow.log
+	@test -s $(CTRL_RESULTS)/6_final.spef || { echo "ctrl: the flow wrote no parasitics"; exit 1; }
+
+# Take the final netlist with its clock tree, hold buffers and dummy loads
+$(CTRL_DIR)/cabhold_ctrl.v: $(CTRL_RESULTS)/6_final.v
+	cp $< $@
 
 # Convert to SPICE
 $(CTRL_DIR)/cabhold_ctrl.spice: $(CTRL_DIR)/cabhold_ctrl.v cabhold/netlist.py

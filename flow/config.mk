@@ -1,0 +1,36 @@
+# cabhold_ctrl on the stock flow
+
+CABHOLD_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
+
+export DESIGN_NAME = cabhold_ctrl
+export DESIGN_NICKNAME = cabhold_ctrl
+export PLATFORM = ihp-sg13g2
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(CABHOLD_ROOT)/rtl/cabhold_ctrl.sv
+export SDC_FILE = $(CABHOLD_ROOT)/flow/cabhold_ctrl.sdc
+
+# Repair both corners at once
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+
+# Repair timing after the tree is built, with the SDC read again
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(CABHOLD_ROOT)/flow/post_cts.tcl
+export CABHOLD_SDC = $(SDC_FILE)
+
+# Floorplan
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.6
+
+# Clock tree
+# Liberty limits every cell, clock buffers too, to a fanout of 8.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Routing grid
+export MAKE_TRACKS = $(CABHOLD_ROOT)/flow/make_tracks.tcl
+export FASTROUTE_TCL = $(CABHOLD_ROOT)/flow/fastroute.tcl
+
+# Fill without decaps, so the netlist keeps only logic
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
