@@ -236,7 +236,8 @@ def parse_verilog(text):
         match = INSTANCE.match(statement)
         if match:
             pins = {}
-            for connection in split_top_level(match.group(3)):
+            connections = match.group(3).strip()
+            for connection in split_top_level(connections) if connections else []:
                 pin = PIN.match(connection)
                 if not pin:
                     raise NetlistError(
@@ -274,12 +275,12 @@ class Nets:
         self.parent[self.find(first)] = self.find(second)
 
 
-def convert(text, cell_ports, output_pins=None, dropped=None):
+def convert(text, cell_ports, output_pins=None, dropped=None, order=None):
     """Return the SPICE text of one .subckt for a mapped Verilog module.
 
     An output pin that the netlist leaves out gets a node of its own, as on a clock tree's
     dummy load; any other missing pin is an error. Instances of DROPPED_CELLS are left out
-    and counted in dropped.
+    and counted in dropped. order lists the subcircuit's ports (default: the module's order).
     """
     output_pins = output_pins or {}
     module = parse_verilog(text)
@@ -358,7 +359,12 @@ def convert(text, cell_ports, output_pins=None, dropped=None):
             nodes.append(net_of(bits[0]))
         lines.append(f"X{spice_name(instance)} {' '.join(nodes)} {cell}")
 
-    ports = [spice_name(bit) for bit in port_bits] + list(SUPPLIES)
+    ports = [spice_name(bit) for bit in port_bits]
+    if order is not None:
+        if sorted(order) != sorted(ports):
+            raise NetlistError(f"ports {' '.join(order)} differ from the module's {' '.join(ports)}")
+        ports = list(order)
+    ports += list(SUPPLIES)
     header = [f".subckt {module.name} {' '.join(ports)}"]
     return "\n".join(header + lines + [f".ends {module.name}", ""])
 
@@ -373,6 +379,8 @@ def main(argv=None):
                         "(default: the kit's standard cells under $PDK_ROOT)")
     parser.add_argument("--liberty", help="Liberty file with the cells' pin directions "
                         "(default: the kit's typical standard cells under $PDK_ROOT)")
+    parser.add_argument("--ports", help="the subcircuit's ports in order, separated by spaces "
+                        "(default: the module's order)")
     arguments = parser.parse_args(argv)
 
     try:
@@ -389,7 +397,8 @@ def main(argv=None):
         with open(arguments.verilog) as handle:
             text = handle.read()
         dropped = {}
-        spice = convert(text, cell_ports, output_pins, dropped)
+        order = arguments.ports.split() if arguments.ports is not None else None
+        spice = convert(text, cell_ports, output_pins, dropped, order)
         used = sorted(set(re.findall(r"^X\S+ .* (\S+)$", spice, re.MULTILINE)))
         definitions = cell_definitions(cells_path, used)
     except (NetlistError, OSError) as error:

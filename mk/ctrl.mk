@@ -26,8 +26,10 @@ $(CTRL_DIR)/cabhold_ctrl.v: $(CTRL_RESULTS)/6_final.v
 	cp $< $@
 
 # Convert to SPICE
+# The flow sorts the ports by name, and the top level connects them by position in the RTL's order.
+CTRL_PORTS := clk rst_n test_en sdi sen samp_en selp seln buf_en hold_o
 $(CTRL_DIR)/cabhold_ctrl.spice: $(CTRL_DIR)/cabhold_ctrl.v cabhold/netlist.py
-	python3 -m cabhold.netlist $< $@
+	python3 -m cabhold.netlist --ports "$(CTRL_PORTS)" $< $@
 
 # Compile for co-simulation in ngspice
 # Icarus ignores the kit cells' specify blocks and says so for every edge path, so those lines are dropped.

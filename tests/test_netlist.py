@@ -1,6 +1,7 @@
 # Verilog to SPICE converter
 
 import os
+import re
 import subprocess
 import sys
 
@@ -10,6 +11,7 @@ from cabhold import netlist
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), netlist.KIT_CELLS)
+KIT_LIBERTY = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), netlist.KIT_LIBERTY)
 
 TWO_CELLS = """\
 /* two cells */
@@ -52,6 +54,12 @@ def cells():
     # Read the kit cells, failing if the kit is absent
     print(f"reading {KIT_CELLS}")
     return netlist.read_cell_ports(KIT_CELLS)
+
+
+@pytest.fixture(scope="module")
+def outputs():
+    print(f"reading {KIT_LIBERTY}")
+    return netlist.read_output_pins(KIT_LIBERTY)
 
 
 def subckt_lines(spice):
@@ -184,3 +192,109 @@ def test_cell_definitions_missing_cell(tmp_path):
     library.write_text(".subckt inv Y A VDD VSS\n.ends\n")
     with pytest.raises(netlist.NetlistError):
         netlist.cell_definitions(str(library), ["nand2"])
+
+
+ROUTED = """\
+module routed(a, y);
+  input a;
+  output y;
+  wire n;
+  sg13g2_buf_1 input1 (.A(a), .X(n));
+  sg13g2_inv_1 clkload0 (.A(n));
+  sg13g2_fill_2 FILLER_0_1 ();
+  sg13g2_fill_1 FILLER_0_2 ();
+  sg13g2_fill_1 FILLER_0_3 ();
+  sg13g2_inv_1 output2 (.A(n), .Y(y));
+endmodule
+"""
+
+
+def test_kit_output_pins(outputs):
+    assert outputs["sg13g2_lgcp_1"] == {"GCLK"}
+    assert outputs["sg13g2_dfrbpq_1"] == {"Q"}
+    assert outputs["sg13g2_nand2_1"] == {"Y"}
+    assert outputs["sg13g2_fill_1"] == set()
+
+
+def test_routed_netlist(cells, outputs):
+    # Give the dummy load's absent output a node and drop the fillers
+    dropped = {}
+    lines = subckt_lines(netlist.convert(ROUTED, cells, outputs, dropped))
+    print("\n".join(lines))
+    assert lines == [
+        ".subckt routed a y VDD VSS",
+        "Xinput1 n a VDD VSS sg13g2_buf_1",
+        "Xclkload0 clkload0_Y_open n VDD VSS sg13g2_inv_1",
+        "Xoutput2 y n VDD VSS sg13g2_inv_1",
+        ".ends routed",
+    ]
+    assert dropped == {"sg13g2_fill_2": 1, "sg13g2_fill_1": 2}
+
+
+def test_absent_input_pin(cells, outputs):
+    text = ROUTED.replace("sg13g2_inv_1 clkload0 (.A(n));", "sg13g2_inv_1 clkload0 (.Y(n));")
+    with pytest.raises(netlist.NetlistError, match="pin 'A'.*missing"):
+        netlist.convert(text, cells, outputs)
+
+
+def test_absent_output_without_directions(cells):
+    with pytest.raises(netlist.NetlistError, match="pin 'Y'.*missing"):
+        netlist.convert(ROUTED, cells)
+
+
+def test_decap_kept(cells, outputs):
+    # A decap holds devices, so only fillers are dropped
+    text = ROUTED.replace("sg13g2_fill_2 FILLER_0_1 ();", "sg13g2_decap_4 DECAP_0_1 ();")
+    lines = subckt_lines(netlist.convert(text, cells, outputs))
+    assert "XDECAP_0_1 VDD VSS sg13g2_decap_4" in lines
+
+
+def test_output_pins_garbled(tmp_path):
+    liberty = tmp_path / "cells.lib"
+    liberty.write_text("library (x) {\n  cell (inv) {\n    pin (Y) {\n      function : \"!A\";\n    }\n  }\n}\n")
+    with pytest.raises(netlist.NetlistError, match="no direction"):
+        netlist.read_output_pins(str(liberty))
+
+
+def test_output_pins_empty(tmp_path):
+    liberty = tmp_path / "cells.lib"
+    liberty.write_text("library (x) {\n}\n")
+    with pytest.raises(netlist.NetlistError, match="no cells"):
+        netlist.read_output_pins(str(liberty))
+
+
+def test_port_order(cells):
+    lines = subckt_lines(netlist.convert(TWO_CELLS, cells, order=["y", "b", "a"]))
+    assert lines[0] == ".subckt pair y b a VDD VSS"
+
+
+@pytest.mark.parametrize("order", [["y", "a"], ["y", "a", "b", "c"], ["y", "a", "a"]])
+def test_port_order_mismatch(cells, order):
+    with pytest.raises(netlist.NetlistError, match="differ"):
+        netlist.convert(TWO_CELLS, cells, order=order)
+
+
+def test_command_line_port_order(tmp_path):
+    source = tmp_path / "pair.v"
+    source.write_text(TWO_CELLS)
+    target = tmp_path / "pair.spice"
+    result = subprocess.run(
+        [sys.executable, "-m", "cabhold.netlist", "--ports", "b a y", str(source), str(target)],
+        cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert target.read_text().splitlines()[1] == ".subckt pair b a y VDD VSS"
+
+
+def test_controller_port_order():
+    # Compare the RTL's ports with the converter's order and the top level's instance
+    rtl = open(os.path.join(ROOT, "rtl", "cabhold_ctrl.sv")).read()
+    header = rtl[rtl.index("module cabhold_ctrl"):rtl.index(");")]
+    ports = re.findall(r"(?:input|output)\s+logic\s+(\w+)", header)
+    make = open(os.path.join(ROOT, "mk", "ctrl.mk")).read()
+    order = re.search(r"^CTRL_PORTS := (.+)$", make, re.MULTILINE).group(1).split()
+    top = open(os.path.join(ROOT, "spice", "cabhold.spice")).read()
+    instance = re.search(r"^xctrl (.+) cabhold_ctrl$", top, re.MULTILINE).group(1).split()
+    print(ports, order, instance)
+    assert len(ports) == 10
+    assert order == ports
+    assert instance == ports + ["VDD", "VSS"]
