@@ -203,8 +203,8 @@ specification with its cases worked by hand.
        x), and the select, samp_en and dblb edges are damped by wire loads and MIM caps. The
        controller cells' case is real in the kit's models (a series node of every stacked gate
        floats past the rail on an input edge): three syntheses with restricted cell sets gave
-       1.703, 1.717 and 1.669 V against 1.824 V, so stress stays open on the controller alone
-       (doc/notes/ for each cause).
+       1.703, 1.717 and 1.669 V against 1.824 V, and the OpenROAD flow's netlist 1.667 V, so
+       stress stays open on the controller alone (doc/notes/ for each cause).
      - stress and its project rows at every corner; the fault ``unguarded_discharge`` on the
        project's row ``stress_discharge`` (core and clkgen alone, four holds at 1.32 V).
    * - D3

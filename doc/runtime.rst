@@ -23,12 +23,22 @@ all with the same analog blocks as transistors.
      - sfdr, trim
 
 ``cabhold_cosim`` reads build/ctrl/cabhold_ctrl_cosim.vvp, which ``make all`` compiles from the
-synthesised netlist, the kit's cell Verilog and the wrapper rtl/cabhold_ctrl_cosim.sv. Its model
+flow's final netlist (build/ctrl/cabhold_ctrl.v, a copy of the flow's 6_final.v), the kit's cell
+Verilog and the wrapper rtl/cabhold_ctrl_cosim.sv. Its model
 line names the file as ``$ROOT/build/ctrl/cabhold_ctrl_cosim.vvp``. signoff replaces ``$ROOT`` by
 the project's root in a deck and in every file that the deck includes, also in the copy that a fault
 runs in, and links the file into the run's folder because ngspice lowers the case of a path in
 ``sim_args``. A run whose image is missing fails with "there is no file". A command bench that includes spice/cabhold.spice itself gets no such replacement, so
 it can use ``cabhold`` and ``cabhold_normal`` but not ``cabhold_cosim``.
+
+Controller flow
+---------------
+
+``make ctrl`` runs the kit's OpenROAD flow on the controller with two cores (``NUM_CORES=2``). On
+commit 1b18ec7 it took 62 s from start to exit (64 s of user and 13 s of system CPU time), of which
+the flow's own steps took 27 s, most of it detailed routing (17 s). The result is 189 cells on a die
+of 129.8 by 129.8 um, with 27 flops, five clock buffers and one dummy load in the clock tree. Two
+runs gave the same database at every step. The bench ctrl_flow then takes about 1.3 s.
 
 CPU time per bench
 ------------------

@@ -32,5 +32,6 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(CABHOLD_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(CABHOLD_ROOT)/flow/fastroute.tcl
 
-# Fill without decaps, so the netlist keeps only logic
+# Fill with fillers alone
+# The kit's decap cells break rule M1.b beside other cells.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -24,10 +24,10 @@ doc/cabhold_bootsw.png shows the schematic of one bootstrapped switch.
 | cabhold_clkgen | xschem | delay line and phase gates from clk and samp_en |
 | cabhold_testmux | xschem | one transmission gate a side onto tin |
 | cabhold_testbuf | xschem | two-stage Miller amplifier, NMOS input pair, rppd-referenced bias, power-down |
-| cabhold_ctrl | SystemVerilog, synthesised by Yosys | command shift register, side select, acquisition and hold counters, clock gate |
+| cabhold_ctrl | SystemVerilog, placed and routed by the kit's OpenROAD flow | command shift register, side select, acquisition and hold counters, clock gate |
 | cabhold | hand-written SPICE (spice/cabhold.spice) | the top level |
 
-spice/cabhold.spice also holds two variants of the top level for the benches, with the same ports and analog blocks. In `cabhold_cosim` the controller's synthesised gate-level netlist runs in Icarus inside ngspice (XSPICE d_cosim) behind kit buffers at every pin, and in `cabhold_normal` tie cells hold its normal-mode outputs. doc/runtime.rst lists which bench uses which and what each run costs.
+spice/cabhold.spice also holds two variants of the top level for the benches, with the same ports and analog blocks. In `cabhold_cosim` the controller's routed gate-level netlist runs in Icarus inside ngspice (XSPICE d_cosim) behind kit buffers at every pin, and in `cabhold_normal` tie cells hold its normal-mode outputs. doc/runtime.rst lists which bench uses which and what each run costs.
 
 ## Results
 
@@ -61,7 +61,7 @@ Outside CI, each block's shortest bench ran at the crossings of the ranges on th
 
 ## Getting started
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with XSPICE and its Icarus shim (ivlng.so and libvvp.so in its library folder), xschem, Yosys with read_slang, Icarus Verilog and `signoff`, the project's sign-off tool. Two commands do the rest of the set-up (Python packages, the xschem folder, netlists and the controller's synthesis) on a fresh machine:
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with XSPICE and its Icarus shim (ivlng.so and libvvp.so in its library folder), xschem, Yosys with read_slang, OpenROAD with OpenSTA (`openroad`, `sta`), OpenROAD-flow-scripts under `$FLOW_HOME` (by default /opt/orfs/flow), KLayout, Icarus Verilog and `signoff`, the project's sign-off tool. Two commands do the rest of the set-up (Python packages, the xschem folder, netlists, the layout and the controller's place and route) on a fresh machine:
 
 ```
 make tt      # the main function at typical, through signoff
@@ -71,6 +71,10 @@ make test    # the measurement and controller tests
 `signoff run signoff/cabhold.toml` runs every row at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. CI (`.ci/run`) builds everything from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test`.
 
 cabhold_core is drawn by one Magic script, layout/cabhold_core.tcl, which `make layout` (part of `make all`) runs to write build/gds/cabhold_core.gds. doc/cabhold_core_layout.png shows it (made by layout/plot.py). signoff/cabhold_core.toml judges the core alone: the kit's DRC deck, LVS, a capacitance-only extraction, the planted layout fault, and one row of its own (core_track_error, at most 0.5 LSB of tracking error after a full-scale step, from benches/core.sp). Every bench of signoff/cabhold.toml then simulates the extracted core, while the clock generator, the test mux, the test buffer and the controller stay schematic.
+
+The controller goes through the kit's stock OpenROAD-flow-scripts flow for ihp-sg13g2, from RTL to a routed and filled layout. `make ctrl` (part of `make all`) runs the flow's own Makefile from `$FLOW_HOME` with the configuration flow/config.mk and the constraints flow/cabhold_ctrl.sdc, and writes everything under build/ctrl/flow (the log is build/ctrl/flow/flow.log). The flow repairs setup and hold at the slow and fast Liberty corners together. The flow's final netlist (6_final.v, with its clock tree buffers, timing repair buffers and the tree's dummy load) is copied to build/ctrl/cabhold_ctrl.v, and every bench uses it, as transistors through build/ctrl/cabhold_ctrl.spice and co-simulated through build/ctrl/cabhold_ctrl_cosim.vvp. The converter, `python3 -m cabhold.netlist`, leaves out the filler cells (sg13g2_fill_1 to sg13g2_fill_8), whose kit subcircuits are empty, and fails on any other cell that has no kit subcircuit. It also keeps the RTL's port order, because the flow sorts the ports by name and the top level connects them by position.
+
+The bench ctrl_flow judges the routed controller. It reads the detailed router's violation count from the flow's metrics and runs OpenSTA on the final netlist and the parasitics that the flow extracts with its one set of RC rules, twice, once with the kit's slow Liberty (1.08 V, 125 C) for setup and once with the fast Liberty (1.32 V, -40 C) for hold. Every cell and net delay is derated by 5 % in the direction that hurts, and a missing file, an OpenSTA warning or an unreadable slack fails the bench.
 
 `make crossings` runs each block's shortest bench at the crossings of the ranges that the three corners leave out (benches/crossings.toml, outside CI, about 40 minutes with two runs at a time) and writes doc/crossings.rst.
 
@@ -99,7 +103,7 @@ cabhold_core is drawn by one Magic script, layout/cabhold_core.tcl, which `make 
 | xschem/ | leaf-cell schematics and symbols. The switch, the core sheet, the test mux and the test buffer are drawn by hand. cabhold_trimarray.py and cabhold_clkgen.py write the two regular sheets through sheet.py (`make schematics`). |
 | spice/ | the hand-written top level |
 | layout/ | the core's Magic script, its plot and the project's own rule measures (rules.py) |
-| rtl/, flow/, mk/ | the controller, its synthesis script and make rules |
+| rtl/, flow/, mk/ | the controller, its flow configuration and constraints, and make rules |
 | benches/ | ngspice decks and command benches for every row; benches/blocks/ has each block's own bench |
 | cabhold/ | measurements (spectrum, pedestal, stress scan, settling) and the netlist converter |
 | signoff/ | the sign-off configurations of the IP and of the core alone, the locked limits and the pending list |

@@ -16,7 +16,7 @@ These figures are from commit 3231d00 on the schematic. At ff_hot the same NOR3 
 
 ## Three attempts with other cell choices
 
-Each attempt synthesised the same RTL with a restricted cell set (Yosys, `abc -dont_use` and `dfflibmap -dont_use` in a scratch copy of flow/synth.tcl) and ran the controller's own stress run (stress_ctrl) at ss_cold and 1.32 V on the schematic.
+Each attempt synthesised the same RTL with a restricted cell set (Yosys, `abc -dont_use` and `dfflibmap -dont_use` in a scratch copy of the Yosys script that mapped the controller before it went through the OpenROAD flow) and ran the controller's own stress run (stress_ctrl) at ss_cold and 1.32 V on the schematic.
 
 | Run | Cells | Worst device | Peak |
 |---|---|---|---|
@@ -24,7 +24,10 @@ Each attempt synthesised the same RTL with a restricted cell set (Yosys, `abc -d
 | 1 | inverters, two-input gates (NAND2, NOR2, AND2, OR2), flops | a NAND2's upper NMOS, drain to source | 1.703 V |
 | 2 | as 1, with the drive-2 cells (_2) and sg13g2_dfrbpq_2 | a NAND2's upper NMOS, drain to source | 1.717 V |
 | 3 | inverters and NAND2 only, flops | a NAND2's upper NMOS, drain to source | 1.669 V |
+| signoff sim on 1b18ec7 | the OpenROAD flow's synthesis, with its clock tree and port buffers | X_168_ (sg13g2_and2_1) XN0 (upper NMOS of the input stack), drain to source | 1.667 V |
 
 Taking the three- and four-input gates away lowers the peak by about 0.15 V, because a two-device stack has one floating node and is kicked once. A two-input gate still floats its series node whenever its inputs change in the wrong order, and the flops' own clocked stacks give about 1.59 V in every attempt. The larger cells of attempt 2 scale the gate and junction capacitances together, so their ratio, and the kick, stay the same.
+
+The controller now goes through the kit's OpenROAD flow, whose synthesis chose other cells (189 in all, with AND2, O21AI, NOR4 and OR3 gates among them). Its stress bench at ss_cold and 1.32 V on commit 1b18ec7 gave 1.667 V on the upper NMOS of the AND2's input stack at 430.7 ns, followed by an O21AI (1.613 V), a NOR4 (1.602 V), an A21OI (1.596 V) and the clock gate (1.586 V). The flow's cells land where the restricted sets did, so the result below is unchanged.
 
 The kick is set inside the kit's cells: the series node has no tie, and its junction to the well or substrate does not clamp it below about 0.5 V past the rail at -40 C. No choice among the kit's cells brings the controller under 1.4 V, so the stress row stays missed with 1.669 V as its best controller figure. Meeting it would need cells of the project's own with a tie on each series node (as the hold gate's MNhx in the clock generator), drawn and characterised for the flow, which the kit's stock flow does not support here. The controller keeps the flow's own cell choice, because the attempts change the row's figure but not its outcome.
