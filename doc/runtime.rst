@@ -34,11 +34,19 @@ it can use ``cabhold`` and ``cabhold_normal`` but not ``cabhold_cosim``.
 Controller flow
 ---------------
 
-``make ctrl`` runs the kit's OpenROAD flow on the controller with two cores (``NUM_CORES=2``). On
-commit 1b18ec7 it took 62 s from start to exit (64 s of user and 13 s of system CPU time), of which
-the flow's own steps took 27 s, most of it detailed routing (17 s). The result is 189 cells on a die
-of 129.8 by 129.8 um, with 27 flops, five clock buffers and one dummy load in the clock tree. Two
-runs gave the same database at every step. The bench ctrl_flow then takes about 1.3 s.
+``make ctrl`` runs the kit's OpenROAD flow on the controller with two cores (``NUM_CORES=2``), as
+part of ``make all``, so .ci/run builds it. On a clean clone of commit c57452a with an empty HOME,
+``make all`` took 63 s from start to exit (65 s of user and 13 s of system CPU time), nearly all of
+it in the flow. The flow's own steps took 27 s, most of it detailed routing (17 s), and the rest is
+the start of each step. The result is 189 cells on a die of 129.8 by 129.8 um, with 27 flops, five
+clock buffers and one dummy load in the clock tree. Repeated runs, in a clean clone too, gave the
+same database at every step from synthesis on. The bench ctrl_flow then takes about 1.3 s.
+
+The flow's netlist has 189 cells against the 155 that Yosys alone mapped, which costs a little where
+the controller runs as transistors. On commit 1b18ec7, with two runs at a time, power took 382 s of
+CPU time at tt (366 s before) and the stress decks at ss_cold took 83, 31, 165 and 234 s (controller
+run 200 to 212 s before). The co-simulated benches hardly changed: function took 104 s, testpath
+279 s and startup 185 s at tt.
 
 CPU time per bench
 ------------------

@@ -21,7 +21,7 @@ $(CTRL_RESULTS)/6_final.v: rtl/cabhold_ctrl.sv $(wildcard flow/*)
 	@awk '/^Log +Elapsed/ {table = ""} {table = table $$0 "\n"} END {printf "%s", table}' $(CTRL_FLOW)/flow.log
 	@test -s $(CTRL_RESULTS)/6_final.spef || { echo "ctrl: the flow wrote no parasitics"; exit 1; }
 
-# Take the final netlist with its clock tree, hold buffers and dummy loads
+# Take the final netlist with its clock tree, repair buffers and dummy load
 $(CTRL_DIR)/cabhold_ctrl.v: $(CTRL_RESULTS)/6_final.v
 	cp $< $@
 

@@ -31,7 +31,7 @@ spice/cabhold.spice also holds two variants of the top level for the benches, wi
 
 ## Results
 
-Every figure below comes from one whole `signoff run`: the one that .ci/run made on a clean clone of commit ffdfe25. In every row the core (both switches, the sampling caps and the trim array) is its extracted layout, and the clock generator, the test mux, the test buffer and the controller are schematic. The worst corner is given, with the other corners in brackets. signoff/pending holds every row that is not met, and every part that is not built.
+Every figure in the first table comes from one whole `signoff run`: the one that .ci/run made on a clean clone of commit ffdfe25. In every row the core (both switches, the sampling caps and the trim array) is its extracted layout, and the clock generator, the test mux, the test buffer and the controller are schematic. The worst corner is given, with the other corners in brackets. signoff/pending holds every row that is not met, and every part that is not built.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
@@ -53,9 +53,29 @@ Every figure below comes from one whole `signoff run`: the one that .ci/run made
 | startup | at most 8 cycles | 1 cycle | every corner | met |
 | core_track_error (signoff/cabhold_core.toml) | at most 0.5 LSB | 0.0003 LSB | ff_hot | met |
 | model_agreement, sfdr_nyquist | | not built | | pending |
-| ctrl_bench, ctrl_reset, ctrl_route, ctrl_setup, ctrl_hold | | not built | | pending |
+| ctrl_bench, ctrl_reset | | not built | | pending |
+| ctrl_route, ctrl_setup, ctrl_hold | | not built in that run (see below) | | met |
 
 signoff/cabhold_core.toml ended in SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match, the extraction, core_track_error and the planted layout fault. The core measures 99.0 by 180.9 um (17,913 um2), and `make rules` gave an LU.b margin of 10.4 um and a smallest wide-line margin of 0.01 um (M3.e). Both planted faults were caught: unguarded_discharge by stress_discharge, and layout_missing_via by LVS. The whole .ci/run took 976 s (16 minutes) on eight cores (doc/runtime.rst).
+
+### Controller from the flow
+
+After that run the controller moved to the kit's OpenROAD flow, and every bench now takes its final netlist. The benches whose controller changed were rerun bench by bench with `signoff sim` on commit 1b18ec7, with the core extracted, and the controller's own rows come from the bench ctrl_flow on the same commit. The table compares them with the run on ffdfe25, whose controller was mapped by Yosys alone.
+
+| Row | Limit | Corner | Yosys netlist (ffdfe25) | Flow netlist (1b18ec7) | Status |
+|---|---|---|---|---|---|
+| ctrl_route | at most 0 | | not built | 0 violations | met |
+| ctrl_setup | at least 0 ns | slow Liberty, 5 % derate | not built | 18.688 ns | met |
+| ctrl_hold | at least 0 ns | fast Liberty, 5 % derate | not built | 0.096 ns | met |
+| function_tt | at most 2 LSB | tt | 0.588 LSB | 0.588 LSB | met |
+| stress | at most 1.4 V | ss_cold, 1.32 V | 1.824 V | 1.667 V, in X_168_ (sg13g2_and2_1) | missed |
+| stress | at most 1.4 V | tt, 1.32 V | 1.767 V | 1.595 V, in X_168_ | missed |
+| stress | at most 1.4 V | ff_hot, 1.32 V | 1.705 V | 1.529 V, in X_175_ (sg13g2_o21ai_1) | missed |
+| testpath | at most 0.3 mV | tt | 0.064 mV | 0.064 mV | met |
+| power | at most 200 uW | tt | 31.3 uW | 31.3 uW | met |
+| startup | at most 8 cycles | tt | 1 cycle | 1 cycle | met |
+
+In the same stress runs stress_switch, stress_top_plate and stress_charge gave the same figures as on ffdfe25 at every corner, and the worst device outside the controller is still the clock generator's trk driver (1.410 V at ss_cold). function, testpath, power and startup were rerun at tt only.
 
 Outside CI, each block's shortest bench ran at the crossings of the ranges on the schematic (doc/crossings.rst, `make crossings`, on commit 46a1306), and a planted 2 mV pedestal asymmetry gave the pedestal's drift from tt to the other corners on the extracted core (doc/notes/pedestal-drift-asymmetry.md, commit b334203).
 

@@ -28,6 +28,6 @@ Each attempt synthesised the same RTL with a restricted cell set (Yosys, `abc -d
 
 Taking the three- and four-input gates away lowers the peak by about 0.15 V, because a two-device stack has one floating node and is kicked once. A two-input gate still floats its series node whenever its inputs change in the wrong order, and the flops' own clocked stacks give about 1.59 V in every attempt. The larger cells of attempt 2 scale the gate and junction capacitances together, so their ratio, and the kick, stay the same.
 
-The controller now goes through the kit's OpenROAD flow, whose synthesis chose other cells (189 in all, with AND2, O21AI, NOR4 and OR3 gates among them). Its stress bench at ss_cold and 1.32 V on commit 1b18ec7 gave 1.667 V on the upper NMOS of the AND2's input stack at 430.7 ns, followed by an O21AI (1.613 V), a NOR4 (1.602 V), an A21OI (1.596 V) and the clock gate (1.586 V). The flow's cells land where the restricted sets did, so the result below is unchanged.
+The controller now goes through the kit's OpenROAD flow, whose synthesis chose other cells (189 in all, with AND2, O21AI, NOR4 and OR3 gates among them). Its stress bench at ss_cold and 1.32 V on commit 1b18ec7 gave 1.667 V on the upper NMOS of the AND2's input stack at 430.7 ns, followed by an O21AI (1.613 V), a NOR4 (1.602 V), an A21OI (1.596 V) and the clock gate (1.586 V). The same bench gave 1.595 V at tt (the same AND2) and 1.529 V at ff_hot (the O21AI's PMOS XP1). The flow's cells land where the restricted sets did, so the result below is unchanged.
 
 The kick is set inside the kit's cells: the series node has no tie, and its junction to the well or substrate does not clamp it below about 0.5 V past the rail at -40 C. No choice among the kit's cells brings the controller under 1.4 V, so the stress row stays missed with 1.669 V as its best controller figure. Meeting it would need cells of the project's own with a tie on each series node (as the hold gate's MNhx in the clock generator), drawn and characterised for the flow, which the kit's stock flow does not support here. The controller keeps the flow's own cell choice, because the attempts change the row's figure but not its outcome.
