@@ -40,7 +40,7 @@ def slack(check, folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "ctrl"))
     try:
         print(f"ctrl_flow: reading {ROUTE_METRICS.relative_to(ROOT)}", file=sys.stderr, flush=True)
         violations = route_violations(ROUTE_METRICS)
