@@ -92,7 +92,7 @@ make test    # the measurement and controller tests
 
 cabhold_core is drawn by one Magic script, layout/cabhold_core.tcl, which `make layout` (part of `make all`) runs to write build/gds/cabhold_core.gds. doc/cabhold_core_layout.png shows it (made by layout/plot.py). signoff/cabhold_core.toml judges the core alone: the kit's DRC deck, LVS, a capacitance-only extraction, the planted layout fault, and one row of its own (core_track_error, at most 0.5 LSB of tracking error after a full-scale step, from benches/core.sp). Every bench of signoff/cabhold.toml then simulates the extracted core, while the clock generator, the test mux, the test buffer and the controller stay schematic.
 
-The controller goes through the kit's stock OpenROAD-flow-scripts flow for ihp-sg13g2, from RTL to a routed and filled layout. `make ctrl` (part of `make all`) runs the flow's own Makefile from `$FLOW_HOME` with the configuration flow/config.mk and the constraints flow/cabhold_ctrl.sdc, and writes everything under build/ctrl/flow (the log is build/ctrl/flow/flow.log). The flow repairs setup and hold at the slow and fast Liberty corners together. The flow's final netlist (6_final.v, with its clock tree buffers, timing repair buffers and the tree's dummy load) is copied to build/ctrl/cabhold_ctrl.v, and every bench uses it, as transistors through build/ctrl/cabhold_ctrl.spice and co-simulated through build/ctrl/cabhold_ctrl_cosim.vvp. The converter, `python3 -m cabhold.netlist`, leaves out the filler cells (sg13g2_fill_1 to sg13g2_fill_8), whose kit subcircuits are empty, and fails on any other cell that has no kit subcircuit. It also keeps the RTL's port order, because the flow sorts the ports by name and the top level connects them by position.
+The controller goes through the kit's stock OpenROAD-flow-scripts flow for ihp-sg13g2, from RTL to a routed and filled layout. `make ctrl` (part of `make all`) runs the flow's own Makefile from `$FLOW_HOME` with the configuration flow/config.mk and the constraints flow/cabhold_ctrl.sdc, and writes everything under build/ctrl/flow (the log is build/ctrl/flow/flow.log). The flow repairs setup and hold at the slow and fast Liberty corners together. The flow's final netlist (6_final.v, with its clock tree buffers, timing repair buffers and the tree's dummy load) is copied to build/ctrl/cabhold_ctrl.v, and every bench uses it, as transistors through build/ctrl/cabhold_ctrl.spice and co-simulated through build/ctrl/cabhold_ctrl_cosim.vvp. The converter, `python3 -m cabhold.netlist`, leaves out the filler cells (sg13g2_fill_1 to sg13g2_fill_8), whose kit subcircuits are empty and which the flow already omits from 6_final.v, and fails on any other cell that has no kit subcircuit. It also keeps the RTL's port order, because the flow sorts the ports by name and the top level connects them by position.
 
 The bench ctrl_flow judges the routed controller. It reads the detailed router's violation count from the flow's metrics and runs OpenSTA on the final netlist and the parasitics that the flow extracts with its one set of RC rules, twice, once with the kit's slow Liberty (1.08 V, 125 C) for setup and once with the fast Liberty (1.32 V, -40 C) for hold. Every cell and net delay is derated by 5 % in the direction that hurts, and a missing file, an OpenSTA warning or an unreadable slack fails the bench.
 
