@@ -24,14 +24,14 @@ doc/cabhold_bootsw.png shows the schematic of one bootstrapped switch.
 | cabhold_clkgen | xschem | delay line and phase gates from clk and samp_en |
 | cabhold_testmux | xschem | one transmission gate a side onto tin |
 | cabhold_testbuf | xschem | two-stage Miller amplifier, NMOS input pair, rppd-referenced bias, power-down |
-| cabhold_ctrl | SystemVerilog, synthesised by Yosys | command shift register, side select, acquisition and hold counters, clock gate |
+| cabhold_ctrl | SystemVerilog, placed and routed by the kit's OpenROAD flow | command shift register, side select, acquisition and hold counters, clock gate |
 | cabhold | hand-written SPICE (spice/cabhold.spice) | the top level |
 
-spice/cabhold.spice also holds two variants of the top level for the benches, with the same ports and analog blocks. In `cabhold_cosim` the controller's synthesised gate-level netlist runs in Icarus inside ngspice (XSPICE d_cosim) behind kit buffers at every pin, and in `cabhold_normal` tie cells hold its normal-mode outputs. doc/runtime.rst lists which bench uses which and what each run costs.
+spice/cabhold.spice also holds two variants of the top level for the benches, with the same ports and analog blocks. In `cabhold_cosim` the controller's routed gate-level netlist runs in Icarus inside ngspice (XSPICE d_cosim) behind kit buffers at every pin, and in `cabhold_normal` tie cells hold its normal-mode outputs. doc/runtime.rst lists which bench uses which and what each run costs.
 
 ## Results
 
-Every figure below comes from one whole `signoff run`: the one that .ci/run made on a clean clone of commit ffdfe25. In every row the core (both switches, the sampling caps and the trim array) is its extracted layout, and the clock generator, the test mux, the test buffer and the controller are schematic. The worst corner is given, with the other corners in brackets. signoff/pending holds every row that is not met, and every part that is not built.
+Every figure in the first table comes from one whole `signoff run`: the one that .ci/run made on a clean clone of commit ffdfe25. In every row the core (both switches, the sampling caps and the trim array) is its extracted layout, and the clock generator, the test mux, the test buffer and the controller are schematic. The worst corner is given, with the other corners in brackets. signoff/pending holds every row that is not met, and every part that is not built.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
@@ -55,9 +55,28 @@ Every figure below comes from one whole `signoff run`: the one that .ci/run made
 | model_agreement, sfdr_nyquist | | not built | | pending |
 | ctrl_bench | 0 failures | 0, after the run (see below) | tt | met |
 | ctrl_reset | 0 unknown outputs | 0, after the run (see below) | tt | met |
-| ctrl_route, ctrl_setup, ctrl_hold | | not built | | pending |
+| ctrl_route, ctrl_setup, ctrl_hold | | not built in that run (see below) | | met |
 
 signoff/cabhold_core.toml ended in SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match, the extraction, core_track_error and the planted layout fault. The core measures 99.0 by 180.9 um (17,913 um2), and `make rules` gave an LU.b margin of 10.4 um and a smallest wide-line margin of 0.01 um (M3.e). Both planted faults were caught: unguarded_discharge by stress_discharge, and layout_missing_via by LVS. The whole .ci/run took 976 s (16 minutes) on eight cores (doc/runtime.rst).
+
+### Controller from the flow
+
+After that run the controller moved to the kit's OpenROAD flow, and every bench now takes its final netlist. The benches whose controller changed were rerun bench by bench with `signoff sim` on commit 1b18ec7, with the core extracted, and the controller's own rows come from the bench ctrl_flow on the same commit. The table compares them with the run on ffdfe25, whose controller was mapped by Yosys alone.
+
+| Row | Limit | Corner | Yosys netlist (ffdfe25) | Flow netlist (1b18ec7) | Status |
+|---|---|---|---|---|---|
+| ctrl_route | at most 0 | | not built | 0 violations | met |
+| ctrl_setup | at least 0 ns | slow Liberty, 5 % derate | not built | 18.688 ns | met |
+| ctrl_hold | at least 0 ns | fast Liberty, 5 % derate | not built | 0.096 ns | met |
+| function_tt | at most 2 LSB | tt | 0.588 LSB | 0.588 LSB | met |
+| stress | at most 1.4 V | ss_cold, 1.32 V | 1.824 V | 1.667 V, in X_168_ (sg13g2_and2_1) | missed |
+| stress | at most 1.4 V | tt, 1.32 V | 1.767 V | 1.595 V, in X_168_ | missed |
+| stress | at most 1.4 V | ff_hot, 1.32 V | 1.705 V | 1.529 V, in X_175_ (sg13g2_o21ai_1) | missed |
+| testpath | at most 0.3 mV | tt | 0.064 mV | 0.064 mV | met |
+| power | at most 200 uW | tt | 31.3 uW | 31.3 uW | met |
+| startup | at most 8 cycles | tt | 1 cycle | 1 cycle | met |
+
+In the same stress runs stress_switch, stress_top_plate and stress_charge gave the same figures as on ffdfe25 at every corner, and the worst device outside the controller is still the clock generator's trk driver (1.410 V at ss_cold). function, testpath, power and startup were rerun at tt only.
 
 The controller's benches and its planted fault were added after that run, and their figures come from `signoff sim` at tt on commit 3db0c05, in logic simulation of the RTL and of the synthesised gate-level netlist. ctrl_bench made 164 checks on each and found no failure, and ctrl_reset found no unknown output over 18 resets. In a copy with hold_count_off_by_one applied and the controller rebuilt, ctrl_bench counted 38 failures (19 on each view).
 
@@ -65,7 +84,7 @@ Outside CI, each block's shortest bench ran at the crossings of the ranges on th
 
 ## Getting started
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with XSPICE and its Icarus shim (ivlng.so and libvvp.so in its library folder), xschem, Yosys with read_slang, Icarus Verilog 13, Verilator 5 and `signoff`, the project's sign-off tool. Two commands do the rest of the set-up (Python packages, the xschem folder, netlists and the controller's synthesis) on a fresh machine:
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with XSPICE and its Icarus shim (ivlng.so and libvvp.so in its library folder), xschem, Yosys with read_slang, OpenROAD with OpenSTA (`openroad`, `sta`), OpenROAD-flow-scripts under `$FLOW_HOME` (by default /opt/orfs/flow), KLayout, Icarus Verilog 13, Verilator 5 and `signoff`, the project's sign-off tool. Two commands do the rest of the set-up (Python packages, the xschem folder, netlists, the layout and the controller's place and route) on a fresh machine:
 
 ```
 make tt      # the main function at typical, through signoff
@@ -75,6 +94,10 @@ make test    # the measurement and controller tests
 `signoff run signoff/cabhold.toml` runs every row at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. CI (`.ci/run`) builds everything from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test`.
 
 cabhold_core is drawn by one Magic script, layout/cabhold_core.tcl, which `make layout` (part of `make all`) runs to write build/gds/cabhold_core.gds. doc/cabhold_core_layout.png shows it (made by layout/plot.py). signoff/cabhold_core.toml judges the core alone: the kit's DRC deck, LVS, a capacitance-only extraction, the planted layout fault, and one row of its own (core_track_error, at most 0.5 LSB of tracking error after a full-scale step, from benches/core.sp). Every bench of signoff/cabhold.toml then simulates the extracted core, while the clock generator, the test mux, the test buffer and the controller stay schematic.
+
+The controller goes through the kit's stock OpenROAD-flow-scripts flow for ihp-sg13g2, from RTL to a routed and filled layout. `make ctrl` (part of `make all`) runs the flow's own Makefile from `$FLOW_HOME` with the configuration flow/config.mk and the constraints flow/cabhold_ctrl.sdc, and writes everything under build/ctrl/flow (the log is build/ctrl/flow/flow.log). The flow repairs setup and hold at the slow and fast Liberty corners together. The flow's final netlist (6_final.v, with its clock tree buffers, timing repair buffers and the tree's dummy load) is copied to build/ctrl/cabhold_ctrl.v, and every bench uses it, as transistors through build/ctrl/cabhold_ctrl.spice and co-simulated through build/ctrl/cabhold_ctrl_cosim.vvp. The converter, `python3 -m cabhold.netlist`, leaves out the filler cells (sg13g2_fill_1 to sg13g2_fill_8), whose kit subcircuits are empty and which the flow already omits from 6_final.v, and fails on any other cell that has no kit subcircuit. It also keeps the RTL's port order, because the flow sorts the ports by name and the top level connects them by position.
+
+The bench ctrl_flow judges the routed controller. It reads the detailed router's violation count from the flow's metrics and runs OpenSTA on the final netlist and the parasitics that the flow extracts with its one set of RC rules, twice, once with the kit's slow Liberty (1.08 V, 125 C) for setup and once with the fast Liberty (1.32 V, -40 C) for hold. Every cell and net delay is derated by 5 % in the direction that hurts, and a missing file, an OpenSTA warning or an unreadable slack fails the bench.
 
 `make crossings` runs each block's shortest bench at the crossings of the ranges that the three corners leave out (benches/crossings.toml, outside CI, about 40 minutes with two runs at a time) and writes doc/crossings.rst.
 
@@ -122,7 +145,7 @@ ctrl_reset (benches/ctrl_reset_tb.sv) runs only on the gate-level netlist in Ica
 | xschem/ | leaf-cell schematics and symbols. The switch, the core sheet, the test mux and the test buffer are drawn by hand. cabhold_trimarray.py and cabhold_clkgen.py write the two regular sheets through sheet.py (`make schematics`). |
 | spice/ | the hand-written top level |
 | layout/ | the core's Magic script, its plot and the project's own rule measures (rules.py) |
-| rtl/, flow/, mk/ | the controller, its synthesis script and make rules |
+| rtl/, flow/, mk/ | the controller, its flow configuration and constraints, and make rules |
 | benches/ | ngspice decks and command benches for every row, and the controller's logic benches; benches/blocks/ has each block's own bench |
 | cabhold/ | measurements (spectrum, pedestal, stress scan, settling) and the netlist converter |
 | signoff/ | the sign-off configurations of the IP and of the core alone, the locked limits and the pending list |
