@@ -72,6 +72,18 @@ def figures(samples, signal_bin):
     }
 
 
+def sndr(samples, signal_bin):
+    """Signal to noise and distortion in dB of a coherent record with no window, DC left out"""
+    samples = np.asarray(samples, dtype=float)
+    figures(samples, signal_bin)
+    power = np.abs(np.fft.rfft(samples)) ** 2
+    power[-1] /= 2
+    rest = power[1:signal_bin].sum() + power[signal_bin + 1:].sum()
+    if rest <= power[signal_bin] * 1e-30:
+        raise MeasurementError("record holds no noise or distortion, so its SNDR is unbounded")
+    return 10 * np.log10(power[signal_bin] / rest)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="SFDR, HD2 and HD3 of a coherent record")
     parser.add_argument("samples", help="text file, one sample a line (last column read)")

@@ -76,3 +76,22 @@ def test_too_few_samples_fails(tmp_path):
     path = tmp_path / "samples.txt"
     path.write_text("".join(f"{value}\n" for value in record(-80.0, -80.0)[:100]))
     assert spectrum.main([str(path), "--bin", "31", "--count", "128"]) == 1
+
+
+def test_sndr_of_a_known_spur():
+    samples = tone(SIGNAL_BIN, 0.8) + tone(40, 0.8e-3) + 0.6
+    assert spectrum.sndr(samples, SIGNAL_BIN) == pytest.approx(60.0, abs=0.01)
+
+
+def test_sndr_counts_noise_and_distortion_together():
+    samples = record(-66.0, -66.0)
+    assert spectrum.sndr(samples, SIGNAL_BIN) == pytest.approx(66.0 - 10 * np.log10(2), abs=0.01)
+
+
+def test_sndr_of_the_wrong_bin_or_a_nan_fails():
+    with pytest.raises(spectrum.MeasurementError):
+        spectrum.sndr(record(-66.0, -66.0), 30)
+    samples = record(-66.0, -66.0)
+    samples[3] = np.nan
+    with pytest.raises(spectrum.MeasurementError):
+        spectrum.sndr(samples, SIGNAL_BIN)
