@@ -25,6 +25,7 @@ def environment():
     return {name: os.environ[name] for name in names} | {
         "SIGNOFF_SEED": os.environ.get("SIGNOFF_SEED", ""),
         "SIGNOFF_VTRIM": os.environ.get("SIGNOFF_VTRIM", "0.2"),
+        "SIGNOFF_TEMP": os.environ.get("SIGNOFF_TEMP", ""),
     }
 
 
