@@ -18,7 +18,7 @@ SIDES = ("p", "n")
 # Tracking deck schedule (ns). The bench clock's source falls at 5 + 50k and rises at 30 + 50k, so
 # the clk pin falls just after 30 + 50k; each held value is read 20 ns after that, as in the sfdr bench.
 PERIOD = 50.0
-WARM_UP = 4  # the boost needs three cycles from start-up to charge at ss_cold
+WARM_UP = 4  # at the first level, since the boost needs three cycles from start-up to charge at ss_cold
 FIRST_LEVEL = WARM_UP
 FIRST_RAMP = FIRST_LEVEL + len(LEVELS)
 TRIM_P = FIRST_RAMP + len(RAMP_LEVELS)
@@ -34,7 +34,7 @@ RAMP_BEFORE = 6.0
 RAMP_AFTER = 2.0
 READ_OFFSET = 50.0
 CHANGE_OFFSET = 51.0
-FEEDTHROUGH_READS = (47.5, 50.9, 54.3)  # in the last warm-up cycle, around its input change
+FEEDTHROUGH_READS = (47.5, 50.9, 54.3)  # in the last ramp cycle, around the step to the trim level
 
 # Gate resistors that set the floating boosted gate's level in the noise deck's operating point
 GATE_OHMS = (1e7, 1e8)
@@ -58,7 +58,7 @@ def side_level(side, level):
 def input_points(side):
     """Piecewise-linear input of one side: DC levels with a probe ramp, edge ramps, trim cycles"""
     sign = 1.0 if side == "p" else -1.0
-    points = [(0.0, COMMON_MODE)]
+    points = [(0.0, side_level(side, LEVELS[0]) - sign * LAG_BELOW)]
 
     def hold_at(start, value):
         points.append((start, points[-1][1]))
@@ -168,7 +168,7 @@ def tracking_control():
             measure(f"edge_lag_{side}_{index}", f"error_{side}", base + RAMP_CENTRE - 2.0)
     for number, time in enumerate(FEEDTHROUGH_READS):
         for side in SIDES:
-            measure(f"feedthrough_{side}_{number}", f"error_{side}", PERIOD * (WARM_UP - 1) + time)
+            measure(f"feedthrough_{side}_{number}", f"error_{side}", PERIOD * (TRIM_P - 1) + time)
     return "\n".join(lines)
 
 
@@ -373,7 +373,7 @@ def fit(tracking, leak_figures, noise_figures, temperature):
 
         # Hold-mode feedthrough of an input step, less the drift over the same time
         first, before, after = (tracking[f"feedthrough_{side}_{number}"] for number in range(3))
-        step = side_level(side, LEVELS[0]) - sign * LAG_BELOW - COMMON_MODE
+        step = COMMON_MODE - side_level(side, RAMP_LEVELS[-1]) - sign * SLOPE * RAMP_AFTER
         feedthrough = ((after - before + step) - (before - first)) / step
 
         # Sampling instant from ramps through the hold edge, against the DC error at the same level
