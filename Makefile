@@ -47,6 +47,7 @@ doc/cabhold_core_layout.png: build/gds/cabhold_core.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@
 
 include mk/ctrl.mk
+include mk/model.mk
 
 test: setup ctrl
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,32 @@
+# Model records outside CI
+
+MODEL_DIR := build/model
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_PARAMS = $(MODEL_DIR)/$(1).params
+
+.PHONY: model-params model-records model-droop model-plots
+
+# Block simulations and parameters of each corner, one signoff run each
+model-params: $(foreach corner,$(MODEL_CORNERS),$(call MODEL_PARAMS,$(corner)))
+
+$(MODEL_DIR)/%.params: | all
+	rm -rf $(MODEL_DIR)/$*
+	@mkdir -p $(MODEL_DIR)
+	signoff sim -j 1 --out $(MODEL_DIR)/$* signoff/cabhold.toml model --corner $* > $(MODEL_DIR)/$*.txt; \
+		status=$$?; cat $(MODEL_DIR)/$*.txt; exit $$status
+	cp $(MODEL_DIR)/$*/spec/model/$*/model.params $@
+
+# 1,024 and 4,096 samples, the static sweep and SFDR against frequency at tt
+model-records: $(call MODEL_PARAMS,tt)
+	$(PYTHON) benches/model_sweeps.py records $< --csv $(MODEL_DIR)/sfdr_frequency.csv > $(MODEL_DIR)/records.txt; \
+		status=$$?; cat $(MODEL_DIR)/records.txt; exit $$status
+
+# Droop against temperature with each corner's process
+model-droop: model-params
+	$(foreach corner,$(MODEL_CORNERS),$(PYTHON) benches/model_sweeps.py droop $(call MODEL_PARAMS,$(corner)) \
+		--csv $(MODEL_DIR)/droop_$(corner).csv &&) true
+
+# Datasheet plots from the runs above
+model-plots: model-records model-droop
+	$(PYTHON) benches/model_sweeps.py plot --frequency $(MODEL_DIR)/sfdr_frequency.csv \
+		--droop $(foreach corner,$(MODEL_CORNERS),$(corner)=$(MODEL_DIR)/droop_$(corner).csv) --out doc
