@@ -4,6 +4,9 @@ MODEL_DIR := build/model
 MODEL_CORNERS := tt ss_cold ff_hot
 MODEL_PARAMS = $(MODEL_DIR)/$(1).params
 
+# The records run the same model in Verilator, which takes seconds where Icarus takes minutes
+MODEL_SIM ?= verilator
+
 .PHONY: model-params model-records model-droop model-plots
 
 # Block simulations and parameters of each corner, one signoff run each
@@ -18,13 +21,14 @@ $(MODEL_DIR)/%.params: | all
 
 # 1,024 and 4,096 samples, the static sweep and SFDR against frequency at tt
 model-records: $(call MODEL_PARAMS,tt)
-	$(PYTHON) benches/model_sweeps.py records $< --csv $(MODEL_DIR)/sfdr_frequency.csv > $(MODEL_DIR)/records.txt; \
+	$(PYTHON) benches/model_sweeps.py records $< --simulator $(MODEL_SIM) --csv $(MODEL_DIR)/sfdr_frequency.csv \
+		> $(MODEL_DIR)/records.txt; \
 		status=$$?; cat $(MODEL_DIR)/records.txt; exit $$status
 
 # Droop against temperature with each corner's process
 model-droop: model-params
 	$(foreach corner,$(MODEL_CORNERS),$(PYTHON) benches/model_sweeps.py droop $(call MODEL_PARAMS,$(corner)) \
-		--csv $(MODEL_DIR)/droop_$(corner).csv &&) true
+		--simulator $(MODEL_SIM) --csv $(MODEL_DIR)/droop_$(corner).csv &&) true
 
 # Datasheet plots from the runs above
 model-plots: model-records model-droop
