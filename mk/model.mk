@@ -26,9 +26,10 @@ model-records: $(call MODEL_PARAMS,tt)
 		status=$$?; cat $(MODEL_DIR)/records.txt; exit $$status
 
 # Droop against temperature with each corner's process
+# These runs stay in Icarus, since Verilator 5.046 aborts the long hold with "Missed a time slot".
 model-droop: model-params
 	$(foreach corner,$(MODEL_CORNERS),$(PYTHON) benches/model_sweeps.py droop $(call MODEL_PARAMS,$(corner)) \
-		--simulator $(MODEL_SIM) --csv $(MODEL_DIR)/droop_$(corner).csv &&) true
+		--csv $(MODEL_DIR)/droop_$(corner).csv &&) true
 
 # Datasheet plots from the runs above
 model-plots: model-records model-droop
