@@ -18,7 +18,7 @@ SIDES = ("p", "n")
 # Tracking deck schedule (ns). The bench clock's source falls at 5 + 50k and rises at 30 + 50k, so
 # the clk pin falls just after 30 + 50k; each held value is read 20 ns after that, as in the sfdr bench.
 PERIOD = 50.0
-WARM_UP = 4  # at the first level, since the boost needs three cycles from start-up to charge at ss_cold
+WARM_UP = 8  # at the first level, since the boost charges over several cycles after start-up at ss_cold
 FIRST_LEVEL = WARM_UP
 FIRST_RAMP = FIRST_LEVEL + len(LEVELS)
 TRIM_P = FIRST_RAMP + len(RAMP_LEVELS)
