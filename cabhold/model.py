@@ -33,7 +33,7 @@ RAMP_CENTRE = 31.0  # hold-edge ramp crosses its level here, about 1 ns after th
 RAMP_BEFORE = 6.0
 RAMP_AFTER = 2.0
 READ_OFFSET = 50.0
-CHANGE_OFFSET = 51.0
+LEVEL_CHANGE = 1.0  # into each cycle, just after the previous cycle's read
 FEEDTHROUGH_READS = (47.5, 50.9, 54.3)  # in the last ramp cycle, around the step to the trim level
 
 # Gate resistors that set the floating boosted gate's level in the noise deck's operating point
@@ -43,11 +43,6 @@ NOISE_AGREEMENT = 0.02
 
 class ModelError(RuntimeError):
     pass
-
-
-def cycle_edge(cycle):
-    """Time at which the bench clock's source rises, so the clk pin falls"""
-    return 30.0 + PERIOD * cycle
 
 
 def side_level(side, level):
@@ -70,7 +65,7 @@ def input_points(side):
         base = PERIOD * cycle
         value = side_level(side, level)
         below = value - sign * LAG_BELOW
-        hold_at(base + 1.0, below)
+        hold_at(base + LEVEL_CHANGE, below)
         points.append((base + LAG_START, below))
         points.append((base + LAG_OFFSET + 1.0, value + sign * SLOPE))
         points.append((base + LAG_OFFSET + 3.0, value))
@@ -81,12 +76,12 @@ def input_points(side):
         base = PERIOD * cycle
         value = side_level(side, level)
         centre = base + RAMP_CENTRE
-        hold_at(base + 1.0, value - sign * SLOPE * RAMP_BEFORE)
+        hold_at(base + LEVEL_CHANGE, value - sign * SLOPE * RAMP_BEFORE)
         points.append((centre - RAMP_BEFORE, value - sign * SLOPE * RAMP_BEFORE))
         points.append((centre + RAMP_AFTER, value + sign * SLOPE * RAMP_AFTER))
 
     # Trim cycles at the common mode
-    hold_at(PERIOD * TRIM_P + 1.0, COMMON_MODE)
+    hold_at(PERIOD * TRIM_P + LEVEL_CHANGE, COMMON_MODE)
     return points
 
 
@@ -162,10 +157,6 @@ def tracking_control():
         base = PERIOD * (FIRST_LEVEL + index)
         for side in SIDES:
             measure(f"lag_{side}_{index}", f"error_{side}", base + LAG_OFFSET)
-    for index in range(len(RAMP_LEVELS)):
-        base = PERIOD * (FIRST_RAMP + index)
-        for side in SIDES:
-            measure(f"edge_lag_{side}_{index}", f"error_{side}", base + RAMP_CENTRE - 2.0)
     for number, time in enumerate(FEEDTHROUGH_READS):
         for side in SIDES:
             measure(f"feedthrough_{side}_{number}", f"error_{side}", PERIOD * (TRIM_P - 1) + time)
@@ -177,7 +168,6 @@ def tracking_names():
     for side in SIDES:
         names += [f"held_{side}_{cycle}" for cycle in range(CYCLES)]
         names += [f"lag_{side}_{index}" for index in range(len(LEVELS))]
-        names += [f"edge_lag_{side}_{index}" for index in range(len(RAMP_LEVELS))]
         names += [f"feedthrough_{side}_{number}" for number in range(len(FEEDTHROUGH_READS))]
     return names
 

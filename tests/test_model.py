@@ -52,7 +52,6 @@ def tracking_figures(side_lag_sign=1.0):
             late = 30.0 + EDGE_DELAY + cut(v) - model.RAMP_CENTRE
             held = slope * late - slope * tau + pedestal(side, v) + FEEDTHROUGH * slope * (model.RAMP_AFTER - late)
             figures[f"held_{side}_{cycle}"] = held - slope * model.RAMP_AFTER
-            figures[f"edge_lag_{side}_{index}"] = -slope * tau
         step = 0.6 - model.side_level(side, model.RAMP_LEVELS[-1]) - sign * model.SLOPE * model.RAMP_AFTER
         base = pedestal(side, 0.6)
         figures[f"feedthrough_{side}_0"] = base
