@@ -202,6 +202,20 @@ whose core-level bench now takes its wire loads from the top level's block, whic
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
 
+Model benches
+-------------
+
+The model bench runs three block simulations of the normal-mode top level (a 1,200 ns tracking run,
+27 operating points with an AC point for the leakage, and two ``.noise`` runs) and then four
+128-sample records of the model in Icarus. ``/usr/bin/time -v`` around ``signoff sim
+signoff/cabhold.toml model --corner CORNER`` on commit 4ed3a89 gave 147 s of CPU time at tt, 153 s
+at ss_cold and 144 s at ff_hot, with three such runs sharing the machine. On the four-warm-up deck
+before it, the run folder's file times at ss_cold gave 73 s for the tracking run, 17 s for the
+leakage and noise decks and about 11 s for each model record. The agreement bench adds the sfdr
+bench's own transistor deck at tt and took 569 s of CPU time (9.5 minutes of wall time) on
+commit 4ed3a89. Each bench's ``minutes`` is about three
+times its wall time.
+
 First cut
 ---------
 

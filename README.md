@@ -52,10 +52,14 @@ Every figure below comes from one whole `signoff run`: the one that .ci/run made
 | stability | at least 60 deg | 69.0 deg (73.1 tt, 74.7 ss_cold) | ff_hot | met |
 | startup | at most 8 cycles | 1 cycle | every corner | met |
 | core_track_error (signoff/cabhold_core.toml) | at most 0.5 LSB | 0.0003 LSB | ff_hot | met |
-| model_agreement, sfdr_nyquist | | not built | | pending |
+| model_agreement | at most 3 dB | 0.77 dB (model 86.33 dB, transistors 87.10 dB), from `signoff sim` alone, not yet from a whole run | tt | met |
+| sfdr_nyquist | at least 60 dB | 60.3 dB on the model (81.4 tt, 65.3 ss_cold), from `signoff sim` alone, not yet from a whole run | ff_hot | stretch |
+| model_sfdr | at least 62 dB | 65.7 dB on the model (86.3 tt, 71.5 ss_cold), from `signoff sim` alone, not yet from a whole run | ff_hot | met |
 | ctrl_bench, ctrl_reset, ctrl_route, ctrl_setup, ctrl_hold | | not built | | pending |
 
 signoff/cabhold_core.toml ended in SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match, the extraction, core_track_error and the planted layout fault. The core measures 99.0 by 180.9 um (17,913 um2), and `make rules` gave an LU.b margin of 10.4 um and a smallest wide-line margin of 0.01 um (M3.e). Both planted faults were caught: unguarded_discharge by stress_discharge, and layout_missing_via by LVS. The whole .ci/run took 976 s (16 minutes) on eight cores (doc/runtime.rst).
+
+The model rows come from single `signoff sim` runs of the model and agreement benches on commit 4ed3a89, with the same extracted core, and not from a whole run. doc/model.rst describes the real-number model, its block simulations and its long records. The planted fault small_boost_caps (tests/faults/small_boost_caps.patch) was applied to a clean copy of commit d27b27f and failed model_sfdr at ss_cold with 59.9 dB.
 
 Outside CI, each block's shortest bench ran at the crossings of the ranges on the schematic (doc/crossings.rst, `make crossings`, on commit 46a1306), and a planted 2 mV pedestal asymmetry gave the pedestal's drift from tt to the other corners on the extracted core (doc/notes/pedestal-drift-asymmetry.md, commit b334203).
 
@@ -67,6 +71,8 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with XSPICE and its Icaru
 make tt      # the main function at typical, through signoff
 make test    # the measurement and controller tests
 ```
+
+`make model-plots` runs the model's block simulations at each corner and then its long records, its static sweep, SFDR against input frequency and droop against temperature, and writes doc/model_sfdr_frequency.png and doc/model_droop.png (doc/model.rst).
 
 `signoff run signoff/cabhold.toml` runs every row at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. CI (`.ci/run`) builds everything from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test`.
 
@@ -99,7 +105,7 @@ cabhold_core is drawn by one Magic script, layout/cabhold_core.tcl, which `make 
 | xschem/ | leaf-cell schematics and symbols. The switch, the core sheet, the test mux and the test buffer are drawn by hand. cabhold_trimarray.py and cabhold_clkgen.py write the two regular sheets through sheet.py (`make schematics`). |
 | spice/ | the hand-written top level |
 | layout/ | the core's Magic script, its plot and the project's own rule measures (rules.py) |
-| rtl/, flow/, mk/ | the controller, its synthesis script and make rules |
+| rtl/, flow/, mk/ | the controller, the real-number model, the controller's synthesis script and make rules |
 | benches/ | ngspice decks and command benches for every row; benches/blocks/ has each block's own bench |
 | cabhold/ | measurements (spectrum, pedestal, stress scan, settling) and the netlist converter |
 | signoff/ | the sign-off configurations of the IP and of the core alone, the locked limits and the pending list |

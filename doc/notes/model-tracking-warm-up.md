@@ -8,4 +8,4 @@ The boost cap is charged to VDD only by the third hold after start-up at ss_cold
 
 ## Fix
 
-The deck now runs four warm-up cycles, already at the first level's input, so no level starts from a large step. The edge ramps run down from 1.0 V after the last DC level, so each step between cycles is 0.2 V or less, and the hold-mode feedthrough is taken from the step to the trim cycles. The mid-track lag ramp starts 6 ns into the track phase and leaves 12 ns of flat input before the hold edge, so a slow corner's tracking lag has decayed before the DC value is sampled. The fit fails when the on-resistance is not positive at every level, so an unsettled level stops the bench instead of entering the model. With these changes the model gave 71.5 dB at ss_cold, 86.1 dB at tt and 65.7 dB at ff_hot, each within 1.1 dB of the transistor sfdr row.
+The deck now runs warm-up cycles already at the first level's input, so no level starts from a large step. Four were not enough: at ss_cold the held node at 1.0 V still moved by 80 uV from the fourth to the fifth cycle, and with the doubler caps at 3 um (doc/notes/model-fault-slips.md) its held error was still 66 mV in the fourth cycle. The deck runs eight. The edge ramps run down from 1.0 V after the last DC level, so each step between cycles is 0.2 V or less, and the hold-mode feedthrough is taken from the step to the trim cycles. The mid-track lag ramp starts 6 ns into the track phase and leaves 12 ns of flat input before the hold edge, so a slow corner's tracking lag has decayed before the DC value is sampled. The fit fails when the on-resistance is not positive at every level, so an unsettled level stops the bench instead of entering the model. With these changes the model gave 86.3 dB at tt, 71.5 dB at ss_cold and 65.7 dB at ff_hot on commit 4ed3a89, each within 1.1 dB of the transistor sfdr row (doc/model.rst).
