@@ -15,8 +15,9 @@ LEAK_LEVELS = [0.2, 0.6, 1.0]
 LEAK_TEMPERATURES = [-40, 27, 85]
 SIDES = ("p", "n")
 
-# Tracking deck schedule (ns). The bench clock's source falls at 5 + 50k and rises at 30 + 50k, so
-# the clk pin falls just after 30 + 50k; each held value is read 20 ns after that, as in the sfdr bench.
+# Tracking deck schedule (ns)
+# The bench clock's source rises at 30 + 50k, so the clk pin falls just after it. Each held value is
+# read 20 ns later, as in the sfdr bench.
 PERIOD = 50.0
 WARM_UP = 8  # at the first level, since the boost charges over several cycles after start-up at ss_cold
 FIRST_LEVEL = WARM_UP

@@ -27,7 +27,7 @@ module cabhold_model (
     logic track;
     assign track = clk & samp_en;
 
-    // Parameters, read from +params=FILE; without it the model is ideal
+    // Parameters from +params=FILE, ideal without it
     bit ideal = 1;
     string names[$];
     real values[$];
@@ -107,7 +107,8 @@ module cabhold_model (
                          level_name(leak_level(h)), level_name(leak_level(i)));
     endfunction
 
-    // Read one "name value" pair a line; an unknown, repeated or missing name is fatal
+    // Read one name and value a line
+    // An unknown, repeated or missing name stops the run, so no parameter is ever left at a default.
     task automatic read_parameters(string path);
         integer handle, fields, index;
         string name;
