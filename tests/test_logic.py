@@ -122,12 +122,13 @@ def test_reset_test_on_the_built_netlist(tmp_path):
 
 
 def test_reset_test_finds_a_flop_without_reset(tmp_path):
-    # Tie the reset of the flop that drives selp high
+    # Tie the reset of the selp register high
+    # The flow buffers the reset and the outputs, so the register is found by its name.
     assert NETLIST.is_file(), f"{NETLIST} is missing: run make ctrl first"
     text = NETLIST.read_text()
-    pattern = r"(sg13g2_dfrbpq?_\d+ \S+ \((?:(?!\);).)*?\.Q\(selp\)(?:(?!\);).)*?\.RESET_B\()rst_n\)"
-    broken, count = re.subn(pattern, r"\g<1>1'b1)", text, flags=re.DOTALL)
-    assert count == 1, "no flop drives selp directly; update this test"
+    pattern = r"(sg13g2_dfrbpq?_\d+ \\selp\S*\s+\(\.RESET_B\()[^)]+\)"
+    broken, count = re.subn(pattern, r"\g<1>1'b1)", text)
+    assert count == 1, "no register named selp with a reset pin first; update this test"
     netlist = tmp_path / "cabhold_ctrl.v"
     netlist.write_text(broken)
     unknown, _ = reset_test(netlist, tmp_path / "run")
