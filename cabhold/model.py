@@ -13,6 +13,11 @@ LEVELS = [0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0]
 RAMP_LEVELS = [1.0, 0.8, 0.6, 0.4, 0.2]  # descending from the last level, so each step is small
 LEAK_LEVELS = [0.2, 0.6, 1.0]
 LEAK_TEMPERATURES = [-40, 27, 85]
+# The leakage deck runs at two simulator shunts and extrapolates to none, because the operating point does not
+# converge with rshunt of 1e13 ohm or more and the 1e11 ohm shunt on the held node's many terminals is about as
+# large as the devices' own leakage.
+SHUNT_OHMS = (1e11, 5e10)
+SHUNT_AGREEMENT = 0.01
 SIDES = ("p", "n")
 
 # Tracking deck schedule (ns)
@@ -185,6 +190,9 @@ def leakage_body():
         f"vheldp holdp 0 {COMMON_MODE} ac 1",
         f"vheldn holdn 0 {COMMON_MODE}",
         "",
+        "* a node that only the simulator's shunt loads",
+        "vshunt shuntprobe 0 1",
+        "",
         "* clk held low through its inverter, so the switches hold",
         "vclock clocksource 0 {vdd}",
         "xclock clk clocksource vbench 0 sg13g2_inv_2",
@@ -210,21 +218,26 @@ def leakage_control():
         'echo "capacitance_n = $&capacitance"',
         "destroy all",
     ]
-    for temperature in LEAK_TEMPERATURES:
-        lines.append(f"option temp={temperature}")
-        for held in LEAK_LEVELS:
-            for level in LEAK_LEVELS:
-                lines += [
-                    f"alter vheldp dc = {held}",
-                    f"alter vheldn dc = {held}",
-                    f"alter vinp dc = {level}",
-                    f"alter vinn dc = {level}",
-                    "op",
-                ]
-                for side in SIDES:
-                    name = leak_name(side, temperature, held, level)
-                    lines += [f"let {name} = -i(vheld{side})", f'echo "{name} = $&{name}"']
-                lines.append("destroy all")
+    for shunt, ohm in enumerate(SHUNT_OHMS):
+        lines.append(f"option rshunt={ohm:g}")
+        for temperature in LEAK_TEMPERATURES:
+            lines.append(f"option temp={temperature}")
+            for held in LEAK_LEVELS:
+                for level in LEAK_LEVELS:
+                    lines += [
+                        f"alter vheldp dc = {held}",
+                        f"alter vheldn dc = {held}",
+                        f"alter vinp dc = {level}",
+                        f"alter vinn dc = {level}",
+                        "op",
+                    ]
+                    for side in SIDES:
+                        name = shunt_name(leak_name(side, temperature, held, level), shunt)
+                        lines += [f"let {name} = -i(vheld{side})", f'echo "{name} = $&{name}"']
+                    if temperature == LEAK_TEMPERATURES[0] and held == LEAK_LEVELS[0] and level == LEAK_LEVELS[0]:
+                        name = shunt_name("shunt_current", shunt)
+                        lines += [f"let {name} = -i(vshunt)", f'echo "{name} = $&{name}"']
+                    lines.append("destroy all")
     return "\n".join(lines)
 
 
@@ -232,12 +245,35 @@ def leak_name(side, temperature, held, level):
     return f"leak_{side}_t{temperature}_h{held:.1f}_i{level:.1f}"
 
 
+def shunt_name(name, shunt):
+    return f"{name}_shunt{shunt}"
+
+
 def leakage_names():
     names = [f"capacitance_{side}" for side in SIDES]
+    names += [shunt_name("shunt_current", shunt) for shunt in range(len(SHUNT_OHMS))]
     for side in SIDES:
-        names += [leak_name(side, temperature, held, level)
+        names += [shunt_name(leak_name(side, temperature, held, level), shunt) for shunt in range(len(SHUNT_OHMS))
                   for temperature in LEAK_TEMPERATURES for held in LEAK_LEVELS for level in LEAK_LEVELS]
     return names
+
+
+def device_leakage(leak_figures):
+    """Held-node leakage without the simulator's shunt, extrapolated linearly in its conductance to zero"""
+    for shunt, ohm in enumerate(SHUNT_OHMS):
+        current = leak_figures[shunt_name("shunt_current", shunt)]
+        if abs(current * ohm - 1.0) > SHUNT_AGREEMENT:
+            raise ModelError(f"the probe node drew {current:.3e} A at 1 V, so rshunt={ohm:g} did not take effect")
+    first, second = (1.0 / ohm for ohm in SHUNT_OHMS)
+    leakage = {}
+    for side in SIDES:
+        for temperature in LEAK_TEMPERATURES:
+            for held in LEAK_LEVELS:
+                for level in LEAK_LEVELS:
+                    name = leak_name(side, temperature, held, level)
+                    at_first, at_second = (leak_figures[shunt_name(name, shunt)] for shunt in range(len(SHUNT_OHMS)))
+                    leakage[name] = at_first - first * (at_second - at_first) / (second - first)
+    return leakage
 
 
 def noise_body():
@@ -337,10 +373,7 @@ def fit(tracking, leak_figures, noise_figures, temperature):
     noise = fit_noise(noise_figures)
 
     params = {"rsource": SOURCE_OHM, "temperature": float(temperature)}
-    for side in SIDES:
-        for name in leakage_names():
-            if name.startswith(f"leak_{side}_"):
-                params[name] = leak_figures[name]
+    params |= device_leakage(leak_figures)
     report = {}
     level_index = {level: index for index, level in enumerate(LEVELS)}
     middle = level_index[COMMON_MODE]

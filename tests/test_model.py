@@ -62,11 +62,17 @@ def tracking_figures(side_lag_sign=1.0):
     return figures
 
 
-def leak_figures(current=0.0):
+def leak_figures(current=0.0, shunted_nodes=30, probe_ohms=model.SHUNT_OHMS):
+    """What the leakage deck would print, with the shunt drawing held / rshunt at each shunted node"""
     figures = {f"capacitance_{side}": CAPACITANCE for side in model.SIDES}
-    for name in model.leakage_names():
-        if name.startswith("leak_"):
-            figures[name] = current
+    for shunt, (ohm, probe_ohm) in enumerate(zip(model.SHUNT_OHMS, probe_ohms)):
+        figures[model.shunt_name("shunt_current", shunt)] = 1.0 / probe_ohm
+        for side in model.SIDES:
+            for temperature in model.LEAK_TEMPERATURES:
+                for held in model.LEAK_LEVELS:
+                    for level in model.LEAK_LEVELS:
+                        name = model.shunt_name(model.leak_name(side, temperature, held, level), shunt)
+                        figures[name] = current + shunted_nodes * held / ohm
     return figures
 
 
@@ -105,6 +111,18 @@ def test_droop_before_the_read_is_added_back():
     leaky, _ = model.fit(tracking_figures(), leak_figures(1e-9), noise_figures(), 27.0)
     expected = 1e-9 * (model.READ_OFFSET - 30.0 - EDGE_DELAY - 0.85) * 1e-9 / CAPACITANCE
     assert leaky["pedestal_p_0"] - quiet["pedestal_p_0"] == pytest.approx(expected, rel=0.02)
+
+
+def test_shunt_is_taken_out_of_the_leakage():
+    params, _ = model.fit(tracking_figures(), leak_figures(2e-10, shunted_nodes=33), noise_figures(), 27.0)
+    for name in params:
+        if name.startswith("leak_"):
+            assert params[name] == pytest.approx(2e-10, rel=1e-9)
+
+
+def test_shunt_option_not_taken_fails():
+    with pytest.raises(model.ModelError, match="did not take effect"):
+        model.fit(tracking_figures(), leak_figures(probe_ohms=(1e11, 1e11)), noise_figures(), 27.0)
 
 
 def test_lag_of_the_wrong_sign_fails():
