@@ -15,7 +15,8 @@ LEAK_LEVELS = [0.2, 0.6, 1.0]
 LEAK_TEMPERATURES = [-40, 27, 85]
 # The leakage deck runs at two simulator shunts and extrapolates to none, because the operating point does not
 # converge with rshunt of 1e13 ohm or more and the 1e11 ohm shunt on the held node's many terminals is about as
-# large as the devices' own leakage.
+# large as the devices' own leakage. A probe node checks every point, since an operating point found by source
+# stepping leaves another 1e-12 S from every node to ground.
 SHUNT_OHMS = (1e11, 5e10)
 SHUNT_AGREEMENT = 0.01
 SIDES = ("p", "n")
@@ -231,12 +232,10 @@ def leakage_control():
                         f"alter vinn dc = {level}",
                         "op",
                     ]
-                    for side in SIDES:
+                    for side in SIDES + ("probe",):
                         name = shunt_name(leak_name(side, temperature, held, level), shunt)
-                        lines += [f"let {name} = -i(vheld{side})", f'echo "{name} = $&{name}"']
-                    if temperature == LEAK_TEMPERATURES[0] and held == LEAK_LEVELS[0] and level == LEAK_LEVELS[0]:
-                        name = shunt_name("shunt_current", shunt)
-                        lines += [f"let {name} = -i(vshunt)", f'echo "{name} = $&{name}"']
+                        source = "vshunt" if side == "probe" else f"vheld{side}"
+                        lines += [f"let {name} = -i({source})", f'echo "{name} = $&{name}"']
                     lines.append("destroy all")
     return "\n".join(lines)
 
@@ -251,8 +250,7 @@ def shunt_name(name, shunt):
 
 def leakage_names():
     names = [f"capacitance_{side}" for side in SIDES]
-    names += [shunt_name("shunt_current", shunt) for shunt in range(len(SHUNT_OHMS))]
-    for side in SIDES:
+    for side in SIDES + ("probe",):
         names += [shunt_name(leak_name(side, temperature, held, level), shunt) for shunt in range(len(SHUNT_OHMS))
                   for temperature in LEAK_TEMPERATURES for held in LEAK_LEVELS for level in LEAK_LEVELS]
     return names
@@ -261,9 +259,13 @@ def leakage_names():
 def device_leakage(leak_figures):
     """Held-node leakage without the simulator's shunt, extrapolated linearly in its conductance to zero"""
     for shunt, ohm in enumerate(SHUNT_OHMS):
-        current = leak_figures[shunt_name("shunt_current", shunt)]
-        if abs(current * ohm - 1.0) > SHUNT_AGREEMENT:
-            raise ModelError(f"the probe node drew {current:.3e} A at 1 V, so rshunt={ohm:g} did not take effect")
+        for temperature in LEAK_TEMPERATURES:
+            for held in LEAK_LEVELS:
+                for level in LEAK_LEVELS:
+                    current = leak_figures[shunt_name(leak_name("probe", temperature, held, level), shunt)]
+                    if abs(current * ohm - 1.0) > SHUNT_AGREEMENT:
+                        raise ModelError(f"the probe node drew {current:.3e} A at 1 V and {temperature} C, "
+                                         f"so the shunt was not rshunt={ohm:g} alone")
     first, second = (1.0 / ohm for ohm in SHUNT_OHMS)
     leakage = {}
     for side in SIDES:

@@ -66,13 +66,13 @@ def leak_figures(current=0.0, shunted_nodes=30, probe_ohms=model.SHUNT_OHMS):
     """What the leakage deck would print, with the shunt drawing held / rshunt at each shunted node"""
     figures = {f"capacitance_{side}": CAPACITANCE for side in model.SIDES}
     for shunt, (ohm, probe_ohm) in enumerate(zip(model.SHUNT_OHMS, probe_ohms)):
-        figures[model.shunt_name("shunt_current", shunt)] = 1.0 / probe_ohm
-        for side in model.SIDES:
-            for temperature in model.LEAK_TEMPERATURES:
-                for held in model.LEAK_LEVELS:
-                    for level in model.LEAK_LEVELS:
+        for temperature in model.LEAK_TEMPERATURES:
+            for held in model.LEAK_LEVELS:
+                for level in model.LEAK_LEVELS:
+                    for side in model.SIDES:
                         name = model.shunt_name(model.leak_name(side, temperature, held, level), shunt)
                         figures[name] = current + shunted_nodes * held / ohm
+                    figures[model.shunt_name(model.leak_name("probe", temperature, held, level), shunt)] = 1.0 / probe_ohm
     return figures
 
 
@@ -121,8 +121,15 @@ def test_shunt_is_taken_out_of_the_leakage():
 
 
 def test_shunt_option_not_taken_fails():
-    with pytest.raises(model.ModelError, match="did not take effect"):
+    with pytest.raises(model.ModelError, match="not rshunt=5e"):
         model.fit(tracking_figures(), leak_figures(probe_ohms=(1e11, 1e11)), noise_figures(), 27.0)
+
+
+def test_gmin_left_by_source_stepping_fails():
+    figures = leak_figures()
+    figures[model.shunt_name(model.leak_name("probe", 85, 1.0, 0.2), 0)] = 1.1e-11
+    with pytest.raises(model.ModelError, match="at 1 V and 85 C"):
+        model.fit(tracking_figures(), figures, noise_figures(), 27.0)
 
 
 def test_lag_of_the_wrong_sign_fails():
