@@ -79,14 +79,20 @@ for each side (``_p`` and ``_n``).
      - ``.noise`` in track, integrated from 1 Hz to 1 THz
    * - ``leak_t<T>_h<H>_i<I>``
      - current out of the held node in hold (A)
-     - operating points with the held node forced, clk low
+     - operating points with the held node forced, clk low, extrapolated to no simulator shunt
 
 The tracking deck runs eight warm-up cycles, nine DC levels from 0.2 to 1.0 V on P with N at the
 mirrored level, five edge ramps and two trim cycles. The pedestal fit is made with the other side at
-its mirrored level, so it holds for a differential input at 0.6 V common mode. Note that the leakage
-at these nodes is mostly the 1e11 ohm rshunt of the project's simulator options on the many
-capacitor terminals of the held node, so it is nearly linear in the held level and weakly dependent
-on temperature. The transistor benches see the same rshunt.
+its mirrored level, so it holds for a differential input at 0.6 V common mode.
+
+The project's simulator options place 100 Gohm (``rshunt=1e11``) from every node to ground, and the
+held node carries 33 capacitor and transistor terminals at its own level, so the shunt alone draws
+330 pA at 1.0 V held. That is more than the devices leak at every corner. The operating points do
+not converge with a shunt of 1e13 ohm or more, so the leakage deck runs every point at 1e11 and
+5e10 ohm and extrapolates the current linearly to no shunt. A 1 V source on a node that only the
+shunt loads is read at every point, and the bench fails unless it draws 1 V over the chosen shunt to
+within 1 %, because an operating point found by source stepping leaves another 1e-12 S on every node. The
+transistor benches, the droop row among them, keep the shunt (doc/notes/droop-shunt-share.md).
 
 Noise
 -----
@@ -169,6 +175,33 @@ same.
      - 65.10 dB
      - 98.6 uV
 
+The model bench was run again at each corner on commit 688686f, after its leakage table lost the
+simulator's shunt, and gave the same SFDRs to within 0.001 dB, because the leakage enters the fit only
+through the droop from the cut-off to the read. The table below gives the held-node leakage of that
+run at 1.0 V held and 0.2 V input, where it is largest. Both sides agree to within 0.1 pA, and the
+shunt adds 330 pA to every entry. doc/notes/droop-shunt-share.md has the whole table, with the shunt
+and without it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 27 C
+     - 85 C
+   * - tt
+     - 29.2 pA
+     - 45.5 pA
+     - 66.3 pA
+   * - ss_cold
+     - 7.1 pA
+     - 10.6 pA
+     - 15.8 pA
+   * - ff_hot
+     - 121.0 pA
+     - 190.0 pA
+     - 279.5 pA
+
 The agreement bench gave ``delta_db`` = 0.77 dB at tt (model 86.333 dB, transistors 87.101 dB,
 both set by HD3), against the specification's 3 dB. At every
 corner the model lies within 1.1 dB of the transistors and below them, and the spur is HD3 in both.
@@ -209,13 +242,13 @@ from 88.8 dB at 0.156 MHz to 81.4 dB at 9.84 MHz, set by HD3 throughout
 (doc/model_sfdr_frequency.png). SNDR stays between 75.1 and 76.5 dB, set by the estimated kT/C
 noise.
 
-``make model-droop`` held one side at 1.0 V with its input at 0.2 V, and the reverse, for 1 us at
-each temperature from -40 to 85 C in steps of 5 C, with each corner's parameters
-(doc/model_droop.png). The worse side drooped by 0.31 to 0.34 mV with the tt parameters, 0.27 mV
-with ss_cold's and 0.43 to 0.58 mV with ff_hot's. At ff_hot and 85 C the model gives
-0.575 mV against 0.607 mV from the droop row on the transistors (CI run on ffdfe25). The model
-takes its leakage from operating points, so whatever the transistor bench adds after the hold edge
-is left out. That difference was not traced further. The Verilator build of the record bench aborts
+The droop sweep of ``make model-droop`` held one side at 1.0 V with its input at 0.2 V, and the
+reverse, for 1 us at each temperature from -40 to 85 C in steps of 5 C, with the parameters of the
+model runs on commit 688686f (doc/model_droop.png). The worse side drooped by 0.025 to 0.057 mV
+with the tt parameters, 0.006 to 0.012 mV with ss_cold's and 0.113 to 0.262 mV with ff_hot's. These
+are the devices alone. The droop row on the transistors gave 0.607 mV at ff_hot (CI run on ffdfe25),
+of which 0.330 mV is the simulator's shunt and 0.277 mV the devices, against the model's 0.262 mV at
+85 C. Before the shunt was taken out, the same sweep gave 0.575 mV there. The Verilator build of the record bench aborts
 this long hold with "Missed a time slot", so the droop sweep runs in Icarus. A 1 us hold in
 tests/model_check_tb.sv ran in Verilator without the abort when built by hand, which the tests do
 not do.

@@ -84,7 +84,7 @@ The controller's benches and its planted fault were added after that run, and th
 
 The model rows come from single `signoff sim` runs of the model and agreement benches on commit 4ed3a89, with the same extracted core, and not from a whole run. doc/model.rst describes the real-number model, its block simulations and its long records. The planted fault small_boost_caps (tests/faults/small_boost_caps.patch) was applied to a clean copy of commit d27b27f and failed model_sfdr at ss_cold with 59.9 dB.
 
-Outside CI, each block's shortest bench ran at the crossings of the ranges on the schematic (doc/crossings.rst, `make crossings`, on commit 46a1306), and a planted 2 mV pedestal asymmetry gave the pedestal's drift from tt to the other corners on the extracted core (doc/notes/pedestal-drift-asymmetry.md, commit b334203).
+Outside CI, each block's shortest bench ran at the crossings of the ranges on the schematic (doc/crossings.rst, `make crossings`, on commit 46a1306), and a planted 2 mV pedestal asymmetry gave the pedestal's drift from tt to the other corners on the extracted core (doc/notes/pedestal-drift-asymmetry.md, commit b334203). Of the droop row's 0.607 mV, 0.330 mV is the 100 Gohm shunt that the simulator options place on every node and 0.277 mV comes from the devices, found by extrapolating runs of the droop deck at four shunts to none (doc/notes/droop-shunt-share.md, commit 0c3910c).
 
 ## Getting started
 
