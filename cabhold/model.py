@@ -14,8 +14,8 @@ RAMP_LEVELS = [1.0, 0.8, 0.6, 0.4, 0.2]  # descending from the last level, so ea
 LEAK_LEVELS = [0.2, 0.6, 1.0]
 LEAK_TEMPERATURES = [-40, 27, 85]
 # The leakage deck runs at two simulator shunts and extrapolates to none, because the operating point does not
-# converge with rshunt of 1e13 ohm or more and the 1e11 ohm shunt on the held node's many terminals is about as
-# large as the devices' own leakage. A probe node checks every point, since an operating point found by source
+# converge with rshunt of 1e13 ohm or more and the 1e11 ohm shunt on the held node's many terminals draws as much
+# as the devices leak, or more. A probe node checks every point, since an operating point found by source
 # stepping leaves another 1e-12 S from every node to ground.
 SHUNT_OHMS = (1e11, 5e10)
 SHUNT_AGREEMENT = 0.01

@@ -6,7 +6,7 @@ The droop row (benches/droop.sp, ff_hot) gave 0.607 mV on side P, and more than 
 
 No run could simply drop it. With `rshunt` raised to 1e13, 1e14 or 1e16 ohm by a later `.options` line, the leakage deck's operating point failed dynamic gmin, true gmin and source stepping and fell back to a transient operating point. The decks with the controller need 1e11 ohm (whole-ip-operating-point.md). The held-node current and the droop are both linear in the shunt's conductance, so each figure was taken at several shunts and extrapolated to zero conductance.
 
-Note that an operating point that converges only by source stepping, or through the transient fallback, leaves ngspice's gmin (1e-12 S) from every node to ground for the rest of the run. A 1 V source on a node that nothing else loads shows the conductance actually used, and every run below was read through it.
+Note that an operating point that converges only by source stepping, or through the transient fallback, leaves ngspice's gmin (1e-12 S) from every node to ground for the rest of the run. A 1 V source on a node that nothing else loads shows the conductance actually used, and every scratch run below was read through it.
 
 ## Leakage of the held node
 
@@ -50,10 +50,10 @@ The row's own run is `signoff sim signoff/cabhold.toml droop --corner ff_hot` on
 |---|---|---|---|---|
 | 4e11 | 3.5 pS | transient fallback | -0.3920 | -0.0021 |
 | 2e11 | 6.0 pS | source stepping | -0.4744 | -0.0203 |
-| 1e11 (the row) | 10 pS | gmin stepping | -0.6066 | -0.0496 |
+| 1e11 (the row) | 10 pS, not probed | gmin stepping | -0.6066 | -0.0496 |
 | 5e10 | 20 pS | gmin stepping | -0.9364 | -0.1225 |
 
-A straight line fits all four to within 0.1 uV. At zero conductance P droops by 0.277 mV and N rises by 0.023 mV, so at the row's shunt the devices give 0.277 mV of the 0.607 mV and the shunt 0.330 mV (54 %). On N the shunt's -0.073 mV outweighs the devices' +0.023 mV, because the input at 1.0 V leaks into the node held at 0.2 V. The devices' part agrees with the leakage deck (279.5 pA over 1 us on 1.046 pF is 0.267 mV). The shunt's part is about 5 % more than the deck's 33 nodes predict, and that difference was not traced.
+A straight line fits all four to within 0.2 uV, the resolution of the printed figures. At zero conductance P droops by 0.277 mV and N rises by 0.023 mV, so at the row's shunt the devices give 0.277 mV of the 0.607 mV and the shunt 0.330 mV (54 %). On N the shunt's -0.073 mV outweighs the devices' +0.023 mV, because the input at 1.0 V leaks into the node held at 0.2 V. The devices' part agrees with the leakage deck (279.5 pA over 1 us on 1.046 pF is 0.267 mV). The shunt's part is about 5 % more than the deck's 33 nodes predict, and that difference was not traced.
 
 ## What was changed
 
