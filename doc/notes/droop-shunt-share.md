@@ -10,7 +10,7 @@ Note that an operating point that converges only by source stepping, or through 
 
 ## Leakage of the held node
 
-The figures come from the model bench's leakage deck (`signoff sim signoff/cabhold.toml model --corner CORNER`, commit 688686f, core as its extracted layout), which now runs every point at 1e11 and 5e10 ohm. Both sides gave the same currents to within 0.1 pA, so one table serves for P and N. Each cell gives the current out of the held node as run with the 1e11 ohm shunt, then the devices alone, in pA. A negative current flows into the held node. Extrapolating at ff_hot from 2e11 and 5e10 ohm instead gave the same device currents to within 0.4 pA.
+The figures come from the model bench's leakage deck (`signoff sim signoff/cabhold.toml model --corner CORNER`, commit 688686f, core as its extracted layout), which now runs every point at 1e11 and 5e10 ohm. Both sides gave the same currents to within 0.1 pA, so one table serves for P and N. Each cell gives the current out of the held node as run with the 1e11 ohm shunt, then the devices alone, in pA. A negative current flows into the held node. Extrapolating at ff_hot from 2e11 and 5e10 ohm instead gave the same device currents to within 0.5 pA.
 
 | Corner | Temperature | Held | Input 0.2 V | Input 0.6 V | Input 1.0 V |
 |---|---|---|---|---|---|
