@@ -217,6 +217,17 @@ The last .ci/run, on a clean clone of commit ffdfe25 with nothing else running, 
 figure equal to the run on ff6ff0e except stress_discharge (1.2557 V at ss_cold against 1.2551 V),
 whose core-level bench now takes its wire loads from the top level's block, which also loads samp_en.
 
+With the model, the agreement bench, the controller's flow and its logic benches, .ci/run on a clean
+clone of commit 0c3910c took 2,137 s (36 minutes) on eight cores, while two other ngspice runs
+shared the machine for most of it. ``make all`` with the flow took about a minute, ``signoff run
+-j 8`` spent 1,676 s on the rows of signoff/cabhold.toml and 316 s on its three faults (the model
+fault rebuilds the layout and reruns the model bench at each corner, and the logic fault reruns the
+flow), and ``make test`` took 53 s. The run folders' file times add up to about 11,050 s of wall
+time over the benches: trim 2,460 s, stress 2,110 s (about 700 s a corner), sfdr 1,730 s, testpath
+1,350 s, startup 880 s, agreement 680 s, model 600 s, power 550 s and function 390 s. Every row
+figure of the earlier run on ffdfe25 came out equal, except stress, whose controller is now the
+flow's netlist.
+
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
 

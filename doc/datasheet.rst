@@ -1,0 +1,382 @@
+cabhold datasheet
+=================
+
+cabhold is a differential bootstrapped track-and-hold for the input of a 10-bit, 20 MS/s SAR ADC on
+IHP SG13G2, built from the 1.2 V sg13_lv devices. Each side samples onto 1 pF of cap_cmim through an
+NMOS switch whose gate is lifted to vin + k·VDD by a boost capacitor, so the switch's on-resistance
+stays nearly independent of the input. A 5-bit signed trim array cancels the differential pedestal,
+and a test mode puts either held node on a buffered test pin, so a tester can read and trim the
+pedestal in production.
+
+.. image:: cabhold_core_layout.png
+   :width: 40%
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Function
+   * - cabhold_core (drawn)
+     - both bootstrapped switches with their clock doublers and boost capacitors, the two 1 pF
+       sampling capacitors, the cross-coupled feedthrough capacitors and the trim array
+   * - cabhold_clkgen
+     - the non-overlapping phases of the hold and track edges from clk and samp_en, and the trim step
+       stp
+   * - cabhold_testmux
+     - one transmission gate a side onto the test buffer's input, powered down in normal mode
+   * - cabhold_testbuf
+     - two-stage Miller amplifier in unity gain that drives the 20 pF test pin, powered down in
+       normal mode
+   * - cabhold_ctrl
+     - the test-mode controller, kit standard cells placed and routed by the kit's OpenROAD flow
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply VDD
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - Clock
+     - 20 MHz, 50 % duty cycle
+   * - Input
+     - 1.6 Vpp differential full scale at 0.6 V common mode, from 50 Ω
+   * - Trim level vtrim
+     - 0.2 V
+   * - Load
+     - one comparator input on each held node, up to 20 pF on vtest
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+     - core supply and ground
+   * - vtrim
+     - supply
+     - 0.2 V
+     - level that the selected trim units step to
+   * - vinp, vinn
+     - analog in
+     - 0.2 to 1.0 V, 0.6 V common mode
+     - input, 1.6 Vpp differential full scale, from a 50 Ω source
+   * - holdp, holdn
+     - analog out
+     - as the input
+     - held nodes, each loaded by one comparator input (at most 20 fF)
+   * - clk
+     - digital in
+     - 20 MHz, 50 % duty cycle
+     - high tracks, the falling edge samples
+   * - trim[4:0]
+     - digital in
+     - static
+     - trim[4] selects the side that steps (0 P, 1 N), trim[3:0] the number of units
+   * - rst_n
+     - digital in
+     -
+     - asynchronous controller reset, active low
+   * - test_en
+     - digital in
+     -
+     - 0 normal mode, 1 test mode
+   * - sdi, sen
+     - digital in
+     -
+     - serial command, shifted on falling clk edges while sen is high
+   * - vtest
+     - analog out
+     - 0.55 to 0.65 V
+     - test pin, loaded with up to 20 pF
+   * - hold_o
+     - digital out
+     -
+     - high while a test-mode hold lasts
+
+Normal mode
+-----------
+
+With test_en low, every clk period is a track phase of 25 ns followed by a hold phase of 25 ns in
+which the SAR converts. The switch opens on the falling edge of clk, after a fixed edge order inside
+the clock generator. The top-plate PMOS of the boost circuit stops conducting first, then the switch's
+gate is discharged through its cascode at a controlled slope, and the switch cuts off when the gate
+passes vin + VT. The boost capacitor's bottom plate is then grounded, the clock doubler recharges the
+boost capacitor, and stp steps the selected trim units from ground to vtrim. The rising edge of clk
+undoes these steps in reverse order, and the gate rises to vin + k·VDD in 1.7 ns at tt (3.4 ns at
+ss_cold). The held value is read 20 ns after the falling edge of clk, as the sfdr row does.
+
+The test mux and test buffer are powered down, and the controller's clock is gated off, so the
+normal-mode supply power is that of the switches, their doublers, the clock generator and the trim
+drivers.
+
+Test mode
+---------
+
+With test_en high, the controller enables the buffer, and the track-and-hold keeps sampling every
+cycle until a command arrives. A command has nine bits, shifted in most significant bit first on the
+falling edges of clk while sen is high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Name
+     - Meaning
+   * - 8
+     - side
+     - 0 reads holdp, 1 reads holdn
+   * - 7 to 0
+     - N
+     - hold length in clk cycles, 1 to 255
+
+When sen falls after exactly nine bits, the controller selects the side, lets the track-and-hold
+sample normally for 8 acquisition cycles, and then holds samp_en low for N cycles. During those
+cycles hold_o is high and vtest carries the selected held node. Sampling then resumes. The controller
+ignores a command with N = 0, a command of any other length, and a command that arrives while a read
+is running. Taking test_en low ends test mode at the next falling edge of clk, also in the middle of
+a hold, and powers the test path down.
+
+Read vtest in the last cycle of a hold of 8 cycles, as the testpath row does. Because both reads of
+a pedestal measurement pass through the same buffer, its offset cancels in P minus N.
+
+Performance
+-----------
+
+Every figure below comes from one whole ``signoff run``, the one that .ci/run made on a clean clone
+of commit 0c3910c. The view column says what was simulated. "Extracted" means the core's extracted
+layout (capacitance only) with the clock generator, test mux and test buffer as schematics and the
+controller as the flow's routed netlist in kit cells. "Model" means the real-number model with
+parameters from block simulations of that same netlist at the corner. The worst corner is given,
+with the other corners in brackets. A stretch row is reported and gates nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 30 14 12
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - View
+   * - SFDR at 4.84375 MHz (sfdr)
+     - at least 62 dB
+     - 66.7 dB (87.1 tt, 72.1 ss_cold), set by HD3
+     - ff_hot
+     - extracted
+   * - Held error, DC levels (function)
+     - at most 2 LSB
+     - 1.02 LSB (0.59 tt, 0.61 ss_cold)
+     - ff_hot
+     - extracted
+   * - Held error at typical (function_tt)
+     - at most 2 LSB
+     - 0.59 LSB
+     - tt
+     - extracted
+   * - Device stress at 1.32 V (stress)
+     - at most 1.4 V
+     - 1.667 V (1.595 tt, 1.529 ff_hot), inside the controller's kit cells; missed
+     - ss_cold
+     - extracted
+   * - Switch gate to held node (stress_switch)
+     - at most 1.4 V
+     - 1.270 V (1.256 tt, 1.239 ff_hot)
+     - ss_cold
+     - extracted
+   * - Top-plate PMOS drain to source (stress_top_plate)
+     - at most 1.4 V
+     - 1.322 V (1.321 tt, 1.321 ss_cold)
+     - ff_hot
+     - extracted
+   * - Charge device gate to source (stress_charge)
+     - at most 1.4 V
+     - 1.035 V (0.944 tt, 0.997 ff_hot)
+     - ss_cold
+     - extracted
+   * - Discharge cascode drain to source (stress_discharge)
+     - at most 1.4 V
+     - 1.256 V (1.163 tt, 1.067 ff_hot)
+     - ss_cold
+     - extracted
+   * - Pedestal after trim, 10 seeds (pedestal_trimmed)
+     - at most 0.8 mV
+     - 0.221 mV (0.189 tt, 0.215 ss_cold)
+     - ff_hot, seed 9
+     - extracted
+   * - Pedestal before trim, 10 seeds (pedestal_pretrim)
+     - stretch
+     - 0.284 mV; codes 0 (27 runs) and -1 (3 runs)
+     - ff_hot
+     - extracted
+   * - Trim unit step (trim_step)
+     - 0.3 to 0.5 mV
+     - 0.411 to 0.418 mV
+     - every corner
+     - extracted
+   * - Droop over 1 µs (droop)
+     - at most 2 mV
+     - 0.607 mV, of which 0.330 mV is the simulator's shunt
+     - ff_hot
+     - extracted
+   * - Test path agreement (testpath)
+     - at most 0.3 mV
+     - 0.095 mV (0.064 tt, 0.052 ff_hot)
+     - ss_cold
+     - extracted
+   * - Normal-mode power (power)
+     - at most 200 µW
+     - 31.3 µW
+     - tt
+     - extracted
+   * - Test buffer phase margin, 20 pF (stability)
+     - at least 60°
+     - 69.0° (73.1 tt, 74.7 ss_cold)
+     - ff_hot
+     - schematic
+   * - Cycles to a valid held output after power-up (startup)
+     - at most 8
+     - 1
+     - every corner
+     - extracted
+   * - Core tracking error after a full-scale step (core_track_error)
+     - at most 0.5 LSB
+     - 0.0003 LSB
+     - ff_hot
+     - extracted core alone
+   * - Model SFDR against the transistors (model_agreement)
+     - at most 3 dB
+     - 0.77 dB (model 86.33 dB, transistors 87.10 dB)
+     - tt
+     - model and extracted
+   * - SFDR at 4.84375 MHz on the model (model_sfdr)
+     - at least 62 dB
+     - 65.7 dB (86.3 tt, 71.5 ss_cold)
+     - ff_hot
+     - model
+   * - SFDR at 9.84375 MHz on the model (sfdr_nyquist)
+     - stretch, 60 dB
+     - 60.3 dB (81.4 tt, 65.3 ss_cold)
+     - ff_hot
+     - model
+   * - Controller bench failures (ctrl_bench)
+     - 0
+     - 0
+     - none
+     - RTL and routed netlist, logic simulation
+   * - Unknown outputs after reset (ctrl_reset)
+     - 0
+     - 0
+     - none
+     - routed netlist in Icarus
+   * - Routing violations (ctrl_route)
+     - 0
+     - 0
+     - none
+     - routed layout
+   * - Setup slack, slow Liberty, 5 % derate (ctrl_setup)
+     - at least 0 ns
+     - 18.69 ns
+     - slow
+     - routed layout
+   * - Hold slack, fast Liberty, 5 % derate (ctrl_hold)
+     - at least 0 ns
+     - 0.096 ns
+     - fast
+     - routed layout
+
+The stress row is the one that is not met. The series-stack nodes inside some of the controller's
+kit cells float past the rails on input edges, and three syntheses with restricted cell sets did not
+bring those cells below 1.67 V, so the row is printed as unmet with its best figure. Outside the
+controller the worst device is the clock generator's trk driver at 1.410 V at ss_cold, 10 mV over
+the limit, where the latch kick caps couple the track edge back into trk. The switch, the boost
+circuit and the discharge path stay below 1.33 V.
+
+The kT/C noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis and
+its devices are silent in transient: 86 µV rms differential at tt (73 µV at ss_cold, 99 µV at
+ff_hot), which with full-scale input gives an SNDR of 75.9 dB on the model at tt and 65.1 dB at
+ff_hot, where HD3 dominates.
+
+Curves
+------
+
+The spectrum of the held differential output at 4.84375 MHz, 128 samples at tt, comes from the sfdr
+run of the same CI run (doc/plots/spectrum.py). HD3 sets the SFDR at every corner, because the
+differential circuit cancels the even-order terms up to the two sides' matching.
+
+.. image:: spectrum.png
+
+SFDR against input frequency comes from the model with the tt parameters (``make model-records``,
+commit 4ed3a89). It falls slowly with frequency, because the switch's on-resistance changes with the
+input and the cut-off instant moves with it.
+
+.. image:: model_sfdr_frequency.png
+
+Droop against temperature comes from the model with each corner's parameters, held at one
+full-scale extreme with the input at the other (``make model-droop``, commit 688686f). The model
+carries the devices' leakage alone. The droop row on the transistors also carries the simulator's
+100 GΩ shunt from every node to ground, which adds about 0.33 mV at 1.0 V
+(doc/notes/droop-shunt-share.md), so its 0.607 mV at ff_hot is the more pessimistic figure.
+
+.. image:: model_droop.png
+
+The pedestal at zero input before and after trim over the ten mismatch seeds comes from the trim
+runs of the same CI run (doc/plots/pedestal.py). Each seed's code is found at tt, 1.2 V and 27 C and
+applied at every corner. With a pre-trim pedestal below 0.3 mV, most seeds keep code 0.
+
+.. image:: pedestal.png
+
+The trim transfer gives the differential pedestal at every code at tt, zero input, with no mismatch
+(``make trim-transfer``, commit c03642c, doc/plots/trim_transfer.py). The line through all 31 codes
+has a slope of 0.410 mV per unit, and no code lies further than 0.13 units from it. The largest
+step, from 7 to 8 units, is 0.51 mV.
+
+.. image:: trim_transfer.png
+
+Layout
+------
+
+The core measures 99.0 by 180.9 µm. Both switches are interleaved fingers (ABBA), both boost
+circuits are mirrored, each sampling capacitor is an 8 by 4 common-centroid array of equal units
+with a ring of dummies, and the trim array's units are placed common-centroid with dummies. The
+wiring of both sides, of stp and of the gates to both held nodes is mirrored, so the pre-trim
+pedestal stays small. The core passes the kit's DRC deck and LVS in the same CI run, and
+``make rules`` gave an LU.b margin of 10.4 µm and a smallest wide-line margin of 0.01 µm (M3.e).
+The clock generator, test mux, test buffer and the routed controller are not yet placed beside it.
+
+Production trim procedure
+-------------------------
+
+The pedestal is trimmed once per part at the tester's conditions. The trim code must be held in a
+register outside the macro (fuses, one-time programmable memory or a configuration register of the
+product chip) that drives trim[4:0] statically from power-up.
+
+1. Apply zero differential input (vinp = vinn = 0.6 V), set test_en high and write code 0 to the
+   trim register.
+2. Read P: send side 0 with N = 8 and read vtest in the last cycle of the hold.
+3. Read N: send side 1 with N = 8 and read vtest in the same way. The pedestal at code 0 is
+   p0 = P − N.
+4. Write code +8 (trim[4] = 0, trim[3:0] = 8) and repeat the two reads to get p8.
+5. Compute the step of one unit, s = (p8 − p0) / 8, and the code c = round(−p0 / s), clamped to −15
+   to +15. A step far from 0.4 mV (outside 0.3 to 0.5 mV) points at a faulty part or test set-up.
+6. Write c to the trim register: trim[4] = 1 when c is negative, and trim[3:0] is the magnitude of c.
+7. Optionally read P and N once more and check that P − N lies within 0.8 mV.
+
+A positive code steps side P, which raises P − N by about 0.4 mV per unit, so the range is about
+±6 mV. The step is measured on each part rather than taken from this datasheet, so the code also
+absorbs the part's own ratio of unit to sampling capacitance and the tester's vtrim level.

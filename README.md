@@ -31,60 +31,41 @@ spice/cabhold.spice also holds two variants of the top level for the benches, wi
 
 ## Results
 
-Every figure in the first table comes from one whole `signoff run`: the one that .ci/run made on a clean clone of commit ffdfe25. In every row the core (both switches, the sampling caps and the trim array) is its extracted layout, and the clock generator, the test mux, the test buffer and the controller are schematic. The worst corner is given, with the other corners in brackets. signoff/pending holds every row that is not met, and every part that is not built.
+Every figure in the table comes from one whole `signoff run`: the one that .ci/run made on a clean clone of commit 0c3910c. In every transistor row the core (both switches, the sampling caps and the trim array) is its extracted layout, the clock generator, the test mux and the test buffer are schematic, and the controller is the flow's routed netlist in kit cells. Model rows use parameters from block simulations of that same netlist at the corner. The worst corner is given, with the other corners in brackets. signoff/pending holds every row that is not met. doc/datasheet.rst gives the same figures for users, with the curves and the production trim procedure.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
 | function_tt | at most 2 LSB | 0.588 LSB | tt | met |
 | function | at most 2 LSB | 1.017 LSB (0.588 tt, 0.615 ss_cold) | ff_hot | met |
 | sfdr | at least 62 dB | 66.7 dB (87.1 tt, 72.1 ss_cold), set by HD3 | ff_hot | met |
-| stress | at most 1.4 V | 1.824 V (1.767 tt, 1.705 ff_hot), inside a controller NOR3; 1.410 V outside the controller | ss_cold, 1.32 V | missed |
+| stress | at most 1.4 V | 1.667 V (1.595 tt, 1.529 ff_hot), inside a controller AND2 (X_168_); 1.410 V outside the controller | ss_cold, 1.32 V | missed |
 | stress_switch | at most 1.4 V | 1.270 V (1.256 tt, 1.239 ff_hot) | ss_cold, 1.32 V | met |
 | stress_top_plate | at most 1.4 V | 1.322 V (1.321 tt, 1.321 ss_cold) | ff_hot, 1.32 V | met |
 | stress_charge | at most 1.4 V | 1.035 V (0.944 tt, 0.997 ff_hot) | ss_cold, 1.32 V | met |
 | stress_discharge | at most 1.4 V | 1.256 V (1.163 tt, 1.067 ff_hot) | ss_cold, 1.32 V | met |
 | pedestal_trimmed | at most 0.8 mV | 0.221 mV (0.189 tt, 0.215 ss_cold) | ff_hot, seed 9 of 10 | met |
-| pedestal_pretrim | reported | 0.284 mV (0.248 tt, 0.203 ss_cold); 3 of 33 codes are -1, the rest 0 | ff_hot | stretch |
+| pedestal_pretrim | reported | 0.284 mV (0.248 tt, 0.203 ss_cold); 3 of 30 codes are -1, the rest 0 | ff_hot | stretch |
 | trim_step | 0.3 to 0.5 mV | 0.411 to 0.418 mV | every corner | met |
-| droop | at most 2 mV | 0.607 mV | ff_hot | met |
+| droop | at most 2 mV | 0.607 mV, 0.330 mV of it the simulator's shunt | ff_hot | met |
 | testpath | at most 0.3 mV | 0.095 mV (0.064 tt, 0.052 ff_hot) | ss_cold | met |
 | power | at most 200 uW | 31.3 uW | tt | met |
 | stability | at least 60 deg | 69.0 deg (73.1 tt, 74.7 ss_cold) | ff_hot | met |
 | startup | at most 8 cycles | 1 cycle | every corner | met |
+| model_agreement | at most 3 dB | 0.77 dB (model 86.33 dB, transistors 87.10 dB) | tt | met |
+| model_sfdr | at least 62 dB | 65.7 dB on the model (86.3 tt, 71.5 ss_cold) | ff_hot | met |
+| sfdr_nyquist | at least 60 dB | 60.3 dB on the model (81.4 tt, 65.3 ss_cold) | ff_hot | stretch |
+| ctrl_bench | 0 failures | 0 | logic simulation | met |
+| ctrl_reset | 0 unknown outputs | 0 | logic simulation | met |
+| ctrl_route | 0 violations | 0 | routed layout | met |
+| ctrl_setup | at least 0 ns | 18.69 ns | slow Liberty, 5 % derate | met |
+| ctrl_hold | at least 0 ns | 0.096 ns | fast Liberty, 5 % derate | met |
 | core_track_error (signoff/cabhold_core.toml) | at most 0.5 LSB | 0.0003 LSB | ff_hot | met |
-| model_agreement | at most 3 dB | 0.77 dB (model 86.33 dB, transistors 87.10 dB), from `signoff sim` alone, not yet from a whole run | tt | met |
-| sfdr_nyquist | at least 60 dB | 60.3 dB on the model (81.4 tt, 65.3 ss_cold), from `signoff sim` alone, not yet from a whole run | ff_hot | stretch |
-| model_sfdr | at least 62 dB | 65.7 dB on the model (86.3 tt, 71.5 ss_cold), from `signoff sim` alone, not yet from a whole run | ff_hot | met |
-| ctrl_bench | 0 failures | 0, after the run (see below) | tt | met |
-| ctrl_reset | 0 unknown outputs | 0, after the run (see below) | tt | met |
-| ctrl_route, ctrl_setup, ctrl_hold | | not built in that run (see below) | | met |
 
-signoff/cabhold_core.toml ended in SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match, the extraction, core_track_error and the planted layout fault. The core measures 99.0 by 180.9 um (17,913 um2), and `make rules` gave an LU.b margin of 10.4 um and a smallest wide-line margin of 0.01 um (M3.e). Both planted faults were caught: unguarded_discharge by stress_discharge, and layout_missing_via by LVS. The whole .ci/run took 976 s (16 minutes) on eight cores (doc/runtime.rst).
+signoff/cabhold.toml ended in SIGNOFF OPEN with the stress row as its one failing item, which stays in signoff/pending with its best figure. signoff/cabhold_core.toml ended in SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match, the extraction, core_track_error and the planted layout fault. The core measures 99.0 by 180.9 um (17,913 um2), and `make rules` gave an LU.b margin of 10.4 um and a smallest wide-line margin of 0.01 um (M3.e). All four planted faults were caught: unguarded_discharge by stress_discharge, small_boost_caps by model_sfdr, hold_count_off_by_one by ctrl_bench, and layout_missing_via by LVS. The whole .ci/run took 2,137 s (36 minutes) on eight cores, while two other simulations shared the machine (doc/runtime.rst).
 
-### Controller from the flow
+The model's long records, its static sweep, SFDR against input frequency and droop against temperature are make targets outside CI, recorded in doc/model.rst. Of the droop row's 0.607 mV, 0.330 mV is the 100 Gohm shunt that the simulator options place on every node and 0.277 mV comes from the devices, found by extrapolating runs of the droop deck at four shunts to none (doc/notes/droop-shunt-share.md, commit 0c3910c).
 
-After that run the controller moved to the kit's OpenROAD flow, and every bench now takes its final netlist. The benches whose controller changed were rerun bench by bench with `signoff sim` on commit 1b18ec7, with the core extracted, and the controller's own rows come from the bench ctrl_flow on the same commit. The table compares them with the run on ffdfe25, whose controller was mapped by Yosys alone.
-
-| Row | Limit | Corner | Yosys netlist (ffdfe25) | Flow netlist (1b18ec7) | Status |
-|---|---|---|---|---|---|
-| ctrl_route | at most 0 | | not built | 0 violations | met |
-| ctrl_setup | at least 0 ns | slow Liberty, 5 % derate | not built | 18.688 ns | met |
-| ctrl_hold | at least 0 ns | fast Liberty, 5 % derate | not built | 0.096 ns | met |
-| function_tt | at most 2 LSB | tt | 0.588 LSB | 0.588 LSB | met |
-| stress | at most 1.4 V | ss_cold, 1.32 V | 1.824 V | 1.667 V, in X_168_ (sg13g2_and2_1) | missed |
-| stress | at most 1.4 V | tt, 1.32 V | 1.767 V | 1.595 V, in X_168_ | missed |
-| stress | at most 1.4 V | ff_hot, 1.32 V | 1.705 V | 1.529 V, in X_175_ (sg13g2_o21ai_1) | missed |
-| testpath | at most 0.3 mV | tt | 0.064 mV | 0.064 mV | met |
-| power | at most 200 uW | tt | 31.3 uW | 31.3 uW | met |
-| startup | at most 8 cycles | tt | 1 cycle | 1 cycle | met |
-
-In the same stress runs stress_switch, stress_top_plate and stress_charge gave the same figures as on ffdfe25 at every corner, and the worst device outside the controller is still the clock generator's trk driver (1.410 V at ss_cold). function, testpath, power and startup were rerun at tt only.
-
-The controller's benches and its planted fault were added after that run, and their figures come from `signoff sim` at tt on commit 3db0c05, in logic simulation of the RTL and of the synthesised gate-level netlist. ctrl_bench made 164 checks on each and found no failure, and ctrl_reset found no unknown output over 18 resets. In a copy with hold_count_off_by_one applied and the controller rebuilt, ctrl_bench counted 38 failures (19 on each view).
-
-The model rows come from single `signoff sim` runs of the model and agreement benches on commit 4ed3a89, with the same extracted core, and not from a whole run. doc/model.rst describes the real-number model, its block simulations and its long records. The planted fault small_boost_caps (tests/faults/small_boost_caps.patch) was applied to a clean copy of commit d27b27f and failed model_sfdr at ss_cold with 59.9 dB.
-
-Outside CI, each block's shortest bench ran at the crossings of the ranges on the schematic (doc/crossings.rst, `make crossings`, on commit 46a1306), and a planted 2 mV pedestal asymmetry gave the pedestal's drift from tt to the other corners on the extracted core (doc/notes/pedestal-drift-asymmetry.md, commit b334203). Of the droop row's 0.607 mV, 0.330 mV is the 100 Gohm shunt that the simulator options place on every node and 0.277 mV comes from the devices, found by extrapolating runs of the droop deck at four shunts to none (doc/notes/droop-shunt-share.md, commit 0c3910c).
+Outside CI, each block's shortest bench ran at the crossings of the ranges on the schematic (doc/crossings.rst, `make crossings`, on commit ea6087a), and a planted 2 mV pedestal asymmetry gave the pedestal's drift from tt to the other corners on the extracted core (doc/notes/pedestal-drift-asymmetry.md, commit b334203). At both slow crossings at 1.08 V the clock generator's bench misses its own 2 ns check on the start of the track phase after a skipped period, which stays listed in signoff/pending.
 
 ## Getting started
 
@@ -99,7 +80,7 @@ make test    # the measurement and controller tests
 
 `signoff run signoff/cabhold.toml` runs every row at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. CI (`.ci/run`) builds everything from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test`.
 
-cabhold_core is drawn by one Magic script, layout/cabhold_core.tcl, which `make layout` (part of `make all`) runs to write build/gds/cabhold_core.gds. doc/cabhold_core_layout.png shows it (made by layout/plot.py). signoff/cabhold_core.toml judges the core alone: the kit's DRC deck, LVS, a capacitance-only extraction, the planted layout fault, and one row of its own (core_track_error, at most 0.5 LSB of tracking error after a full-scale step, from benches/core.sp). Every bench of signoff/cabhold.toml then simulates the extracted core, while the clock generator, the test mux, the test buffer and the controller stay schematic.
+cabhold_core is drawn by one Magic script, layout/cabhold_core.tcl, which `make layout` (part of `make all`) runs to write build/gds/cabhold_core.gds. doc/cabhold_core_layout.png shows it (made by layout/plot.py). signoff/cabhold_core.toml judges the core alone: the kit's DRC deck, LVS, a capacitance-only extraction, the planted layout fault, and one row of its own (core_track_error, at most 0.5 LSB of tracking error after a full-scale step, from benches/core.sp). Every bench of signoff/cabhold.toml then simulates the extracted core, while the clock generator, the test mux and the test buffer stay schematic and the controller is the flow's routed netlist.
 
 The controller goes through the kit's stock OpenROAD-flow-scripts flow for ihp-sg13g2, from RTL to a routed and filled layout. `make ctrl` (part of `make all`) runs the flow's own Makefile from `$FLOW_HOME` with the configuration flow/config.mk and the constraints flow/cabhold_ctrl.sdc, and writes everything under build/ctrl/flow (the log is build/ctrl/flow/flow.log). The flow repairs setup and hold at the slow and fast Liberty corners together. The flow's final netlist (6_final.v, with its clock tree buffers, timing repair buffers and the tree's dummy load) is copied to build/ctrl/cabhold_ctrl.v, and every bench uses it, as transistors through build/ctrl/cabhold_ctrl.spice and co-simulated through build/ctrl/cabhold_ctrl_cosim.vvp. The converter, `python3 -m cabhold.netlist`, leaves out the filler cells (sg13g2_fill_1 to sg13g2_fill_8), whose kit subcircuits are empty and which the flow already omits from 6_final.v, and fails on any other cell that has no kit subcircuit. It also keeps the RTL's port order, because the flow sorts the ports by name and the top level connects them by position.
 
@@ -156,4 +137,4 @@ ctrl_reset (benches/ctrl_reset_tb.sv) runs only on the gate-level netlist in Ica
 | cabhold/ | measurements (spectrum, pedestal, stress scan, settling) and the netlist converter |
 | signoff/ | the sign-off configurations of the IP and of the core alone, the locked limits and the pending list |
 | tests/ | pytest suites, the controller's Icarus smoke bench, the planted faults and the rule script's cases (tests/cases/rules/) |
-| doc/ | the design review, run times, the crossings page and design notes |
+| doc/ | the datasheet and its plot scripts (doc/plots/), the model's page, the design review, run times, the crossings page and design notes |
