@@ -215,6 +215,20 @@ module ctrl_bench_tb;
         expect_quiet(name, side);
     endtask
 
+    // Send one read, and a second command for the other side some edges after it starts
+    task automatic expect_interrupted_read(string when, bit side, int count, int edges, string name);
+        send(9, command(side, count));
+        next_fall();
+        fork
+            follow_read($sformatf("%s read of %0d with %s", side ? "N" : "P", count, when), side, count);
+            begin
+                repeat (edges) @(negedge clk);
+                #10 send(9, command(!side, 3));
+            end
+        join
+        expect_quiet(name, side);
+    endtask
+
     initial begin
         // Assert reset after time zero
         // An always_ff block sees no negedge on a reset that starts low, so the flops would stay unknown in the RTL.
@@ -260,38 +274,10 @@ module ctrl_bench_tb;
         expect_read(1'b0, 3);
 
         $display("ctrl_bench_tb: commands during a hold");
-        send(9, command(1'b1, 40));
-        next_fall();
-        fork
-            follow_read("N read of 40 with a command in its hold", 1'b1, 40);
-            begin
-                repeat (AcquireCycles + 10) @(negedge clk);
-                #10 send(9, command(1'b0, 3));
-            end
-        join
-        expect_quiet("command during a hold", 1'b1);
-
-        send(9, command(1'b0, 12));
-        next_fall();
-        fork
-            follow_read("P read of 12 with a command across its end", 1'b0, 12);
-            begin
-                repeat (AcquireCycles + 8) @(negedge clk);
-                #10 send(9, command(1'b1, 3));
-            end
-        join
-        expect_quiet("command across the end of a hold", 1'b0);
-
-        send(9, command(1'b1, 6));
-        next_fall();
-        fork
-            follow_read("N read of 6 with a command in its acquisition", 1'b1, 6);
-            begin
-                repeat (2) @(negedge clk);
-                #10 send(9, command(1'b0, 3));
-            end
-        join
-        expect_quiet("command during an acquisition", 1'b1);
+        expect_interrupted_read("a command in its hold", 1'b1, 40, AcquireCycles + 10, "command during a hold");
+        expect_interrupted_read("a command across its end", 1'b0, 12, AcquireCycles + 8,
+                                "command across the end of a hold");
+        expect_interrupted_read("a command in its acquisition", 1'b1, 6, 2, "command during an acquisition");
 
         $display("ctrl_bench_tb: leave test mode during a hold");
         send(9, command(1'b0, 50));
