@@ -159,7 +159,7 @@ Performance
 -----------
 
 Every figure below comes from one whole ``signoff run``, the one that .ci/run made on a clean clone
-of commit 0c3910c. The view column says what was simulated. "Extracted" means the core's extracted
+of commit b318b32. The view column says what was simulated. "Extracted" means the core's extracted
 layout (capacitance only) with the clock generator, test mux and test buffer as schematics and the
 controller as the flow's routed netlist in kit cells. "Model" means the real-number model with
 parameters from block simulations of that same netlist at the corner. The worst corner is given,

@@ -228,6 +228,12 @@ time over the benches: trim 2,460 s, stress 2,110 s (about 700 s a corner), sfdr
 figure of the earlier run on ffdfe25 came out equal, except stress, whose controller is now the
 flow's netlist.
 
+The last .ci/run, on a clean clone of commit b318b32 with nothing else running, took 1,851 s
+(31 minutes): 1,358 s for the rows of signoff/cabhold.toml, 331 s for its three faults and 54 s for
+``make test``. Every row figure equalled the run on 0c3910c to the printed digits, except the model's
+(model_agreement 0.7682 dB against 0.7681 dB, model_sfdr at tt 86.3331 dB against 86.3333 dB), whose
+leakage table is now extrapolated to no shunt.
+
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
 

@@ -31,7 +31,7 @@ spice/cabhold.spice also holds two variants of the top level for the benches, wi
 
 ## Results
 
-Every figure in the table comes from one whole `signoff run`: the one that .ci/run made on a clean clone of commit 0c3910c. In every transistor row the core (both switches, the sampling caps and the trim array) is its extracted layout, the clock generator, the test mux and the test buffer are schematic, and the controller is the flow's routed netlist in kit cells. Model rows use parameters from block simulations of that same netlist at the corner. The worst corner is given, with the other corners in brackets. signoff/pending holds every row that is not met. doc/datasheet.rst gives the same figures for users, with the curves and the production trim procedure.
+Every figure in the table comes from one whole `signoff run`: the one that .ci/run made on a clean clone of commit b318b32. In every transistor row the core (both switches, the sampling caps and the trim array) is its extracted layout, the clock generator, the test mux and the test buffer are schematic, and the controller is the flow's routed netlist in kit cells. Model rows use parameters from block simulations of that same netlist at the corner. The worst corner is given, with the other corners in brackets. signoff/pending holds every row that is not met. doc/datasheet.rst gives the same figures for users, with the curves and the production trim procedure.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ Every figure in the table comes from one whole `signoff run`: the one that .ci/r
 | ctrl_hold | at least 0 ns | 0.096 ns | fast Liberty, 5 % derate | met |
 | core_track_error (signoff/cabhold_core.toml) | at most 0.5 LSB | 0.0003 LSB | ff_hot | met |
 
-signoff/cabhold.toml ended in SIGNOFF OPEN with the stress row as its one failing item, which stays in signoff/pending with its best figure. signoff/cabhold_core.toml ended in SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match, the extraction, core_track_error and the planted layout fault. The core measures 99.0 by 180.9 um (17,913 um2), and `make rules` gave an LU.b margin of 10.4 um and a smallest wide-line margin of 0.01 um (M3.e). All four planted faults were caught: unguarded_discharge by stress_discharge, small_boost_caps by model_sfdr, hold_count_off_by_one by ctrl_bench, and layout_missing_via by LVS. The whole .ci/run took 2,137 s (36 minutes) on eight cores, while two other simulations shared the machine (doc/runtime.rst).
+signoff/cabhold.toml ended in SIGNOFF OPEN with the stress row as its one failing item, which stays in signoff/pending with its best figure. signoff/cabhold_core.toml ended in SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match, the extraction, core_track_error and the planted layout fault. The core measures 99.0 by 180.9 um (17,913 um2), and `make rules` gave an LU.b margin of 10.4 um and a smallest wide-line margin of 0.01 um (M3.e). All four planted faults were caught: unguarded_discharge by stress_discharge, small_boost_caps by model_sfdr, hold_count_off_by_one by ctrl_bench, and layout_missing_via by LVS. The whole .ci/run took 1,851 s (31 minutes) on eight cores with nothing else running (doc/runtime.rst).
 
 The model's long records, its static sweep, SFDR against input frequency and droop against temperature are make targets outside CI, recorded in doc/model.rst. Of the droop row's 0.607 mV, 0.330 mV is the 100 Gohm shunt that the simulator options place on every node and 0.277 mV comes from the devices, found by extrapolating runs of the droop deck at four shunts to none (doc/notes/droop-shunt-share.md, commit 0c3910c).
 
@@ -77,6 +77,8 @@ make test    # the measurement and controller tests
 ```
 
 `make model-plots` runs the model's block simulations at each corner and then its long records, its static sweep, SFDR against input frequency and droop against temperature, and writes doc/model_sfdr_frequency.png and doc/model_droop.png (doc/model.rst).
+
+doc/datasheet.rst is the user guide: ports, modes and timing, every row with its figure, the main curves and the production trim procedure. Its plots come from committed scripts in doc/plots/ run on a named run: `make plots RUN=FOLDER RUN_NAME="..."` redraws the spectrum and the pedestal over the seeds from a whole signoff run's folder, and the trim transfer from `make trim-transfer` (every code at tt, benches/datasheet.toml, outside CI, about 8 minutes).
 
 `signoff run signoff/cabhold.toml` runs every row at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. CI (`.ci/run`) builds everything from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test`.
 
