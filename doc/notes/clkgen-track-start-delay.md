@@ -1,0 +1,13 @@
+# Track start after a skipped period
+
+The clock generator's block bench (benches/blocks/cabhold_clkgen_tb.sp) checks that the track phase after a period skipped with samp_en low starts within 2 ns of clk rising (`skip_ok`). The skip itself works: the track phase after it starts exactly as late as every other one. The check fails because every track phase at the slow corners starts more than 2 ns after clk rises, since trk rises at the end of the track edge's sequence (stp, dbl, gndp, dis, then trk), four delay-line segments after the hold line h falls.
+
+| Run | Corner | Track start after clk rises | Track phase |
+|---|---|---|---|
+| crossings, ea6087a | ss, 1.08 V, 85 C | 2.06 ns | 23.51 ns |
+| crossings, ea6087a | ss, 1.08 V, -40 C, fast passives | over 2 ns (check missed) | 23.55 ns |
+| scratch config with the sign-off corners, 2dea991 | ss_cold | 2.13 ns | |
+| the same, t4 segment without its two MIM loads | ss_cold | 2.05 ns | |
+| crossings bench, t4 segment without its two MIM loads | ss, 1.08 V, 85 C | 1.98 ns | 23.58 ns |
+
+The track phase lasts at least 23.5 ns in every run against the budget of 22 ns, so the sampling is not short of time. Dropping the t4 segment's loads, the one change that leaves the hold edge alone, took 80 ps off the start and narrowed the gap between dis and trk at ff, 1.32 V, -40 C to 0.18 ns, but it still missed the 2 ns check at ss_cold. Meeting it there would need a shorter track sequence, with new gaps checked at every corner and every row of the whole IP run again. That was not done, so the design keeps its t4 loads and the case stays open in signoff/pending. The scratch runs were made with `signoff sim` on a copy of the crossings configuration holding the sign-off corners, and are not part of CI.
