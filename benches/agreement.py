@@ -41,7 +41,8 @@ def main():
     samples_path = folder / "samples.txt"
     samples_path.unlink(missing_ok=True)
     bench.run_ngspice(transistor_deck(settings), folder, "sfdr")
-    measured = spectrum.figures(spectrum.read_samples(samples_path)[4:4 + model_bench.RECORD], model_bench.MAIN_BIN)
+    transistor_record = spectrum.record(spectrum.read_samples(samples_path), model_bench.SETTLE, model_bench.RECORD)
+    measured = spectrum.figures(transistor_record, model_bench.MAIN_BIN)
 
     print(f"model_sfdr_db = {modelled['sfdr_db']:.4f}")
     print(f"model_hd2_dbc = {modelled['hd2_dbc']:.4f}")

@@ -6,6 +6,7 @@ import re
 ROUTE_METRIC = "detailedroute__route__drc_errors"
 SLACK_LINE = re.compile(r"^worst_slack = (\S+)\s*$", re.MULTILINE)
 TOOL_MESSAGE = re.compile(r"^(Warning|Error)\b.*$", re.MULTILINE)
+LIBERTY_READ = re.compile(r"^read_liberty -corner (\S+) (\S+)\s*$", re.MULTILINE)
 
 
 class ReportError(RuntimeError):
@@ -45,3 +46,20 @@ def worst_slack(output):
     if not math.isfinite(slack) or abs(slack) > 1e6:
         raise ReportError(f"slack {found[0]} means no constrained path")
     return slack
+
+
+def liberty_read(log, expected):
+    """Check that a flow step read exactly the Liberty files of each corner that the bench times with"""
+    try:
+        with open(log) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ReportError(f"cannot read {log}: {error}") from error
+    read = {}
+    for corner, path in LIBERTY_READ.findall(text):
+        read.setdefault(corner, set()).add(path)
+    for corner, path in expected.items():
+        if read.get(corner) != {path}:
+            found = ", ".join(sorted(read.get(corner, []))) or "nothing"
+            raise ReportError(f"{log} reads {found} at the {corner} corner, not {path}")
+

@@ -25,6 +25,16 @@ def read_samples(path):
     return np.array(values)
 
 
+def record(samples, skip=0, count=None):
+    """The record after its settling samples, failing when it is short"""
+    samples = samples[skip:]
+    if count is not None:
+        if len(samples) < count:
+            raise MeasurementError(f"{len(samples)} samples after settling, {count} needed")
+        samples = samples[:count]
+    return samples
+
+
 def tone_bin(samples, expected=None):
     """Bin of the largest non-DC tone, checked against the expected bin"""
     spectrum = np.abs(np.fft.rfft(samples - samples.mean()))
@@ -93,11 +103,7 @@ def main(argv=None):
     parser.add_argument("--prefix", default="", help="prefix of the printed names")
     args = parser.parse_args(argv)
     try:
-        samples = read_samples(args.samples)[args.skip:]
-        if args.count is not None:
-            if len(samples) < args.count:
-                raise MeasurementError(f"{len(samples)} samples after settling, {args.count} needed")
-            samples = samples[:args.count]
+        samples = record(read_samples(args.samples), args.skip, args.count)
         result = figures(samples, args.bin)
     except (OSError, MeasurementError) as error:
         print(f"spectrum: {error}", file=sys.stderr)

@@ -70,7 +70,7 @@ for each side (``_p`` and ``_n``).
      - held minus input at nine DC levels, 20 ns after clk falls, droop added back
    * - ``feedthrough``
      - hold-mode input feedthrough ratio
-     - a 0.45 V input step in hold, less the drift over the same time
+     - a 0.38 V input step in hold, less the drift over the same time
    * - ``trim_step``
      - trim unit (V)
      - code +8 and -8 against code 0 at 0.6 V, less the other side's move

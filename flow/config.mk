@@ -10,6 +10,14 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(CABHOLD_ROOT)/rtl/cabhold_ctrl.sv
 export SDC_FILE = $(CABHOLD_ROOT)/flow/cabhold_ctrl.sdc
 
+# Liberty from the kit
+# The platform keeps its own, older revision of the cell Liberty, so the flow is pointed at the
+# kit's files, which ctrl_flow times with.
+KIT_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+export SLOW_LIB_FILES = $(KIT_LIBERTY)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(KIT_LIBERTY)/sg13g2_stdcell_fast_1p32V_m40C.lib
+export TYP_LIB_FILES = $(KIT_LIBERTY)/sg13g2_stdcell_typ_1p20V_25C.lib
+
 # Repair both corners at once
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1

@@ -63,3 +63,37 @@ def test_worst_slack():
 def test_worst_slack_garbled(output):
     with pytest.raises(ctrl_flow.ReportError):
         ctrl_flow.worst_slack(output)
+
+
+KIT = "/kit/lib/sg13g2_stdcell_{}.lib"
+EXPECTED = {"slow": KIT.format("slow_1p08V_125C"), "fast": KIT.format("fast_1p32V_m40C")}
+
+
+def write_log(tmp_path, lines):
+    path = tmp_path / "4_1_cts.log"
+    path.write_text("OpenROAD\n" + "".join(line + "\n" for line in lines) + "[INFO] done\n")
+    return path
+
+
+def test_liberty_read(tmp_path):
+    log = write_log(tmp_path, [f"read_liberty -corner {corner} {path}" for corner, path in EXPECTED.items()])
+    ctrl_flow.liberty_read(log, EXPECTED)
+
+
+@pytest.mark.parametrize("lines", [
+    [f"read_liberty -corner slow {EXPECTED['slow']}"],
+    [f"read_liberty -corner slow /platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib",
+     f"read_liberty -corner fast {EXPECTED['fast']}"],
+    [f"read_liberty -corner slow {EXPECTED['fast']}", f"read_liberty -corner fast {EXPECTED['slow']}"],
+    [f"read_liberty -corner slow {EXPECTED['slow']}", f"read_liberty -corner fast {EXPECTED['fast']}",
+     "read_liberty -corner fast /platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib"],
+    [],
+])
+def test_liberty_read_other_files(tmp_path, lines):
+    with pytest.raises(ctrl_flow.ReportError):
+        ctrl_flow.liberty_read(write_log(tmp_path, lines), EXPECTED)
+
+
+def test_liberty_read_missing_log(tmp_path):
+    with pytest.raises(ctrl_flow.ReportError, match="cannot read"):
+        ctrl_flow.liberty_read(tmp_path / "4_1_cts.log", EXPECTED)

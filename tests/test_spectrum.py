@@ -95,3 +95,14 @@ def test_sndr_of_the_wrong_bin_or_a_nan_fails():
     samples[3] = np.nan
     with pytest.raises(spectrum.MeasurementError):
         spectrum.sndr(samples, SIGNAL_BIN)
+
+
+def test_record_drops_settling_and_keeps_the_count():
+    samples = np.arange(140.0)
+    kept = spectrum.record(samples, 4, 128)
+    assert len(kept) == 128 and kept[0] == 4.0 and kept[-1] == 131.0
+
+
+def test_record_fails_when_short():
+    with pytest.raises(spectrum.MeasurementError, match="126 samples after settling, 128 needed"):
+        spectrum.record(np.arange(130.0), 4, 128)

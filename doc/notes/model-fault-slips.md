@@ -24,4 +24,4 @@ The doubler caps alone first looked like a catch at 55.5 dB, set by HD2. The tra
 
 ## The fault
 
-tests/faults/small_boost_caps.patch draws CB at 17.9 um and CD1 and CD2 at 3 um in both views, the first schematic's sizes, which loses their resize for the drawn wiring (doc/notes/latch-kick-after-extraction.md). At ss_cold the gate drive drops and the largest on-resistance grows from 632 to 1,146 ohm. The transistors' sfdr bench with this slip gave 62.3 dB at ss_cold (HD3 -62.3 dBc, HD2 -89.4 dBc) against 72.1 dB without it. The model, at 59.9 dB, lies 2.4 dB below them there, so it fails its row while the transistor sfdr row passes by 0.3 dB. The [[fault]] entry builds the netlists and the layout and expects model_sfdr to fail. Applied to a clean copy of commit d27b27f and built with `make netlists layout`, the slip gave a model SFDR of 82.0 dB at tt, 59.9 dB at ss_cold and 66.0 dB at ff_hot, so model_sfdr fails at ss_cold. The [[fault]] entry itself has not yet run inside a whole `signoff run`.
+tests/faults/small_boost_caps.patch draws CB at 17.9 um and CD1 and CD2 at 3 um in both views, the first schematic's sizes, which loses their resize for the drawn wiring (doc/notes/latch-kick-after-extraction.md). At ss_cold the gate drive drops and the largest on-resistance grows from 632 to 1,146 ohm. The transistors' sfdr bench with this slip gave 62.3 dB at ss_cold (HD3 -62.3 dBc, HD2 -89.4 dBc) against 72.1 dB without it. The model, at 59.9 dB, lies 2.4 dB below them there, so it fails its row while the transistor sfdr row passes by 0.3 dB. The [[fault]] entry builds the netlists and the layout and expects model_sfdr to fail. Applied to a clean copy of commit d27b27f and built with `make netlists layout`, the slip gave a model SFDR of 82.0 dB at tt, 59.9 dB at ss_cold and 66.0 dB at ff_hot, so model_sfdr fails at ss_cold. In the whole CI runs on 0c3910c and b318b32 the [[fault]] entry failed model_sfdr at ss_cold with 59.88 dB. Note that the catch rests on the model reading 2.4 dB below the transistors with this slip at ss_cold, against 0.6 dB below without it. A later fit that brings the model closer to the transistors there could let the slip pass while the transistor sfdr row still passes by 0.3 dB, so the fault must be checked again after any change to the on-resistance fit.
