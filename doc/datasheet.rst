@@ -159,7 +159,7 @@ Performance
 -----------
 
 Every figure below comes from one whole ``signoff run``, the one that .ci/run made on a clean clone
-of commit b318b32. The view column says what was simulated. "Extracted" means the core's extracted
+of commit 18a30ab. The view column says what was simulated. "Extracted" means the core's extracted
 layout (capacitance only) with the clock generator, test mux and test buffer as schematics and the
 controller as the flow's routed netlist in kit cells. "Model" means the real-number model with
 parameters from block simulations of that same netlist at the corner. The worst corner is given,
@@ -213,6 +213,11 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - at most 1.4 V
      - 1.256 V (1.163 tt, 1.067 ff_hot)
      - ss_cold
+     - extracted
+   * - Top-plate PMOS, core and clock generator alone (stress_core_top_plate)
+     - at most 1.4 V
+     - 1.321 V (1.320 tt, 1.320 ss_cold)
+     - ff_hot
      - extracted
    * - Pedestal after trim, 10 seeds (pedestal_trimmed)
      - at most 0.8 mV
@@ -296,7 +301,7 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - routed layout
    * - Hold slack, fast Liberty, 5 % derate (ctrl_hold)
      - at least 0 ns
-     - 0.096 ns
+     - 0.098 ns
      - fast
      - routed layout
 

@@ -206,8 +206,8 @@ specification with its cases worked by hand.
        floats past the rail on an input edge): three syntheses with restricted cell sets gave
        1.703, 1.717 and 1.669 V against 1.824 V, and the OpenROAD flow's netlist 1.667 V, so
        stress stays open on the controller alone (doc/notes/ for each cause).
-     - stress and its project rows at every corner; the fault ``unguarded_discharge`` on the
-       project's row ``stress_discharge`` (core and clkgen alone, four holds at 1.32 V).
+     - stress and its project rows at every corner; the fault ``early_doubler`` on the project's
+       row ``stress_core_top_plate`` (core and clkgen alone, four holds at 1.32 V), see E5.
    * - D3
      - The function errors were odd-order and grew with device speed (3.49 LSB at ff_hot), and sfdr
        missed at ff_hot (59.2 dB): the low-vin side turned off on a slower gate slope, after gndp, so
@@ -295,3 +295,60 @@ in doc/notes/ gives the runs.
      - LVS of the core in CI; the planted fault ``layout_missing_via`` leaves out the Via4 of the
        held-node riser.
      - lvs in signoff/cabhold_core.toml and its fault entry.
+
+Model, controller benches and flow
+----------------------------------
+
+Held once the real-number model, the controller's benches and its OpenROAD flow had run in a whole
+CI run (commit b318b32). One reviewer who had no part in that work read the specification, the plan
+and those files, worked the controller's command sequences and the SDC's edges by hand, and ran
+OpenSTA on the routed controller and the model in Icarus on copies. No ngspice run was made for the
+review. E5 came from the fault logs of the same CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The flow repaired timing against the platform's own copy of the cell Liberty, an older
+       revision than the kit's files that ctrl_flow times with. Hold slack at the fast corner was
+       0.0992 ns on the platform's file and 0.0956 ns on the kit's.
+     - risks ctrl_hold
+     - flow/config.mk points SLOW_LIB_FILES, FAST_LIB_FILES and TYP_LIB_FILES at the kit, and
+       ctrl_flow fails unless the flow's clock tree and route steps read exactly the files it times
+       with. The rebuilt controller gave 0.0979 ns.
+     - ctrl_flow, tests/test_ctrl_flow.py.
+   * - E2
+     - The planted fault small_boost_caps fails model_sfdr at ss_cold with 59.9 dB, while the
+       transistors with the same slip give 62.3 dB. The catch rests on the model reading 2.4 dB
+       below the transistors there.
+     - risks the faults check
+     - Kept, because the slip moves both views by about 10 dB. The note says that the fault must be
+       checked again after any change to the on-resistance fit.
+     - the fault entry; doc/notes/model-fault-slips.md.
+   * - E3
+     - The agreement bench cut the transistor record without checking its length, so a run cut to
+       130 samples gave a 126-sample record and a delta of 86.5 dB instead of an error.
+     - costs schedule
+     - The record is taken through ``spectrum.record``, which fails on a short record.
+     - tests/test_spectrum.py.
+   * - E4
+     - doc/model.rst gave the feedthrough step as 0.45 V (it is 0.38 V), and the fault note said its
+       entry had not run in a whole run.
+     - style
+     - Corrected.
+     - doc/model.rst, doc/notes/model-fault-slips.md.
+   * - E5
+     - The fault unguarded_discharge patched the schematic of the drawn core, which no bench
+       simulates, and was counted as caught because the stress bench found no cascode among the
+       unnamed nets of the unmatched extraction.
+     - blocks the faults check
+     - Replaced by early_doubler, a clock-generator slip that is simulated as patched, caught by the
+       new row stress_core_top_plate on its figure (doc/notes/discharge-fault-never-simulated.md).
+     - the fault entry early_doubler.
+

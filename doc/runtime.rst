@@ -234,6 +234,12 @@ The last .ci/run, on a clean clone of commit b318b32 with nothing else running, 
 (model_agreement 0.7682 dB against 0.7681 dB, model_sfdr at tt 86.3331 dB against 86.3333 dB), whose
 leakage table is now extrapolated to no shunt.
 
+The last .ci/run, on a clean clone of commit 18a30ab with nothing else running, took 1,778 s
+(30 minutes): 1,325 s for the rows of signoff/cabhold.toml, 306 s for its three faults and 48 s for
+``make test``. The controller was now repaired against the kit's Liberty, which moved stress to
+1.6671 V at ss_cold and 1.5289 V at ff_hot, power to 31.294 uW, and the controller's slack to
+18.685 ns (setup) and 0.0979 ns (hold). Every other row figure equalled the run on b318b32.
+
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
 

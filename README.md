@@ -31,7 +31,7 @@ spice/cabhold.spice also holds two variants of the top level for the benches, wi
 
 ## Results
 
-Every figure in the table comes from one whole `signoff run`: the one that .ci/run made on a clean clone of commit b318b32. In every transistor row the core (both switches, the sampling caps and the trim array) is its extracted layout, the clock generator, the test mux and the test buffer are schematic, and the controller is the flow's routed netlist in kit cells. Model rows use parameters from block simulations of that same netlist at the corner. The worst corner is given, with the other corners in brackets. signoff/pending holds every row that is not met. doc/datasheet.rst gives the same figures for users, with the curves and the production trim procedure.
+Every figure in the table comes from one whole `signoff run`: the one that .ci/run made on a clean clone of commit 18a30ab. In every transistor row the core (both switches, the sampling caps and the trim array) is its extracted layout, the clock generator, the test mux and the test buffer are schematic, and the controller is the flow's routed netlist in kit cells. Model rows use parameters from block simulations of that same netlist at the corner. The worst corner is given, with the other corners in brackets. signoff/pending holds every row that is not met. doc/datasheet.rst gives the same figures for users, with the curves and the production trim procedure.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
@@ -39,6 +39,7 @@ Every figure in the table comes from one whole `signoff run`: the one that .ci/r
 | function | at most 2 LSB | 1.017 LSB (0.588 tt, 0.615 ss_cold) | ff_hot | met |
 | sfdr | at least 62 dB | 66.7 dB (87.1 tt, 72.1 ss_cold), set by HD3 | ff_hot | met |
 | stress | at most 1.4 V | 1.667 V (1.595 tt, 1.529 ff_hot), inside a controller AND2 (X_168_); 1.410 V outside the controller | ss_cold, 1.32 V | missed |
+| stress_core_top_plate | at most 1.4 V | 1.321 V (1.320 tt, 1.320 ss_cold), core and clock generator alone | ff_hot, 1.32 V | met |
 | stress_switch | at most 1.4 V | 1.270 V (1.256 tt, 1.239 ff_hot) | ss_cold, 1.32 V | met |
 | stress_top_plate | at most 1.4 V | 1.322 V (1.321 tt, 1.321 ss_cold) | ff_hot, 1.32 V | met |
 | stress_charge | at most 1.4 V | 1.035 V (0.944 tt, 0.997 ff_hot) | ss_cold, 1.32 V | met |
@@ -58,10 +59,10 @@ Every figure in the table comes from one whole `signoff run`: the one that .ci/r
 | ctrl_reset | 0 unknown outputs | 0 | logic simulation | met |
 | ctrl_route | 0 violations | 0 | routed layout | met |
 | ctrl_setup | at least 0 ns | 18.69 ns | slow Liberty, 5 % derate | met |
-| ctrl_hold | at least 0 ns | 0.096 ns | fast Liberty, 5 % derate | met |
+| ctrl_hold | at least 0 ns | 0.098 ns | fast Liberty, 5 % derate | met |
 | core_track_error (signoff/cabhold_core.toml) | at most 0.5 LSB | 0.0003 LSB | ff_hot | met |
 
-signoff/cabhold.toml ended in SIGNOFF OPEN with the stress row as its one failing item, which stays in signoff/pending with its best figure. signoff/cabhold_core.toml ended in SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match, the extraction, core_track_error and the planted layout fault. The core measures 99.0 by 180.9 um (17,913 um2), and `make rules` gave an LU.b margin of 10.4 um and a smallest wide-line margin of 0.01 um (M3.e). All four planted faults were caught: unguarded_discharge by stress_discharge, small_boost_caps by model_sfdr, hold_count_off_by_one by ctrl_bench, and layout_missing_via by LVS. The whole .ci/run took 1,851 s (31 minutes) on eight cores with nothing else running (doc/runtime.rst).
+signoff/cabhold.toml ended in SIGNOFF OPEN with the stress row as its one failing item, which stays in signoff/pending with its best figure. signoff/cabhold_core.toml ended in SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match, the extraction, core_track_error and the planted layout fault. The core measures 99.0 by 180.9 um (17,913 um2), and `make rules` gave an LU.b margin of 10.4 um and a smallest wide-line margin of 0.01 um (M3.e). All four planted faults were caught by their figures: early_doubler by stress_core_top_plate (1.475 V at ss_cold), small_boost_caps by model_sfdr (59.9 dB at ss_cold), hold_count_off_by_one by ctrl_bench (38 failures), and layout_missing_via by LVS. The earlier circuit fault unguarded_discharge patched the drawn core's schematic, which no bench simulates, and was withdrawn (doc/notes/discharge-fault-never-simulated.md). The whole .ci/run took 1,778 s (30 minutes) on eight cores with nothing else running (doc/runtime.rst).
 
 The model's long records, its static sweep, SFDR against input frequency and droop against temperature are make targets outside CI, recorded in doc/model.rst. Of the droop row's 0.607 mV, 0.330 mV is the 100 Gohm shunt that the simulator options place on every node and 0.277 mV comes from the devices, found by extrapolating runs of the droop deck at four shunts to none (doc/notes/droop-shunt-share.md, commit 0c3910c).
 
