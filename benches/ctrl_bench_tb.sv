@@ -215,6 +215,18 @@ module ctrl_bench_tb;
         expect_quiet(name, side);
     endtask
 
+    // Drop test_en, check idle and sampling, then return to test mode and read once
+    task automatic expect_leave(string when, bit side, int count);
+        #5 test_en = 1'b0;
+        @(negedge clk);
+        #2;
+        expect_idle({"test mode left in ", when, ": idle at the next falling edge"});
+        expect_sampling("after leaving test mode", 4);
+        test_en = 1'b1;
+        next_fall();
+        expect_read(side, count);
+    endtask
+
     // Send one read, and a second command for the other side some edges after it starts
     task automatic expect_interrupted_read(string when, bit side, int count, int edges, string name);
         send(9, command(side, count));
@@ -297,25 +309,11 @@ module ctrl_bench_tb;
         send(9, command(1'b1, 50));
         repeat (AcquireCycles + 12) next_fall();
         check("hold in progress (clk low)", outputs() === reading(1'b1, 1'b1));
-        #5 test_en = 1'b0;
-        @(negedge clk);
-        #2;
-        expect_idle("test mode left in clk low: idle at the next falling edge");
-        expect_sampling("after leaving test mode", 4);
-        test_en = 1'b1;
-        next_fall();
-        expect_read(1'b0, 2);
+        expect_leave("clk low", 1'b0, 2);
 
         send(9, command(1'b0, 20));
         repeat (3) next_fall();
-        #5 test_en = 1'b0;
-        @(negedge clk);
-        #2;
-        expect_idle("test mode left in an acquisition: idle at the next falling edge");
-        expect_sampling("after leaving test mode", 4);
-        test_en = 1'b1;
-        next_fall();
-        expect_read(1'b1, 4);
+        expect_leave("an acquisition", 1'b1, 4);
 
         $display("ctrl_bench_tb: reset during a hold");
         send(9, command(1'b0, 30));
