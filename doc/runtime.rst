@@ -240,6 +240,10 @@ The last .ci/run, on a clean clone of commit 18a30ab with nothing else running, 
 1.6671 V at ss_cold and 1.5289 V at ff_hot, power to 31.294 uW, and the controller's slack to
 18.685 ns (setup) and 0.0979 ns (hold). Every other row figure equalled the run on b318b32.
 
+The last .ci/run, on a clean clone of commit 49d6a32 with nothing else running, took 1,794 s
+(30 minutes): 1,334 s for the rows of signoff/cabhold.toml, 318 s for its three faults and 50 s for
+``make test``, with every row figure equal to the run on 18a30ab.
+
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
 
