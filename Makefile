@@ -31,14 +31,16 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem --tcl 'set undo_type memory; set top_is_subckt 1' $*.sch
 	@grep -qi '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
-# Drawn core. Magic runs in build/gds, which holds no .mag that it could load by mistake.
-layout: build/gds/cabhold_core.gds
+# Drawn blocks, one Magic script each on the shared procedures of layout/draw.tcl
+# Magic runs in build/gds, which holds no .mag that it could load by mistake.
+LAYOUTS := $(patsubst layout/%.tcl,%,$(filter-out layout/draw.tcl,$(wildcard layout/cabhold_*.tcl)))
+layout: $(LAYOUTS:%=build/gds/%.gds)
 
-build/gds/cabhold_core.gds: layout/cabhold_core.tcl
+build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(dir $@)
 	@rm -f $@
-	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/cabhold_core.tcl < /dev/null
-	@test -s $@ || { echo "layout of cabhold_core was not written"; exit 1; }
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null
+	@test -s $@ || { echo "layout of $* was not written"; exit 1; }
 
 # Plot of the drawn core for the documents, with KLayout's Python module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)

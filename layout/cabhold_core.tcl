@@ -1,52 +1,10 @@
 # cabhold_core layout
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # Coordinates are in um. The core's axis of symmetry is x = 0, side P lies
 # left of it and side N right. Procs that draw one side work in local x,
 # measured outward from the axis, and ::mirror maps it to global x.
-set ::mirror 1
-
-proc fmt {v} { return [format %.3f $v] }
-
-proc rect {layer x1 y1 x2 y2} {
-    set a [expr {$::mirror * $x1}]
-    set b [expr {$::mirror * $x2}]
-    if {$a > $b} { lassign [list $a $b] b a }
-    if {$y1 > $y2} { lassign [list $y1 $y2] y2 y1 }
-    box values [fmt $a]um [fmt $y1]um [fmt $b]um [fmt $y2]um
-    paint $layer
-}
-
-# Centred square or rectangle
-proc pad {layer x y w {h ""}} {
-    if {$h eq ""} { set h $w }
-    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
-        [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
-proc label_at {name layer x y} {
-    set gx [expr {$::mirror * $x}]
-    box values [fmt [expr {$gx - 0.1}]]um [fmt [expr {$y - 0.1}]]um \
-        [fmt [expr {$gx + 0.1}]]um [fmt [expr {$y + 0.1}]]um
-    label $name c $layer
-}
-
-# Generate one kit device with its lower edge at y and its inner edge (the
-# one nearest the axis) at local x. The instance is flipped on the mirrored
-# side so that its fingers mirror too. Returns local centre, width, height.
-proc device {name type xl y params} {
-    box values 0 0 0 0
-    eval magic::gencell sg13g2::$type $name $params
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set w [expr {$x2 - $x1}]
-    set h [expr {$y2 - $y1}]
-    set xc [expr {$xl + $w / 2.0}]
-    set gx [expr {$::mirror * $xc - $w / 2.0}]
-    move to [fmt $gx]um [fmt $y]um
-    if {$::mirror < 0} { sideways }
-    select clear
-    return [list $xc $w $h]
-}
 
 # Channel tracks: each (channel, net) collects the global x of its taps and
 # is painted once at the end from the leftmost to the rightmost tap.
@@ -161,12 +119,7 @@ proc ntap {xc net} {
 # lower edge onto a Metal5 island, the bottom plate through a Via4 in the
 # plate's margin.
 proc mim {name size xc yc top_net bottom_net {channel_top high} {channel_bottom high} {xt ""} {xb ""}} {
-    set params [list w $size l $size]
-    if {$size < 2} {
-        # The generator's 0.2 um contact inset leaves a unit under 1.54 um
-        # without a TopVia1 cut, so it is cut to what one cut needs.
-        lappend params lmin 1.14 wmin 1.14 cap_surround [format %.3f [expr {($size - 1.14) / 2.0}]]
-    }
+    set params [mim_params $size]
     set half [expr {$size / 2.0 + 0.6}]
     device $name cap_cmim [expr {$xc - $half}] [expr {$yc - $half}] $params
     set plate_low [expr {$yc - $half}]
@@ -511,36 +464,7 @@ proc trimarray_draw {} {
     set array_y 19.8
     set bus_n 41.3
     set bus_p 44.95
-    set cuts {}
-
-    # Paint a rectangle, x measured from the centre line
-    set rect {{layer x1 y1 x2 y2} {
-        upvar 1 centre centre
-        set coords [list [expr {min($x1, $x2) + $centre}] [expr {min($y1, $y2)}] \
-            [expr {max($x1, $x2) + $centre}] [expr {max($y1, $y2)}]]
-        box values {*}[lmap value $coords {format %.3f $value}]
-        paint $layer
-    }}
-
-    # Queue a cut, painted after every metal
-    set cut {{layer x y size} {
-        upvar 1 cuts cuts
-        set half [expr {$size / 2.0}]
-        lappend cuts [list $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
-    }}
-
-    # Stack vias between two metal levels
-    set via {{x y low high} {
-        upvar 1 rect rect cut cut cuts cuts centre centre
-        for {set level $low} {$level <= $high} {incr level} {
-            set size [expr {($level == $low || $level == $high) ? 0.3 : 0.4}]
-            set half [expr {$size / 2.0}]
-            apply $rect metal$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-            if {$level < $high} {
-                apply $cut via$level $x $y 0.2
-            }
-        }
-    }}
+    set ::origin $centre
 
     # Note a connection on a horizontal Metal3 track
     set hook {{key y x} {
@@ -549,85 +473,34 @@ proc trimarray_draw {} {
         set track_level($key) $y
     }}
 
-    # Place a kit transistor by the centre of its channel
-    set mos {{kind name w x y gate} {
-        upvar 1 centre centre
-        box values 0 0 0 0
-        if {$gate eq "top"} {
-            magic::gencell sg13g2::sg13_lv_$kind $name w $w l 0.13 nf 1 \
-                viasrc 0 viadrn 0 viagate 0 topc 1 botc 0
-        } else {
-            magic::gencell sg13g2::sg13_lv_$kind $name w $w l 0.13 nf 1 \
-                viasrc 0 viadrn 0 viagate 0 topc 0 botc 1
-        }
-        select cell $name
-        lassign [box values] x1 y1 x2 y2
-        set poly [expr {$w > 0.4 ? 0.62 : 0.52}]
-        set channel_y [expr {$gate eq "top" ? $y2 - $poly : $y1 + $poly}]
-        set dx [expr {$x + $centre - ($x1 + $x2) / 2.0}]
-        set dy [expr {$y - $channel_y}]
-        if {abs($dx) > 0.001} {
-            move [expr {$dx > 0 ? "e" : "w"}] [format %.3f [expr {abs($dx)}]]
-        }
-        if {abs($dy) > 0.001} {
-            move [expr {$dy > 0 ? "n" : "s"}] [format %.3f [expr {abs($dy)}]]
-        }
-        select clear
-    }}
-
-    # Place a kit MIM capacitor by its centre
-    # The generator insets the top contact by 0.2 um, which leaves a unit under
-    # 1.54 um without a TopVia1 cut (MIM.h). The inset is cut to what one
-    # 0.42 um cut with 0.36 um of MIM around it needs.
-    set mim {{name x y size} {
-        upvar 1 centre centre
-        box values 0 0 0 0
-        magic::gencell sg13g2::cap_cmim $name w $size l $size lmin 1.14 wmin 1.14 \
-            cap_surround [format %.3f [expr {($size - 1.14) / 2.0}]]
-        select cell $name
-        lassign [box values] x1 y1 x2 y2
-        set dx [expr {$x + $centre - ($x1 + $x2) / 2.0}]
-        set dy [expr {$y - ($y1 + $y2) / 2.0}]
-        if {abs($dx) > 0.001} {
-            move [expr {$dx > 0 ? "e" : "w"}] [format %.3f [expr {abs($dx)}]]
-        }
-        if {abs($dy) > 0.001} {
-            move [expr {$dy > 0 ? "n" : "s"}] [format %.3f [expr {abs($dy)}]]
-        }
-        select clear
-    }}
-
     # Bring a source or drain contact out to a via pad half a micron aside
     set pad {{x y dir} {
-        upvar 1 rect rect via via cut cut cuts cuts centre centre
         set out [expr {$x + $dir * 0.5}]
-        apply $rect metal1 [expr {$x + $dir * 0.2}] [expr {$y - 0.08}] $out [expr {$y + 0.08}]
-        apply $via $out $y 1 2
+        rect metal1 [expr {$x + $dir * 0.2}] [expr {$y - 0.08}] $out [expr {$y + 0.08}]
+        via_stack $out $y 1 2
         return $out
     }}
 
     # Run a source contact straight into a supply rail
     set strap {{x y dir edge} {
-        upvar 1 rect rect centre centre
-        apply $rect metal1 [expr {$x + $dir * 0.18}] $y [expr {$x + $dir * 0.36}] $edge
+        rect metal1 [expr {$x + $dir * 0.18}] $y [expr {$x + $dir * 0.36}] $edge
     }}
 
     # Land a gate contact on Metal2, stepped away from the channel
     set gate_via {{x y dir {offset 0.47}} {
-        upvar 1 rect rect via via cut cut cuts cuts centre centre
         set at [expr {$y + $dir * $offset}]
-        apply $via $x $at 1 2
+        via_stack $x $at 1 2
         return $at
     }}
 
     # Draw the rails and taps
-    apply $rect metal1 -$centre [lindex $vdd_rail 0] $centre [lindex $vdd_rail 1]
-    apply $rect metal1 -$centre [lindex $vss_rail 0] $centre [lindex $vss_rail 1]
-    apply $rect nwell -$centre 0.5 $centre 2.95
-    apply $rect nsd [expr {-$centre + 0.5}] 1.0 [expr {$centre - 0.5}] 1.4
-    apply $rect psd [expr {-$centre + 0.5}] 9.7 [expr {$centre - 0.5}] 10.1
-    lappend cuts [list nsc [expr {-$centre + 0.6}] 1.12 [expr {$centre - 0.6}] 1.28]
-    lappend cuts [list psc [expr {-$centre + 0.6}] 9.82 [expr {$centre - 0.6}] 9.98]
+    rect metal1 -$centre [lindex $vdd_rail 0] $centre [lindex $vdd_rail 1]
+    rect metal1 -$centre [lindex $vss_rail 0] $centre [lindex $vss_rail 1]
+    rect nwell -$centre 0.5 $centre 2.95
+    rect nsd [expr {-$centre + 0.5}] 1.0 [expr {$centre - 0.5}] 1.4
+    rect psd [expr {-$centre + 0.5}] 9.7 [expr {$centre - 0.5}] 10.1
+    cut_rect nsc [expr {-$centre + 0.6}] 1.12 [expr {$centre - 0.6}] 1.28
+    cut_rect psc [expr {-$centre + 0.6}] 9.82 [expr {$centre - 0.6}] 9.98
 
     # Assign the Metal3 tracks
     set track_base [lindex $track_y 0]
@@ -644,29 +517,29 @@ proc trimarray_draw {} {
 
     # Draw a logic column, a PMOS and its NMOS on one gate line
     set column {{side x gate_key inner_key inner_rows nmos_w outer_n pname nname} {
-        upvar 1 mos mos rect rect via via cut cut cuts cuts centre centre hook hook \
+        upvar 1 hook hook \
             tracks tracks track_level track_level pad pad strap strap gate_via gate_via \
             yp yp yn yn level level vdd_rail vdd_rail vss_rail vss_rail
         set inner [expr {-$side}]
-        apply $mos pmos $pname 0.3 $x $yp top
-        apply $mos nmos $nname $nmos_w $x $yn bottom
+        mos_at pmos $pname 0.3 0.13 $x $yp top
+        mos_at nmos $nname $nmos_w 0.13 $x $yn bottom
 
         # Join the gates across the channel
         set low [apply $gate_via $x $yp 1]
         set high [apply $gate_via $x $yn -1]
-        apply $rect metal2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
-        apply $via $x $level($gate_key) 2 3
+        rect metal2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
+        via_stack $x $level($gate_key) 2 3
         apply $hook $gate_key $level($gate_key) $x
 
         # Take the inner contacts to their track
         set column_x [apply $pad $x $yp $inner]
         if {$inner_rows eq "both"} {
             apply $pad $x $yn $inner
-            apply $rect metal2 [expr {$column_x - 0.1}] $yp [expr {$column_x + 0.1}] $yn
+            rect metal2 [expr {$column_x - 0.1}] $yp [expr {$column_x + 0.1}] $yn
         } else {
-            apply $rect metal2 [expr {$column_x - 0.1}] $yp [expr {$column_x + 0.1}] $level($inner_key)
+            rect metal2 [expr {$column_x - 0.1}] $yp [expr {$column_x + 0.1}] $level($inner_key)
         }
-        apply $via $column_x $level($inner_key) 2 3
+        via_stack $column_x $level($inner_key) 2 3
         apply $hook $inner_key $level($inner_key) $column_x
 
         # Strap the outer contacts to the rails
@@ -678,8 +551,7 @@ proc trimarray_draw {} {
 
     # Link two series NMOS in one row
     set link {{side x1 x2 y} {
-        upvar 1 rect rect centre centre
-        apply $rect metal1 [expr {$x1 + $side * 0.2}] [expr {$y - 0.08}] [expr {$x2 - $side * 0.2}] [expr {$y + 0.08}]
+        rect metal1 [expr {$x1 + $side * 0.2}] [expr {$y - 0.08}] [expr {$x2 - $side * 0.2}] [expr {$y + 0.08}]
     }}
 
     # Invert the sign bit
@@ -704,13 +576,13 @@ proc trimarray_draw {} {
         # Add the kick-back capacitor
         set cap_x [expr {$side * 2.6}]
         set island [expr {$side * 5.0}]
-        apply $mim CS${letter}B $cap_x $ys 1.3
-        apply $rect metal6 $cap_x [expr {$ys - 0.82}] [expr {$island + $side * 0.63}] [expr {$ys + 0.82}]
-        apply $rect metal5 [expr {$island - 0.41}] [expr {$ys - 0.41}] [expr {$island + 0.41}] [expr {$ys + 0.41}]
-        apply $cut via5 $island $ys 0.62
-        apply $via $island $ys 4 5
-        apply $rect metal4 [expr {$island - 0.1}] $level(off) [expr {$island + 0.1}] $ys
-        apply $via $island $level(off) 3 4
+        mim_at CS${letter}B $cap_x $ys 1.3
+        rect metal6 $cap_x [expr {$ys - 0.82}] [expr {$island + $side * 0.63}] [expr {$ys + 0.82}]
+        rect metal5 [expr {$island - 0.41}] [expr {$ys - 0.41}] [expr {$island + 0.41}] [expr {$ys + 0.41}]
+        cut via5 $island $ys 0.62
+        via_stack $island $ys 4 5
+        rect metal4 [expr {$island - 0.1}] $level(off) [expr {$island + 0.1}] $ys
+        via_stack $island $level(off) 3 4
         apply $hook sel_$lower $level(off) $island
 
         # Draw the bit slices
@@ -729,48 +601,48 @@ proc trimarray_draw {} {
             apply $link $side $c0 $c1 $yn
 
             # Place MZ and MT above the slice
-            apply $mos nmos MZ$group 0.5 $c0 $ys top
-            apply $mos nmos MT$group 0.5 $c1 $ys top
+            mos_at nmos MZ$group 0.5 0.13 $c0 $ys top
+            mos_at nmos MT$group 0.5 0.13 $c1 $ys top
             apply $link $side $c0 $c1 $ys
             apply $strap $c0 $ys [expr {-$side}] [lindex $vss_rail 1]
 
             # Drive the switch gates over Metal4
             set gate_zero [apply $gate_via $c0 $ys 1 0.57]
-            apply $rect metal2 [expr {$c0 - 0.1}] $gate_zero [expr {$c0 + 0.1}] $switch_level(off)
-            apply $via $c0 $switch_level(off) 2 3
+            rect metal2 [expr {$c0 - 0.1}] $gate_zero [expr {$c0 + 0.1}] $switch_level(off)
+            via_stack $c0 $switch_level(off) 2 3
             apply $hook off_$net/S $switch_level(off) $c0
             set gate_trim [apply $gate_via $c1 $ys 1 0.57]
-            apply $rect metal2 [expr {$c1 - 0.1}] $gate_trim [expr {$c1 + 0.1}] $switch_level(on)
-            apply $via $c1 $switch_level(on) 2 3
+            rect metal2 [expr {$c1 - 0.1}] $gate_trim [expr {$c1 + 0.1}] $switch_level(on)
+            via_stack $c1 $switch_level(on) 2 3
             apply $hook on_$net/S $switch_level(on) $c1
             foreach {state offset} {off 0.75 on 2.25} {
                 set riser [expr {$side * ($d0 + $offset)}]
-                apply $rect metal4 [expr {$riser - 0.1}] $level($state) [expr {$riser + 0.1}] $switch_level($state)
-                apply $via $riser $level($state) 3 4
-                apply $via $riser $switch_level($state) 3 4
+                rect metal4 [expr {$riser - 0.1}] $level($state) [expr {$riser + 0.1}] $switch_level($state)
+                via_stack $riser $level($state) 3 4
+                via_stack $riser $switch_level($state) 3 4
                 apply $hook ${state}_$net $level($state) $riser
                 apply $hook ${state}_$net/S $switch_level($state) $riser
             }
 
             # Feed vtrim to MT
             set feed [apply $pad $c1 $ys $side]
-            apply $rect metal2 [expr {$feed - 0.1}] $ys [expr {$feed + 0.1}] $switch_level(vtrim)
-            apply $via $feed $switch_level(vtrim) 2 3
+            rect metal2 [expr {$feed - 0.1}] $ys [expr {$feed + 0.1}] $switch_level(vtrim)
+            via_stack $feed $switch_level(vtrim) 2 3
             apply $hook vtrim $switch_level(vtrim) $feed
 
             # Raise the bottom-plate net to its collector
             set middle [expr {$side * ($d0 + 0.75)}]
-            apply $via $middle $ys 1 2
-            apply $rect metal2 [expr {$middle - 0.1}] $ys [expr {$middle + 0.1}] $switch_level(bot)
-            apply $via $middle $switch_level(bot) 2 3
+            via_stack $middle $ys 1 2
+            rect metal2 [expr {$middle - 0.1}] $ys [expr {$middle + 0.1}] $switch_level(bot)
+            via_stack $middle $switch_level(bot) 2 3
             apply $hook bot_$net/S $switch_level(bot) $middle
             set riser [expr {$side * 4.2 * ($bit + 1)}]
             set collector [expr {[lindex $collector_y 0] + [lindex $collector_y 1] * (2 * $bit + ($side > 0))}]
             set collector_level(bot_$net) $collector
-            apply $via $riser $switch_level(bot) 3 4
+            via_stack $riser $switch_level(bot) 3 4
             apply $hook bot_$net/S $switch_level(bot) $riser
-            apply $rect metal4 [expr {$riser - 0.1}] $switch_level(bot) [expr {$riser + 0.1}] $collector
-            apply $via $riser $collector 3 4
+            rect metal4 [expr {$riser - 0.1}] $switch_level(bot) [expr {$riser + 0.1}] $collector
+            via_stack $riser $collector 3 4
             apply $hook bot_$net/C $collector $riser
         }
     }
@@ -778,20 +650,20 @@ proc trimarray_draw {} {
     # Drop the pins to the bottom edge
     foreach name {vtrim trim3 trim1 stp trim0 trim4 trim2} x {-3.0 -2.0 -1.0 0.0 1.0 2.0 3.0} {
         set y [expr {$name eq "vtrim" ? $switch_level(vtrim) : $level($name)}]
-        apply $rect metal3 [expr {$x - 0.2}] 0.0 [expr {$x + 0.2}] 0.6
-        apply $via $x 0.3 3 4
-        apply $rect metal4 [expr {$x - 0.1}] 0.3 [expr {$x + 0.1}] $y
-        apply $via $x $y 3 4
+        rect metal3 [expr {$x - 0.2}] 0.0 [expr {$x + 0.2}] 0.6
+        via_stack $x 0.3 3 4
+        rect metal4 [expr {$x - 0.1}] 0.3 [expr {$x + 0.1}] $y
+        via_stack $x $y 3 4
         apply $hook $name $y $x
     }
 
     # Tie VSS to the plates and the ring
-    apply $rect metal5 -1.4 [expr {$ys - 0.3}] 1.4 [expr {$ys + 0.3}]
+    rect metal5 -1.4 [expr {$ys - 0.3}] 1.4 [expr {$ys + 0.3}]
     set rail_middle [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2.0}]
-    apply $via 0.0 $rail_middle 1 4
-    apply $rect metal4 -0.1 $rail_middle 0.1 $array_y
-    apply $via 0.0 $ys 4 5
-    apply $via 0.0 $array_y 4 5
+    via_stack 0.0 $rail_middle 1 4
+    rect metal4 -0.1 $rail_middle 0.1 $array_y
+    via_stack 0.0 $ys 4 5
+    via_stack 0.0 $array_y 4 5
 
     # List the rows and bits of each P column, N mirrors it
     # Each side has 16 places for 15 units. The spare (s) sits in row 1 as a
@@ -820,45 +692,45 @@ proc trimarray_draw {} {
             foreach {row bit} $rows {
                 set y [expr {$array_y + $row * $unit_y}]
                 if {$bit eq "s"} {
-                    apply $mim DS$letter $x $y 1.15
-                    apply $rect metal5 [expr {$x - 1.175}] $array_y [expr {$x + 1.175}] $y
-                    apply $rect metal6 [expr {$x - 0.82}] $array_y [expr {$x + 0.82}] $y
+                    mim_at DS$letter $x $y 1.15
+                    rect metal5 [expr {$x - 1.175}] $array_y [expr {$x + 1.175}] $y
+                    rect metal6 [expr {$x - 0.82}] $array_y [expr {$x + 0.82}] $y
                     continue
                 }
                 set first [expr {min($first, $row)}]
                 set net [string tolower $letter]$bit
-                apply $mim CU$letter${bit}_$used($net) $x $y 1.15
+                mim_at CU$letter${bit}_$used($net) $x $y 1.15
                 incr used($net)
                 set track [expr {$x - $side * [dict get [dict get $offsets $column] $bit]}]
-                apply $cut via4 $track $y 0.2
+                cut via4 $track $y 0.2
                 set highest($net,$column) $y
             }
             foreach bit [dict keys [dict get $offsets $column]] {
                 set net [string tolower $letter]$bit
                 set track [expr {$x - $side * [dict get [dict get $offsets $column] $bit]}]
-                apply $rect metal4 [expr {$track - 0.15}] $collector_level(bot_$net) [expr {$track + 0.15}] [expr {$highest($net,$column) + 0.15}]
-                apply $via $track $collector_level(bot_$net) 3 4
+                rect metal4 [expr {$track - 0.15}] $collector_level(bot_$net) [expr {$track + 0.15}] [expr {$highest($net,$column) + 0.15}]
+                via_stack $track $collector_level(bot_$net) 3 4
                 apply $hook bot_$net/C $collector_level(bot_$net) $track
             }
 
             # Lift the top-plate column over the ring
             # The ring's TopMetal1 is closed, so each column crosses it on TopMetal2.
             set y4 [expr {$array_y + 4 * $unit_y}]
-            apply $rect metal6 [expr {$x - 0.82}] [expr {$array_y + $first * $unit_y - 0.82}] [expr {$x + 0.82}] $y4
-            apply $rect metal6 [expr {$x - 0.95}] [expr {$y4 - 0.95}] [expr {$x + 0.95}] [expr {$y4 + 0.95}]
-            apply $cut via6 $x $y4 1.9
+            rect metal6 [expr {$x - 0.82}] [expr {$array_y + $first * $unit_y - 0.82}] [expr {$x + 0.82}] $y4
+            rect metal6 [expr {$x - 0.95}] [expr {$y4 - 0.95}] [expr {$x + 0.95}] [expr {$y4 + 0.95}]
+            cut via6 $x $y4 1.9
             set bus [expr {$letter eq "P" ? $bus_p : $bus_n}]
-            apply $rect metal7 [expr {$x - 1.0}] [expr {$y4 - 1.0}] [expr {$x + 1.0}] [expr {$bus + 0.95}]
-            apply $cut via6 $x $bus 1.9
+            rect metal7 [expr {$x - 1.0}] [expr {$y4 - 1.0}] [expr {$x + 1.0}] [expr {$bus + 0.95}]
+            cut via6 $x $bus 1.9
         }
     }
 
     # Join the held-node buses
     set inner_end [expr {2.5 * $unit_x}]
     set pin_end 17.6
-    apply $rect metal6 -$pin_end [expr {$bus_p - 0.95}] [expr {$inner_end + 0.95}] [expr {$bus_p + 0.95}]
-    apply $rect metal6 [expr {-$inner_end - 0.95}] [expr {$bus_n - 0.95}] $pin_end [expr {$bus_n + 0.95}]
-    apply $rect metal6 [expr {$pin_end - 1.9}] $bus_n $pin_end $top
+    rect metal6 -$pin_end [expr {$bus_p - 0.95}] [expr {$inner_end + 0.95}] [expr {$bus_p + 0.95}]
+    rect metal6 [expr {-$inner_end - 0.95}] [expr {$bus_n - 0.95}] $pin_end [expr {$bus_n + 0.95}]
+    rect metal6 [expr {$pin_end - 1.9}] $bus_n $pin_end $top
 
     # Draw the dummy ring on VSS
     set ring 0
@@ -867,7 +739,7 @@ proc trimarray_draw {} {
             if {$column > 0 && $column < 9 && $row > 0 && $row < 5} {
                 continue
             }
-            apply $mim DR$ring [expr {($column - 4.5) * $unit_x}] [expr {$array_y + $row * $unit_y}] 1.15
+            mim_at DR$ring [expr {($column - 4.5) * $unit_x}] [expr {$array_y + $row * $unit_y}] 1.15
             incr ring
         }
     }
@@ -875,33 +747,31 @@ proc trimarray_draw {} {
     set right [expr {4.5 * $unit_x}]
     set ring_top [expr {$array_y + 5 * $unit_y}]
     foreach {layer half} {metal5 1.175 metal6 0.82} {
-        apply $rect $layer [expr {$left - $half}] [expr {$array_y - $half}] [expr {$right + $half}] [expr {$array_y + $half}]
-        apply $rect $layer [expr {$left - $half}] [expr {$ring_top - $half}] [expr {$right + $half}] [expr {$ring_top + $half}]
-        apply $rect $layer [expr {$left - $half}] $array_y [expr {$left + $half}] $ring_top
-        apply $rect $layer [expr {$right - $half}] $array_y [expr {$right + $half}] $ring_top
+        rect $layer [expr {$left - $half}] [expr {$array_y - $half}] [expr {$right + $half}] [expr {$array_y + $half}]
+        rect $layer [expr {$left - $half}] [expr {$ring_top - $half}] [expr {$right + $half}] [expr {$ring_top + $half}]
+        rect $layer [expr {$left - $half}] $array_y [expr {$left + $half}] $ring_top
+        rect $layer [expr {$right - $half}] $array_y [expr {$right + $half}] $ring_top
     }
     for {set gap 0} {$gap < 9} {incr gap} {
         set x [expr {($gap - 4) * $unit_x}]
-        apply $cut via5 $x $array_y 0.62
-        apply $cut via5 $x $ring_top 0.62
+        cut via5 $x $array_y 0.62
+        cut via5 $x $ring_top 0.62
     }
     for {set gap 0} {$gap < 5} {incr gap} {
         set y [expr {$array_y + ($gap + 0.5) * $unit_y}]
-        apply $cut via5 $left $y 0.62
-        apply $cut via5 $right $y 0.62
+        cut via5 $left $y 0.62
+        cut via5 $right $y 0.62
     }
 
     # Paint the Metal3 tracks
     foreach key [array names tracks] {
         set xs [lsort -real $tracks($key)]
         set y $track_level($key)
-        apply $rect metal3 [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.1}] [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.1}]
+        rect metal3 [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.1}] [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.1}]
     }
 
     # Paint the cuts last
-    foreach item $cuts {
-        apply $rect {*}$item
-    }
+    paint_cuts
 
     # Label the ports
     set ports {
@@ -926,6 +796,7 @@ proc trimarray_draw {} {
         incr index
     }
     select clear
+    set ::origin 0.0
 }
 
 # Main
