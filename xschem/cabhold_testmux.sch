@@ -43,11 +43,6 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 }
-C {sg13g2_pr/cap_cpara.sym} 0 -70 0 0 {name=CWHp
-model=cparasitic
-C=2f
-spiceprefix=X
-}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 420 0 0 {name=MIPn
 w=0.6u
 l=0.13u
@@ -79,16 +74,6 @@ ng=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
-}
-C {sg13g2_pr/cap_cpara.sym} 0 330 0 0 {name=CWHn
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 560 130 0 0 {name=CWT
-model=cparasitic
-C=3f
-spiceprefix=X
 }
 T {Test mux} -620 -600 0 0 0.4 0.4 {layer=4}
 C {vdd.sym} -280 -470 0 0 {name=l1 lab=VDD global=false}
@@ -128,12 +113,8 @@ N 230 -200 270 -200 {}
 N 270 -200 270 -100 {}
 N 270 -100 270 0 {}
 N 270 0 230 0 {}
-N -600 -100 0 -100 {}
-N 0 -100 130 -100 {}
-C {gnd.sym} 0 -40 0 0 {name=l8 lab=VSS global=false}
+N -600 -100 130 -100 {}
 N 270 -100 400 -100 {}
-T {estimated wire load,
-held-node stub} -15 -85 0 1 0.2 0.2 {layer=8}
 C {vdd.sym} -280 370 0 0 {name=l9 lab=VDD global=false}
 N -280 370 -280 390 {}
 C {gnd.sym} -280 570 0 0 {name=l10 lab=VSS global=false}
@@ -169,21 +150,13 @@ N 230 200 270 200 {}
 N 270 200 270 300 {}
 N 270 300 270 400 {}
 N 270 400 230 400 {}
-N -600 300 0 300 {}
-N 0 300 130 300 {}
-C {gnd.sym} 0 360 0 0 {name=l16 lab=VSS global=false}
+N -600 300 130 300 {}
 N 270 300 400 300 {}
-T {estimated wire load,
-held-node stub} -15 315 0 1 0.2 0.2 {layer=8}
 T {Minimum pass devices keep the held-node load low. Ron peaks at
 1.3 Mohm near 0.55 V at ss_cold, and tin still settles to 0.05 mV in 70 ns.} 40 -360 0 0 0.25 0.25 {layer=8}
 N 400 -100 400 100 {}
 N 400 100 400 300 {}
-N 400 100 560 100 {}
-N 560 100 700 100 {}
-C {gnd.sym} 560 160 0 0 {name=l17 lab=VSS global=false}
-T {estimated wire load,
-run to the buffer} 545 115 0 1 0.2 0.2 {layer=8}
+N 400 100 700 100 {}
 C {sg13g2_pr/cap_cmim.sym} -200 -340 0 0 {name=CSp
 model=cap_cmim
 w=1.3u
