@@ -12,13 +12,18 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from cabhold import bench, stress  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-RUNS = ("stress_track", "stress_hold", "stress_read", "stress_ctrl")
+RUNS = ("stress_track", "stress_hold", "stress_read", "stress_ctrl", "stress_rails")
+RAIL_RUNS = ("stress_rails",)
 WATCHED = {
     "mc_vgs_max": (r"\.xmc$", "gs", ("sg13_lv_nmos", "d1", ("t",))),
     "ms_vgs_max": (r"\.xms$", "gs", ("sg13_lv_nmos", "g", ())),
     "mk_vds_max": (r"\.xmk$", "ds", ("sg13_lv_nmos", "vdd", ("g", "x"))),
     "mp_vds_max": (r"\.xmp$", "ds", ("sg13_lv_pmos", None, ("g", "t"))),
 }
+
+# Series nodes of the stacks that the IP draws: the clock generator's phase and hold gates, the trim
+# array's select and group NANDs, and the node below each discharge cascode
+SERIES_NODES = re.compile(r"([._](h|trkb|dis|gndp|dbl|stp)_x|[._][gs][pn][0-3]?_m|xboot[pn][._]x)$")
 
 # The co-simulated controller's pin buffers stand in for its input and output gates. They drive
 # only a bridge, so their edges ring past the rails; the controller's own run scans the real cells.
@@ -69,10 +74,17 @@ def pair_peak(devices, results, pattern, label, nets):
     return max(peaks) if peaks else None
 
 
-def scan(settings, subcircuits, run, top):
+def device_pairs(device):
+    _, _, drain, gate, source, _ = device
+    terminals = {"d": drain, "g": gate, "s": source}
+    return [stress.pair_key(terminals[first], terminals[second])
+            for _, first, second in stress.PAIRS if terminals[first] != terminals[second]]
+
+
+def scan(settings, subcircuits, run, top, kit_cell_devices):
     """Run one deck and return its devices and each node pair's peak"""
     body = (HERE / f"{run}.sp").read_text()
-    devices = [device for device in stress.flatten(subcircuits, instance_lines(body))
+    devices = [device for device in stress.flatten(subcircuits, instance_lines(body), kit_cell_devices=kit_cell_devices)
                if not STAND_INS.match(device[0])]
     pairs = stress.node_pairs(devices)
     print(f"stress: {run}, {len(devices)} devices, {len(pairs)} node pairs", file=sys.stderr, flush=True)
@@ -101,13 +113,17 @@ def main():
     # scan every run, keeping each device's worst
     devices = {}
     combined = {}
+    in_range = {}
+    kit_cell_devices = set()
     for run in runs:
-        found, results = scan(settings, subcircuits, run, top)
+        found, results = scan(settings, subcircuits, run, top, kit_cell_devices)
         for device in found:
             devices.setdefault(device[0], device)
         for pair, (value, time) in results.items():
             if pair not in combined or value > combined[pair][0]:
                 combined[pair] = (value, time)
+            if run not in RAIL_RUNS and (pair not in in_range or value > in_range[pair][0]):
+                in_range[pair] = (value, time)
     devices = list(devices.values())
 
     # report the worst devices and the watched pairs
@@ -123,6 +139,31 @@ def main():
             print(f"{figure} = {peak[0]:.4f}")
     print(f"worst_time_ns = {time * 1e9:.3f}")
     print(f"max_v = {value:.4f}")
+
+    # report the worst device that the IP draws, outside the kit's standard cells
+    own = [device for device in devices if device[0] not in kit_cell_devices]
+    value, path, model, label, time = stress.worst(own, combined)
+    print(f"stress: own worst {path} ({model}) v{label} = {value:.4f} V at {time * 1e9:.3f} ns, "
+          f"{len(own)} of {len(devices)} devices outside kit cells", file=sys.stderr)
+    print(f"own_worst_time_ns = {time * 1e9:.3f}")
+    print(f"own_max_v = {value:.4f}")
+
+    # report the devices beside the series nodes of the IP's own stacks
+    stacked = [device for device in own if SERIES_NODES.search(device[2]) or SERIES_NODES.search(device[4])]
+    if not stacked:
+        raise bench.BenchError("no device of the IP's own stacks was found")
+    value, path, model, label, time = stress.worst(stacked, combined)
+    print(f"stress: own stacks worst {path} ({model}) v{label} = {value:.4f} V at {time * 1e9:.3f} ns, "
+          f"{len(stacked)} devices beside series nodes", file=sys.stderr)
+    print(f"stack_max_v = {value:.4f}")
+
+    # and the same with the inputs inside their 0.2 to 1.0 V range
+    scanned = [device for device in own if all(pair in in_range for pair in device_pairs(device))]
+    if scanned and any(run in RAIL_RUNS for run in runs):
+        value, path, model, label, time = stress.worst(scanned, in_range)
+        print(f"stress: own worst with the inputs in range {path} ({model}) v{label} = {value:.4f} V "
+              f"at {time * 1e9:.3f} ns", file=sys.stderr)
+        print(f"own_in_range_max_v = {value:.4f}")
     return 0
 
 

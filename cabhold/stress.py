@@ -10,6 +10,7 @@ KIT_PRIMITIVES = (
     "sg13_hv_nmos", "sg13_hv_pmos", "dantenna", "dpantenna", "ntap1", "ptap1",
 )
 PAIRS = (("gs", "g", "s"), ("gd", "g", "d"), ("ds", "d", "s"))
+KIT_CELL_PREFIX = "sg13g2_"
 
 
 class NetlistError(ValueError):
@@ -115,14 +116,18 @@ def split_instance(line):
     return positional[0], positional[1:-1], positional[-1]
 
 
-def flatten(subcircuits, top_lines, prefix=""):
-    """Every sg13_lv device below top_lines as (path, model, d, g, s, b)"""
+def flatten(subcircuits, top_lines, prefix="", kit_cell_devices=None):
+    """Every sg13_lv device below top_lines as (path, model, d, g, s, b)
+
+    The paths of devices inside the kit's standard cells are added to the set
+    kit_cell_devices when one is given.
+    """
     devices = []
-    _expand(subcircuits, top_lines, {}, "", devices, depth=0)
+    _expand(subcircuits, top_lines, {}, "", devices, 0, kit_cell_devices, False)
     return devices
 
 
-def _expand(subcircuits, lines, nets, path, devices, depth):
+def _expand(subcircuits, lines, nets, path, devices, depth, kit_cell_devices, in_kit_cell):
     if depth > 30:
         raise NetlistError(f"hierarchy deeper than 30 levels at {path}")
 
@@ -142,11 +147,14 @@ def _expand(subcircuits, lines, nets, path, devices, depth):
             if len(mapped) != 4:
                 raise NetlistError(f"{path}{name}: {model} with {len(mapped)} nodes")
             devices.append((f"{path}{name}", model, *mapped))
+            if in_kit_cell and kit_cell_devices is not None:
+                kit_cell_devices.add(f"{path}{name}")
         elif model in subcircuits:
             ports, body = subcircuits[model]
             if len(ports) != len(mapped):
                 raise NetlistError(f"{path}{name}: {model} has {len(ports)} ports, instance gives {len(mapped)}")
-            _expand(subcircuits, body, dict(zip(ports, mapped)), f"{path}{name}.", devices, depth + 1)
+            _expand(subcircuits, body, dict(zip(ports, mapped)), f"{path}{name}.", devices, depth + 1,
+                    kit_cell_devices, in_kit_cell or model.startswith(KIT_CELL_PREFIX))
         elif model not in KIT_PRIMITIVES:
             raise NetlistError(f"{path}{name}: unknown subcircuit {model}")
 

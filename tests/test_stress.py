@@ -125,3 +125,37 @@ def test_watched_devices_found_by_their_nets():
 
 def test_watched_device_missing_gives_nothing():
     assert stress.by_nets(EXTRACTED, "sg13_lv_nmos", "g", ()) == []
+
+
+KIT_CELL_NETLIST = NETLIST + """
+.subckt sg13g2_inv_1 Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ends
+.subckt block in out VDD VSS
+xbuf in mid VDD VSS pair
+xinv out mid VDD VSS sg13g2_inv_1
+.ends
+"""
+
+
+def test_kit_cell_devices_are_marked():
+    marked = set()
+    found = stress.flatten(stress.read_subcircuits(KIT_CELL_NETLIST), ["xdut a b vdd 0 block"], kit_cell_devices=marked)
+    assert marked == {"xdut.xinv.xn0", "xdut.xinv.xp0"}
+    assert len(found) == 6
+
+
+def test_own_worst_leaves_out_kit_cells():
+    marked = set()
+    found = stress.flatten(stress.read_subcircuits(KIT_CELL_NETLIST), ["xdut a b vdd 0 block"], kit_cell_devices=marked)
+    pairs = stress.node_pairs(found)
+    values = {pair: (0.5, -0.1) for pair in pairs}
+    values[stress.pair_key("b", "0")] = (1.7, -0.1)
+    values[stress.pair_key("xdut.xbuf.mid", "0")] = (0.2, -1.3)
+    results = stress.read_measures(fake_log(pairs, values), pairs)
+    assert stress.worst(found, results)[1] in marked
+    own = [device for device in found if device[0] not in marked]
+    value, path, _, label, _ = stress.worst(own, results)
+    assert (round(value, 3), label) == (1.3, "ds")
+    assert path.startswith("xdut.xbuf.")
