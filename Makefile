@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup netlists layout test check signoff tt crossings schematics rules clean trim-transfer plots
+.PHONY: all setup netlists layout test check signoff tt crossings schematics rules clean trim-transfer plots pictures
 
 all: netlists ctrl layout
 
@@ -42,11 +42,24 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null
 	@test -s $@ || { echo "layout of $* was not written"; exit 1; }
 
-# Plot of the drawn core for the documents, with KLayout's Python module
+# Pictures for the documents, from the committed schematics and layout scripts
+# KLayout's Python module draws the layouts, xschem and cairosvg the schematics.
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+DRAWN := cabhold_core cabhold_clkgen cabhold_testmux cabhold_testbuf
+PICTURES := doc/cabhold_bootsw.png doc/cabhold_core_layout.png doc/cabhold_blocks_layout.png
+
+pictures: $(PICTURES)
+
+doc/cabhold_bootsw.png: xschem/cabhold_bootsw.sch doc/plots/schematic.py
+	@$(PYTHON) -c 'import cairosvg' 2>/dev/null || $(PYTHON) -m pip install --quiet cairosvg
+	@mkdir -p $(HOME)/.xschem
+	$(PYTHON) doc/plots/schematic.py $< $@
 
 doc/cabhold_core_layout.png: build/gds/cabhold_core.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@
+
+doc/cabhold_blocks_layout.png: $(DRAWN:%=build/gds/%.gds) layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $(DRAWN:%=build/gds/%.gds) $@
 
 include mk/ctrl.mk
 include mk/model.mk

@@ -1,6 +1,8 @@
-"""Layout plot of the drawn core."""
+"""Layout plot of drawn blocks, side by side"""
 
 import sys
+import tempfile
+from pathlib import Path
 
 import klayout.db as db
 import klayout.lay as lay
@@ -19,15 +21,36 @@ LAYERS = [
     ("126/0", 0x9966FF),   # TopMetal1
     ("134/0", 0xFF6699),   # TopMetal2
 ]
+GAP_UM = 10.0
 
 
-def main(gds, png, width=900):
-    print(f"reading {gds}")
+def side_by_side(paths):
+    """One layout holding each GDS's top cell, bottoms aligned, left to right"""
+    merged = db.Layout()
+    merged.dbu = 0.001
+    top = merged.create_cell("blocks")
+    x = 0.0
+    for path in paths:
+        print(f"reading {path}")
+        source = db.Layout()
+        source.read(str(path))
+        cell = merged.create_cell(source.top_cell().name)
+        cell.copy_tree(source.top_cell())
+        box = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + GAP_UM
+    return merged
+
+
+def main(paths, png, width=900):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    index = view.load_layout(gds, True)
+    with tempfile.TemporaryDirectory() as folder:
+        gds = Path(folder) / "blocks.gds"
+        side_by_side(paths).write(str(gds))
+        index = view.load_layout(str(gds), True)
     layout = view.cellview(index).layout()
 
     # Show only the listed layers
@@ -50,4 +73,6 @@ def main(gds, png, width=900):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) < 3:
+        sys.exit("usage: plot.py LAYOUT.gds [LAYOUT.gds ...] PICTURE.png")
+    main(sys.argv[1:-1], sys.argv[-1])
