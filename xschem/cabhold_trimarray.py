@@ -21,6 +21,9 @@ def inverter(sheet, name, a, y, comment=None):
     sheet.mos("nmos", f"{name}N", y, a, "VSS", 0.15, 0.13)
 
 
+# Every NAND here takes stp, or its side's copy, on the upper NMOS and a static pin on the lower one.
+# The series node is then tied to VSS while the pin is high, and joined to the output whenever stp is
+# high, so stp's edges never find it floating below the upper device.
 def nand(sheet, name, a, b, y, comment=None):
     middle = f"{name.lower()}_m"
     sheet.mos("pmos", f"{name}PA", y, a, "VDD", 0.3, 0.13, comment)
@@ -34,6 +37,8 @@ def draw():
     sheet.text(-600, -340, "Trim array, 15 units a side (written by cabhold_trimarray.py)")
     sheet.text(-600, -310, "Units are 1.15 um cap_cmim squares (2.17 fF). "
                "A selected group steps its bottom plate from VSS to vtrim on stp.")
+    sheet.text(-600, -280, "NANDs: stp on the upper NMOS, a static pin on the lower one, "
+               "so the series node is tied to VSS or follows the output on every stp edge.")
 
     # Ports
     for index, (port, kind) in enumerate(PORTS):

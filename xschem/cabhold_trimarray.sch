@@ -6,6 +6,7 @@ S {}
 E {}
 T {Trim array, 15 units a side (written by cabhold_trimarray.py)} -600 -340 0 0 0.2 0.2 {layer=8}
 T {Units are 1.15 um cap_cmim squares (2.17 fF). A selected group steps its bottom plate from VSS to vtrim on stp.} -600 -310 0 0 0.2 0.2 {layer=8}
+T {NANDs: stp on the upper NMOS, a static pin on the lower one, so the series node is tied to VSS or follows the output on every stp edge.} -600 -280 0 0 0.2 0.2 {layer=8}
 C {devices/iopin.sym} -500 -200 0 0 {name=p1 lab=holdp}
 C {devices/iopin.sym} -500 -170 0 0 {name=p2 lab=holdn}
 C {devices/ipin.sym} -500 -140 0 0 {name=p3 lab=stp}
