@@ -34,12 +34,72 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 }
-C {sg13g2_pr/rppd.sym} -580 -150 0 0 {name=RREF
+C {sg13g2_pr/rppd.sym} -580 -150 0 1 {name=RREF1
 w=0.5u
-l=168u
+l=24u
 model=rppd
 body=VSS
-value=87k
+value=12.5k
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"
+}
+C {sg13g2_pr/rppd.sym} -580 -70 0 1 {name=RREF2
+w=0.5u
+l=24u
+model=rppd
+body=VSS
+value=12.5k
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"
+}
+C {sg13g2_pr/rppd.sym} -540 -70 0 0 {name=RREF3
+w=0.5u
+l=24u
+model=rppd
+body=VSS
+value=12.5k
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"
+}
+C {sg13g2_pr/rppd.sym} -540 -150 0 0 {name=RREF4
+w=0.5u
+l=24u
+model=rppd
+body=VSS
+value=12.5k
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"
+}
+C {sg13g2_pr/rppd.sym} -540 -230 0 0 {name=RREF5
+w=0.5u
+l=24u
+model=rppd
+body=VSS
+value=12.5k
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"
+}
+C {sg13g2_pr/rppd.sym} -380 -230 0 0 {name=RREF6
+w=0.5u
+l=24u
+model=rppd
+body=VSS
+value=12.5k
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"
+}
+C {sg13g2_pr/rppd.sym} -380 -150 0 0 {name=RREF7
+w=0.5u
+l=24u
+model=rppd
+body=VSS
+value=12.5k
 spiceprefix=X
 b=0
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"
@@ -140,12 +200,22 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 }
-C {sg13g2_pr/rppd.sym} 590 -50 3 0 {name=RZ
+C {sg13g2_pr/rppd.sym} 560 -110 0 1 {name=RZ1
 w=0.5u
-l=38u
+l=19u
 model=rppd
 body=VSS
-value=20k
+value=10k
+spiceprefix=X
+b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"
+}
+C {sg13g2_pr/rppd.sym} 590 -50 3 0 {name=RZ2
+w=0.5u
+l=19u
+model=rppd
+body=VSS
+value=10k
 spiceprefix=X
 b=0
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"
@@ -156,26 +226,6 @@ w=18.3u
 l=18.3u
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"
-}
-C {sg13g2_pr/cap_cpara.sym} 500 -120 0 0 {name=CW1
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 300 270 0 0 {name=CW2
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 230 110 0 0 {name=CW3
-model=cparasitic
-C=1f
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 980 30 0 0 {name=CW4
-model=cparasitic
-C=10f
-spiceprefix=X
 }
 T {Two-stage Miller amplifier, powered down by buf_en} -1300 -620 0 0 0.5 0.5 {layer=4}
 T {The unity-gain connection (out to inn) is made in the top level, so the stability bench can open the loop.} -1300 -570 0 0 0.25 0.25 {layer=8}
@@ -216,12 +266,20 @@ N -900 -300 -620 -300 {}
 N -580 -270 -580 -180 {}
 C {lab_wire.sym} -580 -225 3 0 {name=l3 sig_type=std_logic lab=rtop}
 T {MSW: reference switch,
-drops about 10 mV at 11 uA} -520 -270 0 0 0.2 0.2 {layer=8}
-T {RREF: about 87 kohm. (VDD - VGS) / R sets near 11 uA
-at tt, 8 uA at ss_cold and 14 uA at ff_hot} -480 -170 0 0 0.2 0.2 {layer=8}
-N -580 -120 -580 100 {}
+drops about 10 mV at 10 uA} -880 -280 0 0 0.2 0.2 {layer=8}
+T {RREF1 to RREF7: one 168 um rppd drawn as seven straight
+24 um strips in series, about 88 kohm. (VDD - VGS) / R sets
+near 9.7 uA at tt, 7.1 uA at ss_cold and 12.8 uA at ff_hot} -360 -100 0 0 0.2 0.2 {layer=8}
+N -580 -120 -580 -100 {}
+N -580 -40 -540 -40 {}
+N -540 -120 -540 -100 {}
+N -540 -200 -540 -180 {}
+N -540 -260 -380 -260 {}
+N -380 -200 -380 -180 {}
+N -380 -120 -380 100 {}
+N -380 100 -520 100 {}
 N -580 100 -580 130 {}
-C {lab_wire.sym} -580 0 3 0 {name=l4 sig_type=std_logic lab=nbias}
+C {lab_wire.sym} -380 0 3 0 {name=l4 sig_type=std_logic lab=nbias}
 N -580 160 -600 160 {}
 N -600 160 -600 190 {}
 N -600 190 -580 190 {}
@@ -244,11 +302,7 @@ N -900 160 -760 160 {}
 T {MPD1: holds nbias at VSS in power-down,
 so the tail and sink are off} -900 280 0 0 0.2 0.2 {layer=8}
 N -520 240 90 240 {}
-N 90 240 300 240 {}
-N 300 240 660 240 {}
-C {gnd.sym} 300 300 0 0 {name=l7 lab=VSS global=false}
-T {estimated wire load,
-bias runs to three mirrors} 315 280 0 0 0.2 0.2 {layer=8}
+N 90 240 660 240 {}
 N -150 -330 -150 -400 {}
 N 0 -330 0 -400 {}
 N 300 -330 300 -400 {}
@@ -293,13 +347,9 @@ N 340 0 370 0 {}
 C {lab_pin.sym} 370 0 0 1 {name=l14 sig_type=std_logic lab=inp}
 N 0 30 0 80 {}
 N 0 80 150 80 {}
-N 150 80 230 80 {}
-N 230 80 300 80 {}
+N 150 80 300 80 {}
 N 300 80 300 30 {}
 C {lab_wire.sym} 60 80 0 0 {name=l15 sig_type=std_logic lab=tail}
-C {gnd.sym} 230 140 0 0 {name=l16 lab=VSS global=false}
-T {estimated
-wire load} 245 150 0 0 0.2 0.2 {layer=8}
 N 150 160 170 160 {}
 N 170 160 170 190 {}
 N 170 190 150 190 {}
@@ -314,26 +364,23 @@ with 0.55 V in. 4u x 0.13u keeps the input near 3 fF.} -300 340 0 0 0.2 0.2 {lay
 N 300 -270 300 -150 {}
 N 300 -150 300 -30 {}
 N 300 -150 450 -150 {}
-N 450 -150 500 -150 {}
-N 500 -150 560 -150 {}
+N 450 -150 560 -150 {}
 N 450 -270 450 -150 {}
 C {lab_wire.sym} 380 -150 0 0 {name=l18 sig_type=std_logic lab=o1}
-C {gnd.sym} 500 -90 0 0 {name=l19 lab=VSS global=false}
-T {estimated
-wire load} 485 -105 0 1 0.2 0.2 {layer=8}
 N 720 -330 720 -400 {}
 N 720 -300 740 -300 {}
 N 740 -300 740 -330 {}
 N 740 -330 720 -330 {}
 N 560 -150 560 -300 {}
 N 560 -300 680 -300 {}
-N 560 -150 560 -50 {}
+N 560 -150 560 -140 {}
+N 560 -80 560 -50 {}
 N 620 -50 660 -50 {}
 C {lab_wire.sym} 640 -50 0 0 {name=l20 sig_type=std_logic lab=nz}
 T {M6: output device. gm near 1.5 mS at 110 uA puts the output pole
 near 12 MHz with 20 pF. L=0.2u keeps its off leakage under 0.1 uA
 at ff_hot.} 780 -290 0 0 0.2 0.2 {layer=8}
-T {RZ: about 20 kohm, well above 1/gm6,
+T {RZ1, RZ2: two 19 um strips, about 20 kohm, well above 1/gm6,
 so the zero lands near UGF and adds lead.
 CC: 0.5 pF Miller cap, UGF near 11 MHz
 at tt, 8.5 MHz at ss_cold.} 760 -180 0 0 0.2 0.2 {layer=8}
@@ -360,8 +407,4 @@ C {lab_pin.sym} 860 160 0 0 {name=l23 sig_type=std_logic lab=en_b}
 T {M7: sink, ten M8 fingers for about 110 uA,
 so 20 pF slews down at 5 V/us.
 MPD2: parks the output at VSS in power-down.} 700 260 0 0 0.2 0.2 {layer=8}
-N 720 0 980 0 {}
-N 980 0 1120 0 {}
-C {gnd.sym} 980 60 0 0 {name=l24 lab=VSS global=false}
-T {estimated wire load,
-output and feedback route} 995 70 0 0 0.2 0.2 {layer=8}
+N 720 0 1120 0 {}
