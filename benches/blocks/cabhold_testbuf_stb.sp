@@ -6,11 +6,10 @@ cabhold_testbuf loop stability
 .include sg13g2_stdcell.spice
 .include ../../build/xschem/cabhold_testbuf.spice
 
-.param vsup=1.2 vin=0.6
-.temp 27
+.param vdd=1.2 vin=0.6
 
-VDD vdd 0 {vsup}
-VDDL vddl 0 {vsup}
+VDD vdd 0 {vdd}
+VDDL vddl 0 {vdd}
 
 * enable through a kit inverter
 VEN en_drive 0 0
