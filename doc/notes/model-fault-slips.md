@@ -24,4 +24,6 @@ The doubler caps alone first looked like a catch at 55.5 dB, set by HD2. The tra
 
 ## The fault
 
-tests/faults/small_boost_caps.patch draws CB at 17.9 um and CD1 and CD2 at 3 um in both views, the first schematic's sizes, which loses their resize for the drawn wiring (doc/notes/latch-kick-after-extraction.md). At ss_cold the gate drive drops and the largest on-resistance grows from 632 to 1,146 ohm. The transistors' sfdr bench with this slip gave 62.3 dB at ss_cold (HD3 -62.3 dBc, HD2 -89.4 dBc) against 72.1 dB without it. The model, at 59.9 dB, lies 2.4 dB below them there, so it fails its row while the transistor sfdr row passes by 0.3 dB. The [[fault]] entry builds the netlists and the layout and expects model_sfdr to fail. Applied to a clean copy of commit d27b27f and built with `make netlists layout`, the slip gave a model SFDR of 82.0 dB at tt, 59.9 dB at ss_cold and 66.0 dB at ff_hot, so model_sfdr fails at ss_cold. In the whole CI runs on 0c3910c and b318b32 the [[fault]] entry failed model_sfdr at ss_cold with 59.88 dB. Note that the catch rests on the model reading 2.4 dB below the transistors with this slip at ss_cold, against 0.6 dB below without it. A later fit that brings the model closer to the transistors there could let the slip pass while the transistor sfdr row still passes by 0.3 dB, so the fault must be checked again after any change to the on-resistance fit.
+tests/faults/small_boost_cap.patch draws the boost cap CB of both switches at 15 um instead of 20.5 um, in the schematic and in layout/cabhold_core.tcl alike. The earlier fault, CB at 17.9 um with the doubler caps at 3 um, failed model_sfdr at ss_cold with 59.9 dB while the transistors with the same slip gave 62.3 dB, so its catch rested on the model reading 2.4 dB below the transistors. A slip that the model misses by less than the 3 dB that the agreement row allows proves nothing about the model, so the slip was chosen to miss by more.
+
+With CB at 15 um, applied to a copy of commit 020720a and built with `make netlists layout`, `signoff sim signoff/cabhold.toml model --corner ss_cold` gave a model SFDR of 57.61 dB, 4.4 dB below the row's 62 dB, and `signoff sim signoff/cabhold.toml sfdr --corner ss_cold` gave 57.91 dB on the transistors (HD3 -57.9 dBc, HD2 -108.3 dBc), against 71.5 dB and 72.1 dB without the slip. The two views agree within 0.3 dB with the slip, so the catch no longer depends on the model's error. The transistors' sfdr row fails with this slip too, but the [[fault]] entry reruns model_sfdr alone, which is the shorter bench.
