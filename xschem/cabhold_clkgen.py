@@ -99,7 +99,6 @@ def draw():
               "series-node tie, on only while samp_en is low")
     sheet.cmim("Chx", "h_x", "VSS", f"{RESTORE_LOAD}e-6",
                "keeps clk's rise from lifting the tied node past VDD")
-    sheet.cpara("CPh", "h", 3, "estimated wire load, hold line")
 
     # Delay line
     previous = "h"
@@ -126,7 +125,6 @@ def draw():
             sheet.cmim(f"C{tap}a", slow, "VSS", f"{side}e-6", cap_note)
             sheet.cmim(f"C{tap}c", slow_two, "VSS", f"{side}e-6", cap_note)
         sheet.cmim(f"C{tap}d", tap, "VSS", f"{RESTORE_LOAD}e-6", "steadies the tap against the phase gate's output edge")
-        sheet.cpara(f"CP{tap}", tap, 2, "estimated wire load, tap to phase gate")
         previous = tap
 
     # Phase gates and drivers
