@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup netlists layout test check signoff tt crossings schematics rules clean trim-transfer plots pictures
+.PHONY: all setup netlists layout test check signoff tt crossings schematics rules clean trim-transfer plots pictures sfdr-seeds
 
 all: netlists ctrl layout
 
@@ -84,6 +84,12 @@ rules: setup
 # Block benches at the crossings of the ranges, outside CI
 crossings: all
 	$(PYTHON) benches/crossings.py $(CROSSINGS_FLAGS)
+
+# SFDR at ff_hot on five mismatch seeds, outside CI, about 20 minutes with five runs at a time
+# The sfdr row at nominal never sees HD2, which comes only from the two sides' mismatch.
+SEEDS_JOBS ?= 5
+sfdr-seeds: all
+	signoff sim -j $(SEEDS_JOBS) --out build/sfdr_seeds benches/seeds.toml sfdr
 
 # Curves for the datasheet, outside CI
 # RUN is a whole signoff run's folder and RUN_NAME the words that name it on each plot.

@@ -15,11 +15,11 @@ vinn sourcen 0 pwl(0 1.0 137.5n 1.0 137.7n 0.2)
 rsourcep sourcep inp 50
 rsourcen sourcen inn 50
 
-* phase edges after the hold and track references, tt, from the clock generator's block bench
-.param hold_trkb=0.24n hold_trk=0.30n hold_dis=0.48n hold_gndp=0.94n
-+ hold_dbl=2.05n hold_dblb=2.09n hold_stp=3.25n
-.param track_stp=0.21n track_dbl=0.47n track_dblb=0.51n track_gndp=0.67n
-+ track_dis=0.89n track_trkb=1.14n track_trk=1.21n
+* phase edges after the hold and track references, tt, from the clock generator's block bench on its extracted layout
+.param hold_trkb=0.25n hold_trk=0.32n hold_dis=0.57n hold_gndp=1.18n
++ hold_dbl=2.46n hold_dblb=2.53n hold_stp=3.92n
+.param track_stp=0.36n track_dbl=0.56n track_dblb=0.62n track_gndp=0.82n
++ track_dis=1.10n track_trkb=1.40n track_trk=1.47n
 
 * phases through kit inverters, holds from 25 ns + k * 50 ns
 * Each source is its pin's complement and crosses half supply 50 ps after it starts, so

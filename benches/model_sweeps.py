@@ -107,22 +107,26 @@ def read_csv(path):
     return rows
 
 
-def plot_frequency(csv_path, png_path, label):
+def plot_frequency(csv_paths, png_path, labels):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    rows = read_csv(csv_path)
-    frequency = [float(row["frequency_mhz"]) for row in rows]
     figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
-    axes.plot(frequency, [float(row["sfdr_db"]) for row in rows], "o-", label="SFDR")
-    axes.plot(frequency, [float(row["sndr_db"]) for row in rows], "s--", label="SNDR (kT/C estimated)")
+    for csv_path, label in zip(csv_paths, labels):
+        rows = read_csv(csv_path)
+        frequency = [float(row["frequency_mhz"]) for row in rows]
+        line, = axes.plot(frequency, [float(row["sfdr_db"]) for row in rows], "o-", markersize=3,
+                          label=f"SFDR, {label}")
+        axes.plot(frequency, [float(row["sndr_db"]) for row in rows], "--", color=line.get_color(),
+                  linewidth=0.8, label=f"SNDR, {label}")
     axes.axhline(62, color="grey", linewidth=0.8)
+    axes.axhline(60, color="grey", linewidth=0.8, linestyle=":")
     axes.set_xlabel("Input frequency (MHz)")
     axes.set_ylabel("dB")
-    axes.set_title(f"Model, full scale, 128 samples at 20 MS/s ({label})", fontsize=9)
+    axes.set_title("Model, full scale, 128 samples at 20 MS/s (SNDR with kT/C estimated)", fontsize=9)
     axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()
     figure.savefig(png_path)
     print(f"model_sweeps: wrote {png_path}", file=sys.stderr)
@@ -149,6 +153,14 @@ def plot_droop(csv_paths, png_path, labels):
     print(f"model_sweeps: wrote {png_path}", file=sys.stderr)
 
 
+def labelled(entries):
+    """LABEL=PATH arguments as (label, path) pairs"""
+    pairs = [entry.split("=", 1) for entry in entries]
+    if any(len(pair) != 2 for pair in pairs):
+        raise bench.BenchError("give each CSV as LABEL=PATH")
+    return pairs
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -156,24 +168,27 @@ def main(argv=None):
     records.add_argument("params")
     records.add_argument("--csv", required=True, help="SFDR against frequency, written here")
     records.add_argument("--simulator", choices=["icarus", "verilator"], default="icarus")
+    frequency = commands.add_parser("frequency", help="SFDR against frequency alone")
+    frequency.add_argument("params")
+    frequency.add_argument("--csv", required=True)
+    frequency.add_argument("--simulator", choices=["icarus", "verilator"], default="icarus")
     droop = commands.add_parser("droop", help="droop against temperature")
     droop.add_argument("params")
     droop.add_argument("--csv", required=True)
     droop.add_argument("--simulator", choices=["icarus", "verilator"], default="icarus")
     plot = commands.add_parser("plot", help="the datasheet's two plots")
-    plot.add_argument("--frequency", required=True, help="CSV of the records command")
+    plot.add_argument("--frequency", required=True, nargs="+", help="CSVs of the frequency command, as LABEL=PATH")
     plot.add_argument("--droop", required=True, nargs="+", help="CSVs of the droop command, as LABEL=PATH")
-    plot.add_argument("--label", default="tt")
     plot.add_argument("--out", required=True, help="folder of the PNGs")
     args = parser.parse_args(argv)
 
     if args.command == "plot":
         out = Path(args.out)
-        plot_frequency(args.frequency, out / "model_sfdr_frequency.png", args.label)
-        pairs = [entry.split("=", 1) for entry in args.droop]
-        if any(len(pair) != 2 for pair in pairs):
-            raise bench.BenchError("give each droop CSV as LABEL=PATH")
-        plot_droop([path for _, path in pairs], out / "model_droop.png", [label for label, _ in pairs])
+        frequency_pairs = labelled(args.frequency)
+        plot_frequency([path for _, path in frequency_pairs], out / "model_sfdr_frequency.png",
+                       [label for label, _ in frequency_pairs])
+        droop_pairs = labelled(args.droop)
+        plot_droop([path for _, path in droop_pairs], out / "model_droop.png", [label for label, _ in droop_pairs])
         return 0
 
     with tempfile.TemporaryDirectory(prefix="model_sweeps_") as folder:
@@ -181,6 +196,13 @@ def main(argv=None):
         params, noisy_path, quiet_path = params_files(args.params, folder)
         print(f"model_sweeps: parameters {args.params} at {params['temperature']:.0f} C, kT/C noise "
               f"{params['noise_p'] * 1e6:.1f} uV rms a side, an estimate from .noise", file=sys.stderr)
+        if args.command == "frequency":
+            rows = frequency_sweep(runner, quiet_path, noisy_path, folder)
+            write_csv(rows, args.csv)
+            for row in rows:
+                print(f"bin {row['bin']:2d} ({row['frequency_mhz']:8.5f} MHz): SFDR {row['sfdr_db']:.2f} dB, "
+                      f"HD2 {row['hd2_dbc']:.2f} dBc, HD3 {row['hd3_dbc']:.2f} dBc, SNDR {row['sndr_db']:.2f} dB")
+            return 0
         if args.command == "droop":
             rows = droop_sweep(runner, params, folder)
             write_csv(rows, args.csv)

@@ -23,6 +23,7 @@ set ::sizes {
     *o     1.6 2  3.2 2
     trkb?  0.6 1  2.0 1
     dis?   0.6 1  2.0 1
+    stp?   0.6 1  0.5 1
     *      1.2 1  1.0 1
 }
 
@@ -32,6 +33,7 @@ set ::sizes {
 # more cap of up to the spare side.
 set ::segments {t1 1.15 t2 1.15 t3 1.15 t4 1.15 t5 1.15 t6 4.0 t7 6.5}
 set ::restore_load 1.3
+set ::tap_loads {t7 2.6}
 set ::dblb_load 4.0
 set ::spare 3.0
 
@@ -321,6 +323,8 @@ proc segment {tap side input pitch} {
         output $node $x
         if {$stage in {a c}} {
             cap C$tap$stage $x $side below
+        } elseif {$stage eq "d" && [dict exists $::tap_loads $tap]} {
+            cap C$tap$stage $x [dict get $::tap_loads $tap] above
         } else {
             cap C$tap$stage $x $::restore_load above
         }
@@ -539,10 +543,12 @@ proc main {} {
     set trk [dict get $::pins trk]
     if {$dblb - $trk < ($::dblb_load + $::spare) / 2.0 + 1.64} { error "no room for a cap on trk" }
     set island [expr {$bus + 1.2}]
-    cap Cdblb $dblb $::dblb_load above $::y_mid $island
     set plate_bottom [expr {$island + 0.31 + $::island_gap}]
-    rect metal5 [expr {$dblb + 1.3}] $::y_vss [expr {$dblb + 1.7}] [expr {$plate_bottom + 0.2}]
-    via_stack [expr {$dblb + 1.5}] $::y_vss 1 5
+    foreach {name x side} [list Cdblb $dblb $::dblb_load Ctrk $trk $::spare] {
+        cap $name $x $side above $::y_mid $island
+        rect metal5 [expr {$x + 1.3}] $::y_vss [expr {$x + 1.7}] [expr {$plate_bottom + 0.2}]
+        via_stack [expr {$x + 1.5}] $::y_vss 1 5
+    }
 
     # Draw both rows' supplies and join them at the right edge
     supplies [expr {$start - 1.5}] $right

@@ -7,7 +7,7 @@ MODEL_PARAMS = $(MODEL_DIR)/$(1).params
 # The records run the same model in Verilator, which takes seconds where Icarus takes minutes
 MODEL_SIM ?= verilator
 
-.PHONY: model-params model-records model-droop model-plots
+.PHONY: model-params model-records model-frequency model-droop model-plots
 
 # Block simulations and parameters of each corner, one signoff run each
 model-params: $(foreach corner,$(MODEL_CORNERS),$(call MODEL_PARAMS,$(corner)))
@@ -25,6 +25,11 @@ model-records: $(call MODEL_PARAMS,tt)
 		> $(MODEL_DIR)/records.txt; \
 		status=$$?; cat $(MODEL_DIR)/records.txt; exit $$status
 
+# SFDR against frequency at each corner
+model-frequency: model-params
+	$(foreach corner,$(MODEL_CORNERS),$(PYTHON) benches/model_sweeps.py frequency $(call MODEL_PARAMS,$(corner)) \
+		--simulator $(MODEL_SIM) --csv $(MODEL_DIR)/sfdr_frequency_$(corner).csv &&) true
+
 # Droop against temperature with each corner's process
 # These runs stay in Icarus, since Verilator 5.046 aborts the long hold with "Missed a time slot".
 model-droop: model-params
@@ -32,6 +37,7 @@ model-droop: model-params
 		--csv $(MODEL_DIR)/droop_$(corner).csv &&) true
 
 # Datasheet plots from the runs above
-model-plots: model-records model-droop
-	$(PYTHON) benches/model_sweeps.py plot --frequency $(MODEL_DIR)/sfdr_frequency.csv \
+model-plots: model-records model-frequency model-droop
+	$(PYTHON) benches/model_sweeps.py plot \
+		--frequency $(foreach corner,$(MODEL_CORNERS),$(corner)=$(MODEL_DIR)/sfdr_frequency_$(corner).csv) \
 		--droop $(foreach corner,$(MODEL_CORNERS),$(corner)=$(MODEL_DIR)/droop_$(corner).csv) --out doc

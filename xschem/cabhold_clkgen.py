@@ -18,6 +18,10 @@ from sheet import Sheet
 DRIVER = (0.3, 0.6, 0.13)  # NMOS width, PMOS width, channel length (um)
 RESTORE_LOAD = 1.3  # cap_cmim side on each restoring inverter output and tap (um)
 
+# t7 drives the stp NAND, whose output edge kicked it 0.08 V past VDD through the
+# gate-drain caps, so its tap carries a larger cap.
+TAP_LOADS = {"t7": 2.6}
+
 SEGMENTS = [
     # tap, side, tt delay, gaps it sets
     ("t1", 1.15, "0.3 ns", "trk to dis in hold, stp to dbl in track"),
@@ -31,9 +35,16 @@ SEGMENTS = [
 
 # Phase gates
 # An AND of two taps rises at the later tap and falls at the earlier one, an OR
-# the reverse. The tap h is high in hold. In a NAND the early tap drives the lower
-# NMOS, so the series node is still tied to the output when that tap falls and is
-# never left floating to be pulled below ground.
+# the reverse. The tap h is high in hold. Every stack takes its inputs in the
+# edge order, so that no series node floats while a gate beside it moves:
+# - NAND: the early tap drives the lower NMOS. The series node is tied to VSS
+#   until the late tap opens the upper device, follows the output after the
+#   early tap falls, and floats only after the late tap falls, near VDD - VT.
+# - NOR: the early tap drives the PMOS at VDD. The series node follows the
+#   output while the late tap turns the device next to the output off, and is
+#   tied to VDD again by the early tap's fall before the late tap falls.
+# - The hold gate h takes clk on the upper NMOS and ties its series node to h
+#   through MNhx while samp_en is low.
 PHASES = [
     # gate, early tap, late tap, true output, complement output
     ("nor", "h", "t4", "trkb", "trk"),
@@ -53,6 +64,12 @@ STIFF_DRIVER = (2.4, 4.8)
 # slow, because a fast one kicked the trim array's select NANDs 0.11 V past the rails.
 SLOW_PHASES = ("stp",)
 SLOW_DRIVER = (0.3, 0.6)
+SLOW_GATE = (0.6, 0.5)
+
+# The latch kick caps of the core couple the track edge back into trk, and trk_g's
+# fast rise lifts trk through its driver's gate-drain caps at the hold edge, so trk
+# carries a damping cap that keeps its driver under 1.4 V.
+TRK_LOAD = 3.0
 
 PORTS = [("clk", "ipin"), ("samp_en", "ipin"), ("trk", "opin"), ("trkb", "opin"),
          ("dis", "opin"), ("gndp", "opin"),
@@ -124,7 +141,8 @@ def draw():
             cap_note = f"side {side} um sets the {delay} gap, {gap}"
             sheet.cmim(f"C{tap}a", slow, "VSS", f"{side}e-6", cap_note)
             sheet.cmim(f"C{tap}c", slow_two, "VSS", f"{side}e-6", cap_note)
-        sheet.cmim(f"C{tap}d", tap, "VSS", f"{RESTORE_LOAD}e-6", "steadies the tap against the phase gate's output edge")
+        sheet.cmim(f"C{tap}d", tap, "VSS", f"{TAP_LOADS.get(tap, RESTORE_LOAD)}e-6",
+                   "steadies the tap against the phase gate's output edge")
         previous = tap
 
     # Phase gates and drivers
@@ -135,7 +153,8 @@ def draw():
         node = f"{true}_g"
         comment = f"{gate.upper()} of {early} and {late}, drives the {true} driver"
         if gate == "nand":
-            nand(sheet, true, late, early, node, 1.2, 1.0, comment)
+            width_n, width_p = SLOW_GATE if true in SLOW_PHASES else (1.2, 1.0)
+            nand(sheet, true, late, early, node, width_n, width_p, comment)
         else:
             nor(sheet, true, early, late, node, 0.6, 2.0, comment)
         driver = "output driver, 30 fF in 50 to 100 ps"
@@ -151,6 +170,8 @@ def draw():
             inverter(sheet, f"{complement}i", node, before, 0.8, 1.6,
                      "predriver of the complement, half the driver to limit skew")
             inverter(sheet, f"{complement}o", before, complement, width_n, width_p, driver)
+            if complement == "trk":
+                sheet.cmim("Ctrk", "trk", "VSS", f"{TRK_LOAD}e-6", "damps the kicks on trk at both edges")
             if complement == "dblb":
                 sheet.cmim("Cdblb", "dblb", "VSS", "4e-6",
                            "holds dblb below VDD when dbl and the doubler kick it at the hold edge")
