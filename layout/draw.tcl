@@ -107,7 +107,7 @@ proc mos_at {kind name w l x y gate} {
     eval magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf 1 viasrc 0 viadrn 0 viagate 0 $ends
     select cell $name
     lassign [box values] x1 y1 x2 y2
-    set poly [expr {$w > 0.4 ? 0.62 : 0.52}]
+    set poly [expr {max(0.52, 0.37 + $w / 2.0)}]
     set channel_y [expr {$gate eq "top" ? $y2 - $poly : $y1 + $poly}]
     shift [expr {[global_x $x] - ($x1 + $x2) / 2.0}] [expr {$y - $channel_y}]
     select clear
