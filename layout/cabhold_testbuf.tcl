@@ -19,7 +19,7 @@ set ::pmos_y 37.6
 set ::vdd_rail {43.3 44.1}
 set ::well_bottom 36.9
 set ::track(low) {tail 4.0 mg 4.6 out 5.2 en_b 5.8 o1 6.4 nbias 7.0 VSS 7.6}
-set ::track(high) {rtop 33.8 o1 34.4 en_b 35.0 mg 35.6 out 36.2 buf_en 36.8}
+set ::track(high) {mg 33.8 rtop 34.4 o1 35.0 out 35.6 en_b 36.2 buf_en 36.8}
 array set ::taps {}
 
 # Queue a rectangular via, painted by paint_cuts
@@ -177,7 +177,7 @@ proc enable_logic {} {
     tap high buf_en $xb
 
     link en_b 0.6
-    link mg 2.6
+    link mg 4.6
 
     # Lift VSS to the low channel for the resistor dummies
     set xv 3.3
@@ -451,6 +451,31 @@ proc pins {} {
     tap high buf_en 0.2
 }
 
+# Damping cap from a node's low track to the VSS track, right of the Miller cap
+# The top plate leaves through a TopMetal1 tab onto a Metal5 island below the
+# plate, the bottom plate through a Via4 in its margin.
+proc damping_cap {name net x yc size} {
+    set half [expr {$size / 2.0 + 0.6}]
+    mim_at $name $x $yc $size
+    set island [expr {$yc - $half - 1.6}]
+    rect metal6 [expr {$x - 0.82}] [expr {$island - 0.7}] [expr {$x + 0.82}] [expr {$yc - $size / 2.0 + 1.0}]
+    rect metal5 [expr {$x - 0.5}] [expr {$island - 0.5}] [expr {$x + 0.5}] [expr {$island + 0.5}]
+    pad via5 $x $island 0.62
+    pad via4 $x $island 0.3
+    set y [track_y low $net]
+    rect metal4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$island + 0.15}]
+    via_rect via3 $x $y 0.3 0.3
+    tap low $net $x
+
+    set xb [expr {$x + $half - 0.35}]
+    set yb [expr {$yc - $half + 0.25}]
+    pad via4 $xb $yb 0.3
+    set y [track_y low VSS]
+    rect metal4 [expr {$xb - 0.15}] [expr {$y - 0.15}] [expr {$xb + 0.15}] [expr {$yb + 0.15}]
+    via_rect via3 $xb $y 0.3 0.3
+    tap low VSS $xb
+}
+
 write_block cabhold_testbuf {
     load cabhold_testbuf
     box values 0 0 0 0
@@ -470,6 +495,7 @@ write_block cabhold_testbuf {
     lassign [zero_resistor 14.69 19.0] nz_x nz_y
     link o1 16.3
     miller 27.75 20.8 $nz_x $nz_y 37.15
+    damping_cap CEN en_b 40.8 14.5 3.5
 
     pins
     draw_tracks

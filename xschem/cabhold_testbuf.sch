@@ -408,3 +408,15 @@ T {M7: sink, ten M8 fingers for about 110 uA,
 so 20 pF slews down at 5 V/us.
 MPD2: parks the output at VSS in power-down.} 700 260 0 0 0.2 0.2 {layer=8}
 N 720 0 1120 0 {}
+N -960 -40 -960 0 {}
+C {sg13g2_pr/cap_cmim.sym} -960 30 0 0 {name=CEN
+model=cap_cmim
+w=3.5u
+l=3.5u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"
+}
+N -960 60 -960 80 {}
+C {gnd.sym} -960 80 0 0 {name=l40 lab=VSS global=false}
+T {CEN: damps the kick of buf_en's
+edge, which lifted en_b past VDD} -940 50 0 0 0.2 0.2 {layer=8}
