@@ -129,8 +129,10 @@ def main():
     # report the worst devices and the watched pairs
     value, path, model, label, time = stress.worst(devices, combined)
     print(f"stress: worst {path} ({model}) v{label} = {value:.4f} V at {time * 1e9:.3f} ns", file=sys.stderr)
+    # A dummy with drain, gate and source on one net has no pair to rank
     ranked = sorted(
-        ((stress.worst([device], combined), device[0]) for device in devices), reverse=True)[:8]
+        ((stress.worst([device], combined), device[0]) for device in devices if device_pairs(device)),
+        reverse=True)[:8]
     for (peak, _, _, peak_label, peak_time), name in ranked:
         print(f"stress:   {name} v{peak_label} {peak:.4f} V at {peak_time * 1e9:.3f} ns", file=sys.stderr)
     for figure, (pattern, pair_label, nets) in WATCHED.items():
