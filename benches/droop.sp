@@ -39,7 +39,8 @@ ctest vtest 0 20p
 
 .option method=gear reltol=1e-4 noopiter rshunt=1e11 klu
 .save v(holdp) v(holdn) v(hold_o)
-.tran 100p 2010n
+* steps of up to 1 ns through the flat phases, with every edge still resolved by the error control
+.tran 100p 2010n 0 1n
 
 .csparam supply={vdd}
 

@@ -32,7 +32,8 @@ ctest vtest 0 20p
 
 .option method=gear reltol=1e-4 noopiter rshunt=1e11 klu
 .save v(holdp) v(holdn) v(inp) v(inn) v(xdut.trk) v(xdut.xcore.gp)
-.tran 100p 905n
+* steps of up to 1 ns through the flat phases, with every edge still resolved by the error control
+.tran 100p 905n 0 1n
 
 .csparam supply={vdd}
 

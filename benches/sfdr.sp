@@ -28,7 +28,8 @@ xcomparatorn 0 holdn 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 
 .option method=gear reltol=1e-4 noopiter rshunt=1e11 klu
 .save v(vdd) v(holdp) v(holdn) v(inp) v(inn) v(xdut.trk) v(xdut.xcore.gp)
-.tran 100p 6630n
+* steps of up to 1 ns through the flat phases, with every edge still resolved by the error control
+.tran 100p 6630n 0 1n
 
 .control
 set num_threads=1

@@ -19,7 +19,7 @@ def control(codes):
     for code in codes:
         pins = pedestal.trim_pins(code)
         lines += [f"alterparam bit{bit}={pins['trim' + str(bit)]}" for bit in range(5)]
-        lines += ["reset", f"tran 100p {50 * CYCLES}n", "let held_diff = v(holdp) - v(holdn)"]
+        lines += ["reset", f"tran 100p {50 * CYCLES}n 0 1n", "let held_diff = v(holdp) - v(holdn)"]
         lines += [
             "let total = 0",
             "let index = 0",
@@ -63,18 +63,21 @@ def main():
     print(f"trim: typical pedestal {typical[0]:.4f} mV, step {typical_step:.4f} mV, code {code:+d}", file=sys.stderr)
 
     # Apply it at the corner, reusing the typical runs at tt
+    # A mismatch sample needs only the pedestal before and after trim at the corner, since the
+    # unit step is judged on the run without mismatch, so it skips the probe code there.
+    sample = "mismatch" in header
     if settings["SIGNOFF_CORNER"] == "tt":
         corner = typical | (measure(settings, settings["SIGNOFF_HEADER"], [code], "corner") if code not in typical else {})
     else:
-        codes = [0, probe] + ([code] if code not in (0, probe) else [])
+        codes = [0] + ([] if sample else [probe]) + ([code] if code not in (0, probe) else [])
         corner = measure(settings, settings["SIGNOFF_HEADER"], codes, "corner")
-    step = pedestal.unit_step(corner[0], corner[probe], probe)
 
     print(f"code = {code}")
     print(f"typical_pretrim_mv = {abs(typical[0]):.5f}")
     print(f"pretrim_mv = {abs(corner[0]):.5f}")
     print(f"residual_mv = {abs(corner[code]):.5f}")
-    print(f"step_mv = {step:.5f}")
+    if probe in corner:
+        print(f"step_mv = {pedestal.unit_step(corner[0], corner[probe], probe):.5f}")
     return 0
 
 

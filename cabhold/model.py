@@ -146,7 +146,7 @@ def tracking_control():
     """Held errors, tracking lags and edge times, each measured against its own source"""
     stop = PERIOD * (CYCLES - 1) + READ_OFFSET + 1.0
     lines = [
-        f"tran 100p {stop:g}n",
+        f"tran 100p {stop:g}n 0 1n",
         "let half = supply / 2",
         "let error_p = v(holdp) - v(sourcep)",
         "let error_n = v(holdn) - v(sourcen)",
