@@ -75,11 +75,16 @@ check: signoff test
 tt: setup all
 	signoff sim signoff/cabhold.toml function --corner tt
 
-# Latch-up and wide-line spacing margins of the drawn core
-CORE_GDS := build/gds/cabhold_core.gds
+# Latch-up and wide-line spacing margins of every drawn block
+# A layer that a block does not use must be named, or the script fails on it.
+RULES_FLAGS_cabhold_core ?= $(RULES_FLAGS)
+RULES_FLAGS_cabhold_clkgen ?= --unused TopMetal2
+RULES_FLAGS_cabhold_testmux ?= --unused TopMetal2
+RULES_FLAGS_cabhold_testbuf ?= --unused TopMetal2
 rules: setup
-	@test -f $(CORE_GDS) || { echo "rules: $(CORE_GDS) is missing, so nothing was measured (make layout writes it)"; exit 1; }
-	$(PYTHON) layout/rules.py $(CORE_GDS) --top cabhold_core $(RULES_FLAGS)
+	@$(foreach block,$(DRAWN),test -f build/gds/$(block).gds || { echo "rules: build/gds/$(block).gds is missing, so nothing was measured (make layout writes it)"; exit 1; }; \
+		echo "rules: $(block)"; $(PYTHON) layout/rules.py build/gds/$(block).gds --top $(block) $(RULES_FLAGS_$(block)) || status=1; ) \
+		exit $${status:-0}
 
 # Block benches at the crossings of the ranges, outside CI
 crossings: all

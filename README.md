@@ -21,9 +21,9 @@ doc/cabhold_bootsw.png shows the schematic of one bootstrapped switch.
 | Cell | Form | Contents |
 |---|---|---|
 | cabhold_core | xschem, with cabhold_bootsw and cabhold_trimarray; drawn in Magic (layout/cabhold_core.tcl) | both switches, sampling caps, cross-coupled feedthrough caps, trim array |
-| cabhold_clkgen | xschem | delay line and phase gates from clk and samp_en |
-| cabhold_testmux | xschem | one transmission gate a side onto tin |
-| cabhold_testbuf | xschem | two-stage Miller amplifier, NMOS input pair, rppd-referenced bias, power-down |
+| cabhold_clkgen | xschem, written by cabhold_clkgen.py; drawn in Magic (layout/cabhold_clkgen.tcl) | delay line and phase gates from clk and samp_en |
+| cabhold_testmux | xschem; drawn in Magic (layout/cabhold_testmux.tcl) | one transmission gate a side onto tin |
+| cabhold_testbuf | xschem; drawn in Magic (layout/cabhold_testbuf.tcl) | two-stage Miller amplifier, NMOS input pair, rppd-referenced bias, power-down |
 | cabhold_ctrl | SystemVerilog, placed and routed by the kit's OpenROAD flow | command shift register, side select, acquisition and hold counters, clock gate |
 | cabhold | hand-written SPICE (spice/cabhold.spice) | the top level |
 
@@ -83,7 +83,16 @@ doc/datasheet.rst is the user guide: ports, modes and timing, every row with its
 
 `signoff run signoff/cabhold.toml` runs every row at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. CI (`.ci/run`) builds everything from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test`.
 
-cabhold_core is drawn by one Magic script, layout/cabhold_core.tcl, which `make layout` (part of `make all`) runs to write build/gds/cabhold_core.gds. doc/cabhold_core_layout.png shows it (made by layout/plot.py). signoff/cabhold_core.toml judges the core alone: the kit's DRC deck, LVS, a capacitance-only extraction, the planted layout fault, and one row of its own (core_track_error, at most 0.5 LSB of tracking error after a full-scale step, from benches/core.sp). Every bench of signoff/cabhold.toml then simulates the extracted core, while the clock generator, the test mux and the test buffer stay schematic and the controller is the flow's routed netlist.
+Every analog block is drawn by one Magic script of its own, layout/BLOCK.tcl, on the drawing procedures of layout/draw.tcl (rectangles, cuts, via stacks, pins, kit devices and MIM units, with mirroring for the two sides). `make layout` (part of `make all`) runs each script to write build/gds/BLOCK.gds. Each block has a sign-off configuration of its own, signoff/BLOCK.toml, that judges it alone: the kit's DRC deck, LVS, a capacitance-only extraction and one short row on the block's own bench.
+
+| Block | Size | Matching | Own row (signoff/BLOCK.toml) |
+|---|---|---|---|
+| cabhold_core | 99.0 by 180.9 um | switches ABBA, sampling and trim caps common-centroid with dummies, both sides mirrored | core_track_error, at most 0.5 LSB after a full-scale step (benches/core.sp); the planted layout fault |
+| cabhold_clkgen | 75.0 by 46.3 um | delay line in one row in signal order with each node's MIM at its slot, phase gates in the edge order, outputs on the right edge in the core's pin order | clkgen_hold_order, clkgen_track_order, clkgen_track_width (at least 22 ns) and clkgen_skip (benches/blocks/cabhold_clkgen_tb.sp) |
+| cabhold_testmux | 6.4 by 4.7 um | both transmission gates mirrored about the centre line | testmux_load (at most 10 fF) and testmux_leakage (at most 0.2 nA) |
+| cabhold_testbuf | 45.2 by 44.4 um | input pair and mirror ABBA with dummies, tail, bias diode and second-stage source from one finger in one row, Miller cap as one MIM, the rppd bias resistor in seven straight strips with dummies | testbuf_settling (at most 400 ns to 0.05 mV) and testbuf_phase_margin (at least 65 deg with 20 pF) |
+
+Every bench of signoff/cabhold.toml simulates the four extracted blocks, and the controller is the flow's routed netlist. The wires between the blocks are still the estimated loads of cabhold_wires in spice/cabhold.spice, 5 to 8 fF a net, until the top level is drawn. `make pictures` draws doc/cabhold_bootsw.png from the switch's schematic (xschem and cairosvg) and doc/cabhold_core_layout.png and doc/cabhold_blocks_layout.png, the four blocks side by side, from the layouts (layout/plot.py).
 
 The controller goes through the kit's stock OpenROAD-flow-scripts flow for ihp-sg13g2, from RTL to a routed and filled layout. `make ctrl` (part of `make all`) runs the flow's own Makefile from `$FLOW_HOME` with the configuration flow/config.mk and the constraints flow/cabhold_ctrl.sdc, and writes everything under build/ctrl/flow (the log is build/ctrl/flow/flow.log). The flow repairs setup and hold at the slow and fast Liberty corners together. The flow's final netlist (6_final.v, with its clock tree buffers, timing repair buffers and the tree's dummy load) is copied to build/ctrl/cabhold_ctrl.v, and every bench uses it, as transistors through build/ctrl/cabhold_ctrl.spice and co-simulated through build/ctrl/cabhold_ctrl_cosim.vvp. The converter, `python3 -m cabhold.netlist`, leaves out the filler cells (sg13g2_fill_1 to sg13g2_fill_8), whose kit subcircuits are empty and which the flow already omits from 6_final.v, and fails on any other cell that has no kit subcircuit. It also keeps the RTL's port order, because the flow sorts the ports by name and the top level connects them by position.
 
@@ -91,7 +100,7 @@ The bench ctrl_flow judges the routed controller. It reads the detailed router's
 
 `make crossings` runs each block's shortest bench at the crossings of the ranges that the three corners leave out (benches/crossings.toml, outside CI, about 40 minutes with two runs at a time) and writes doc/crossings.rst.
 
-`make rules` runs layout/rules.py on the drawn core (build/gds/cabhold_core.gds) and prints the margin of two of the kit's layout rules with the place of the worst case. LU.b requires every point of N+ active outside an n-well to lie within 20 µm of a substrate tie, and the wide-line rules (M1.e, M1.f, M2.e to M5.f and TM2.bR) require more space beside wide lines over long parallel runs. The target fails when a margin is negative, when the core's GDS, its top cell or a layer is missing, or when the file can't be read. A layer that the core doesn't use must be named in `RULES_FLAGS` (for example `RULES_FLAGS="--unused TopMetal2"`), and the script then fails if that layer has shapes.
+`make rules` runs layout/rules.py on every drawn block (build/gds/BLOCK.gds) and prints the margin of two of the kit's layout rules with the place of the worst case. LU.b requires every point of N+ active outside an n-well to lie within 20 µm of a substrate tie, and the wide-line rules (M1.e, M1.f, M2.e to M5.f and TM2.bR) require more space beside wide lines over long parallel runs. The target fails when a margin is negative, when a block's GDS, its top cell or a layer is missing, or when the file can't be read. A layer that a block doesn't use must be named in its `RULES_FLAGS_BLOCK` (the clock generator, the test mux and the test buffer name TopMetal2; `RULES_FLAGS` applies to the core), and the script then fails if that layer has shapes.
 
 ## Controller benches
 
