@@ -54,6 +54,28 @@ Operating conditions
    * - Load
      - one comparator input on each held node, up to 20 pF on vtest
 
+Absolute maximum ratings
+------------------------
+
+Every device of the IP stays under the kit's 1.4 V across gate, source and drain at a 1.32 V
+supply only while each input stays below 1.15 V. With an input at VDD the bottom-plate switch and the
+discharge cascode of that side reach 1.556 V at ss_cold, because the switch gate then sits at
+vin + k·VDD (doc/notes/inputs-at-the-rails.md). Keep the driver of each input from swinging above
+1.15 V, also when it is overloaded or powers up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Maximum
+   * - Supply VDD
+     - 0 V
+     - 1.32 V
+   * - vinp, vinn
+     - 0 V
+     - 1.15 V
+
 Ports
 -----
 

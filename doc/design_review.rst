@@ -352,3 +352,56 @@ review. E5 came from the fault logs of the same CI run.
        new row stress_core_top_plate on its figure (doc/notes/discharge-fault-never-simulated.md).
      - the fault entry early_doubler.
 
+
+Drawn blocks and the stress of the IP's own devices
+---------------------------------------------------
+
+Held once every row of the specification stood on the extracted core (commit af01322), on the plan
+for drawing the clock generator, test mux and test buffer and for holding every device that the IP
+draws to the stress limit. One reviewer who had no part in the plan worked its cases by hand, and
+O1 came from runs on the landed work. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T5
+     - The premise that the controller's kit cells put the stress row out of reach needs its
+       evidence, and the same mechanism applies to every stack that the IP draws: the clock
+       generator's phase gates and hold gate, the trim array's NANDs and the discharge path, which
+       switch every period. A series node left floating when the device next to the output turns
+       off is kicked past a rail by the next gate edge.
+     - blocks stress, risks stress_own
+     - The kit's netlists give a series node to every cell with two or more inputs and to every
+       flop; three restricted syntheses gave 1.703, 1.717 and 1.669 V and the flow's netlist
+       1.667 V (doc/notes/ctrl-cells-stacked-nodes.md). Each of the IP's own stacks takes its
+       inputs in the edge order or ties its node, and says which beside the gate: the clock
+       generator's NANDs take the early tap on the lower NMOS and its NORs on the PMOS at VDD
+       (xschem/cabhold_clkgen.py), the hold gate ties its node through MNhx, the trim array's
+       NANDs take stp on the upper NMOS and a static pin on the lower one
+       (xschem/cabhold_trimarray.py), and the node below each discharge cascode is tied to VDD by
+       MXU in track.
+     - stress bench, ``stack_max_v``: the largest voltage on any device beside one of these series
+       nodes, at every corner.
+   * - O1
+     - An overloaded driver can put an input at either rail. With one input at VDD and 1.32 V, the
+       bottom-plate switch MB sees 1.556 V from drain to source at ss_cold, because the bottom plate
+       dips below ground at the track edge, and the discharge cascode MK 1.536 V, because the gate
+       sits at vin + k·VDD.
+     - risks stress in use
+     - The stress runs include stress_rails, with the inputs at the rails, so stress_own covers
+       inputs anywhere from VSS to VDD. Three attempts (MK 0.5 and 1.0 um long, a cap on each
+       bottom plate) did not bring both devices under 1.4 V without changing the track edge's
+       order, so stress_own stays pending, and the datasheet limits each input to 0 to 1.15 V, the
+       range that the runs show safe (doc/notes/inputs-at-the-rails.md).
+     - stress bench (stress_rails) at every corner; the scratch runs at 1.10, 1.15 and 1.20 V in
+       the note.
+
+E2 is closed by a new planted fault: the boost cap drawn at 15 um, which the model misses by 4.4 dB
+at ss_cold (57.6 dB) and the transistors by 4.1 dB (57.9 dB), so the catch no longer rests on the
+model's error (doc/notes/model-fault-slips.md).
