@@ -153,6 +153,12 @@ def plot_droop(csv_paths, png_path, labels):
     print(f"model_sweeps: wrote {png_path}", file=sys.stderr)
 
 
+def print_frequency(rows):
+    for row in rows:
+        print(f"bin {row['bin']:2d} ({row['frequency_mhz']:8.5f} MHz): SFDR {row['sfdr_db']:.2f} dB, "
+              f"HD2 {row['hd2_dbc']:.2f} dBc, HD3 {row['hd3_dbc']:.2f} dBc, SNDR {row['sndr_db']:.2f} dB")
+
+
 def labelled(entries):
     """LABEL=PATH arguments as (label, path) pairs"""
     pairs = [entry.split("=", 1) for entry in entries]
@@ -199,9 +205,7 @@ def main(argv=None):
         if args.command == "frequency":
             rows = frequency_sweep(runner, quiet_path, noisy_path, folder)
             write_csv(rows, args.csv)
-            for row in rows:
-                print(f"bin {row['bin']:2d} ({row['frequency_mhz']:8.5f} MHz): SFDR {row['sfdr_db']:.2f} dB, "
-                      f"HD2 {row['hd2_dbc']:.2f} dBc, HD3 {row['hd3_dbc']:.2f} dBc, SNDR {row['sndr_db']:.2f} dB")
+            print_frequency(rows)
             return 0
         if args.command == "droop":
             rows = droop_sweep(runner, params, folder)
@@ -219,9 +223,7 @@ def main(argv=None):
               f"INL {static['inl_lsb']:.4f} LSB at {static['inl_level_v']:+.4f} V")
         rows = frequency_sweep(runner, quiet_path, noisy_path, folder)
         write_csv(rows, args.csv)
-        for row in rows:
-            print(f"bin {row['bin']:2d} ({row['frequency_mhz']:8.5f} MHz): SFDR {row['sfdr_db']:.2f} dB, "
-                  f"HD2 {row['hd2_dbc']:.2f} dBc, HD3 {row['hd3_dbc']:.2f} dBc, SNDR {row['sndr_db']:.2f} dB")
+        print_frequency(rows)
     return 0
 
 

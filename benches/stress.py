@@ -150,22 +150,25 @@ def main():
     print(f"own_worst_time_ns = {time * 1e9:.3f}")
     print(f"own_max_v = {value:.4f}")
 
-    # report the devices beside the series nodes of the IP's own stacks
-    stacked = [device for device in own if SERIES_NODES.search(device[2]) or SERIES_NODES.search(device[4])]
-    if not stacked:
-        raise bench.BenchError("no device of the IP's own stacks was found")
-    value, path, model, label, time = stress.worst(stacked, combined)
-    print(f"stress: own stacks worst {path} ({model}) v{label} = {value:.4f} V at {time * 1e9:.3f} ns, "
-          f"{len(stacked)} devices beside series nodes", file=sys.stderr)
-    print(f"stack_max_v = {value:.4f}")
-
     # and the same with the inputs inside their 0.2 to 1.0 V range
+    rails = any(run in RAIL_RUNS for run in runs)
     scanned = [device for device in own if all(pair in in_range for pair in device_pairs(device))]
-    if scanned and any(run in RAIL_RUNS for run in runs):
+    if rails and scanned:
         value, path, model, label, time = stress.worst(scanned, in_range)
         print(f"stress: own worst with the inputs in range {path} ({model}) v{label} = {value:.4f} V "
               f"at {time * 1e9:.3f} ns", file=sys.stderr)
         print(f"own_in_range_max_v = {value:.4f}")
+
+    # report the devices beside the series nodes of the IP's own stacks, with the inputs in range
+    # The inputs at the rails overstress the discharge cascode whatever its gate order.
+    pool, results = (scanned, in_range) if rails and scanned else (own, combined)
+    stacked = [device for device in pool if SERIES_NODES.search(device[2]) or SERIES_NODES.search(device[4])]
+    if not stacked:
+        raise bench.BenchError("no device of the IP's own stacks was found")
+    value, path, model, label, time = stress.worst(stacked, results)
+    print(f"stress: own stacks worst {path} ({model}) v{label} = {value:.4f} V at {time * 1e9:.3f} ns, "
+          f"{len(stacked)} devices beside series nodes", file=sys.stderr)
+    print(f"stack_max_v = {value:.4f}")
     return 0
 
 
