@@ -22,12 +22,12 @@ Blocks
    * - cabhold_core (drawn)
      - both bootstrapped switches with their clock doublers and boost capacitors, the two 1 pF
        sampling capacitors, the cross-coupled feedthrough capacitors and the trim array
-   * - cabhold_clkgen
+   * - cabhold_clkgen (drawn)
      - the non-overlapping phases of the hold and track edges from clk and samp_en, and the trim step
        stp
-   * - cabhold_testmux
+   * - cabhold_testmux (drawn)
      - one transmission gate a side onto the test buffer's input, powered down in normal mode
-   * - cabhold_testbuf
+   * - cabhold_testbuf (drawn)
      - two-stage Miller amplifier in unity gain that drives the 20 pF test pin, powered down in
        normal mode
    * - cabhold_ctrl
@@ -181,9 +181,9 @@ Performance
 -----------
 
 Every figure below comes from one whole ``signoff run``, the one that .ci/run made on a clean clone
-of commit 18a30ab. The view column says what was simulated. "Extracted" means the core's extracted
-layout (capacitance only) with the clock generator, test mux and test buffer as schematics and the
-controller as the flow's routed netlist in kit cells. "Model" means the real-number model with
+of commit 365dd43. The view column says what was simulated. "Extracted" means the extracted layouts
+(capacitance only) of all four analog blocks, the core, the clock generator, the test mux and the
+test buffer, with the controller as the flow's routed netlist in kit cells. "Model" means the real-number model with
 parameters from block simulations of that same netlist at the corner. The worst corner is given,
 with the other corners in brackets. A stretch row is reported and gates nothing.
 
@@ -198,12 +198,12 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - View
    * - SFDR at 4.84375 MHz (sfdr)
      - at least 62 dB
-     - 66.7 dB (87.1 tt, 72.1 ss_cold), set by HD3
+     - 66.9 dB (87.0 tt, 72.1 ss_cold), set by HD3
      - ff_hot
      - extracted
    * - Held error, DC levels (function)
      - at most 2 LSB
-     - 1.02 LSB (0.59 tt, 0.61 ss_cold)
+     - 1.02 LSB (0.59 tt, 0.62 ss_cold)
      - ff_hot
      - extracted
    * - Held error at typical (function_tt)
@@ -216,9 +216,14 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - 1.667 V (1.595 tt, 1.529 ff_hot), inside the controller's kit cells; missed
      - ss_cold
      - extracted
+   * - Every device outside the kit's cells, inputs anywhere from VSS to VDD (stress_own)
+     - at most 1.4 V
+     - 1.540 V (1.512 tt, 1.507 ff_hot) with an input at VDD, 1.392 V with the inputs in range; missed
+     - ss_cold
+     - extracted
    * - Switch gate to held node (stress_switch)
      - at most 1.4 V
-     - 1.270 V (1.256 tt, 1.239 ff_hot)
+     - 1.330 V (1.330 tt, 1.329 ff_hot)
      - ss_cold
      - extracted
    * - Top-plate PMOS drain to source (stress_top_plate)
@@ -228,54 +233,54 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - extracted
    * - Charge device gate to source (stress_charge)
      - at most 1.4 V
-     - 1.035 V (0.944 tt, 0.997 ff_hot)
+     - 1.191 V (1.166 tt, 1.139 ff_hot)
      - ss_cold
      - extracted
    * - Discharge cascode drain to source (stress_discharge)
      - at most 1.4 V
-     - 1.256 V (1.163 tt, 1.067 ff_hot)
+     - 1.259 V (1.165 tt, 1.070 ff_hot)
      - ss_cold
      - extracted
    * - Top-plate PMOS, core and clock generator alone (stress_core_top_plate)
      - at most 1.4 V
-     - 1.321 V (1.320 tt, 1.320 ss_cold)
+     - 1.320 V at every corner
      - ff_hot
      - extracted
    * - Pedestal after trim, 10 seeds (pedestal_trimmed)
      - at most 0.8 mV
-     - 0.221 mV (0.189 tt, 0.215 ss_cold)
-     - ff_hot, seed 9
+     - 0.267 mV (0.216 tt, 0.188 ff_hot)
+     - ss_cold, seed 6
      - extracted
    * - Pedestal before trim, 10 seeds (pedestal_pretrim)
      - stretch
-     - 0.284 mV; codes 0 (27 runs) and -1 (3 runs)
+     - 0.258 mV; codes 0 (27 runs) and -1 (3 runs)
      - ff_hot
      - extracted
    * - Trim unit step (trim_step)
      - 0.3 to 0.5 mV
-     - 0.411 to 0.418 mV
+     - 0.412 to 0.418 mV
      - every corner
      - extracted
    * - Droop over 1 µs (droop)
      - at most 2 mV
-     - 0.607 mV, of which 0.330 mV is the simulator's shunt
+     - 0.618 mV, of which about 0.33 mV is the simulator's shunt
      - ff_hot
      - extracted
    * - Test path agreement (testpath)
      - at most 0.3 mV
-     - 0.095 mV (0.064 tt, 0.052 ff_hot)
+     - 0.105 mV (0.054 tt, 0.048 ff_hot)
      - ss_cold
      - extracted
    * - Normal-mode power (power)
      - at most 200 µW
-     - 31.3 µW
+     - 34.0 µW
      - tt
      - extracted
    * - Test buffer phase margin, 20 pF (stability)
      - at least 60°
-     - 69.0° (73.1 tt, 74.7 ss_cold)
+     - 67.2° (70.9 tt, 71.0 ss_cold)
      - ff_hot
-     - schematic
+     - extracted
    * - Cycles to a valid held output after power-up (startup)
      - at most 8
      - 1
@@ -288,17 +293,17 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - extracted core alone
    * - Model SFDR against the transistors (model_agreement)
      - at most 3 dB
-     - 0.77 dB (model 86.33 dB, transistors 87.10 dB)
+     - 0.91 dB (model 86.12 dB, transistors 87.03 dB)
      - tt
      - model and extracted
    * - SFDR at 4.84375 MHz on the model (model_sfdr)
      - at least 62 dB
-     - 65.7 dB (86.3 tt, 71.5 ss_cold)
+     - 65.8 dB (86.1 tt, 71.9 ss_cold)
      - ff_hot
      - model
    * - SFDR at 9.84375 MHz on the model (sfdr_nyquist)
      - stretch, 60 dB
-     - 60.3 dB (81.4 tt, 65.3 ss_cold)
+     - 60.5 dB (81.4 tt, 65.7 ss_cold)
      - ff_hot
      - model
    * - Controller bench failures (ctrl_bench)
@@ -327,17 +332,24 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - fast
      - routed layout
 
-The stress row is the one that is not met. The series-stack nodes inside some of the controller's
-kit cells float past the rails on input edges, and three syntheses with restricted cell sets did not
-bring those cells below 1.67 V, so the row is printed as unmet with its best figure. Outside the
-controller the worst device is the clock generator's trk driver at 1.410 V at ss_cold, 10 mV over
-the limit, where the latch kick caps couple the track edge back into trk. The switch, the boost
-circuit and the discharge path stay below 1.33 V.
+Two stress rows are not met. In the stress row the series-stack nodes inside some of the
+controller's kit cells float past the rails on input edges, and three syntheses with restricted cell
+sets did not bring those cells below 1.67 V, so the row is printed as unmet with its best figure.
+stress_own holds every device that the IP draws, with one of the stress runs driving each input to
+VDD or VSS as an overloaded driver would. With an input at VDD the discharge cascode and the
+bottom-plate switch of that side reach 1.540 V at ss_cold, so the inputs must stay inside the
+absolute maximum ratings above. With the inputs in their 0.2 to 1.0 V range every device that the IP
+draws stays at or below 1.392 V (the trim array's select inverter at ss_cold), and the switch, the
+boost circuit and the discharge path below 1.33 V.
+
+On five mismatch seeds at ff_hot the SFDR at 4.84375 MHz lies between 66.59 and 66.99 dB, still set
+by HD3, and HD2, which only the mismatch between the two sides makes, between -93.5 and -84.1 dBc
+(``make sfdr-seeds``, commit 365dd43, all four blocks extracted).
 
 The kT/C noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis and
-its devices are silent in transient: 86 µV rms differential at tt (73 µV at ss_cold, 99 µV at
-ff_hot), which with full-scale input gives an SNDR of 75.9 dB on the model at tt and 65.1 dB at
-ff_hot, where HD3 dominates.
+its devices are silent in transient: 86 µV rms differential at tt (73 µV at ss_cold, 98 µV at
+ff_hot), which with full-scale input gives an SNDR of 75.9 dB on the model at tt and 65.2 dB at
+ff_hot, where HD3 dominates (model runs of ``make model-plots`` on commit 365dd43).
 
 Curves
 ------
@@ -348,17 +360,20 @@ differential circuit cancels the even-order terms up to the two sides' matching.
 
 .. image:: spectrum.png
 
-SFDR against input frequency comes from the model with the tt parameters (``make model-records``,
-commit 4ed3a89). It falls slowly with frequency, because the switch's on-resistance changes with the
-input and the cut-off instant moves with it.
+SFDR against input frequency comes from the model with each corner's parameters (``make
+model-plots``, commit 365dd43, all four blocks extracted). It falls with frequency, because the
+switch's on-resistance changes with the input and the cut-off instant moves with it, and ff_hot is
+the worst corner: 65.8 dB at 4.84 MHz and 60.5 dB at 9.84 MHz, where tt gives 86.1 and 81.4 dB and
+ss_cold 71.9 and 65.7 dB. At ff_hot the SFDR passes 62 dB up to about 8 MHz. SNDR uses the kT/C
+noise estimated from ``.noise``.
 
 .. image:: model_sfdr_frequency.png
 
 Droop against temperature comes from the model with each corner's parameters, held at one
-full-scale extreme with the input at the other (``make model-droop``, commit 688686f). The model
+full-scale extreme with the input at the other (``make model-droop``, commit 365dd43). The model
 carries the devices' leakage alone. The droop row on the transistors also carries the simulator's
 100 GΩ shunt from every node to ground, which adds about 0.33 mV at 1.0 V
-(doc/notes/droop-shunt-share.md), so its 0.607 mV at ff_hot is the more pessimistic figure.
+(doc/notes/droop-shunt-share.md), so its 0.618 mV at ff_hot is the more pessimistic figure.
 
 .. image:: model_droop.png
 
@@ -378,13 +393,41 @@ step, from 7 to 8 units, is 0.51 mV.
 Layout
 ------
 
-The core measures 99.0 by 180.9 µm. Both switches are interleaved fingers (ABBA), both boost
-circuits are mirrored, each sampling capacitor is an 8 by 4 common-centroid array of equal units
-with a ring of dummies, and the trim array's units are placed common-centroid with dummies. The
-wiring of both sides, of stp and of the gates to both held nodes is mirrored, so the pre-trim
-pedestal stays small. The core passes the kit's DRC deck and LVS in the same CI run, and
-``make rules`` gave an LU.b margin of 10.4 µm and a smallest wide-line margin of 0.01 µm (M3.e).
-The clock generator, test mux, test buffer and the routed controller are not yet placed beside it.
+Every analog block is drawn in Magic and judged alone by its own sign-off configuration: zero errors
+in the kit's DRC deck, an LVS match and its extraction, in the same CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Matching and placement
+   * - cabhold_core
+     - 99.0 by 180.9 µm
+     - both switches as interleaved fingers (ABBA), both boost circuits mirrored, each sampling
+       capacitor an 8 by 4 common-centroid array of equal units with a ring of dummies, the trim
+       array's units common-centroid with dummies, and the wiring of both sides, of stp and of the
+       gates to both held nodes mirrored
+   * - cabhold_clkgen
+     - 75.0 by 46.3 µm
+     - the delay line in one row in signal order with each node's MIM load at its slot, the phase
+       gates in a second row in the edge order, and the seven phases on the right edge in the
+       core's pin order (trk at the top, stp at the bottom, 1.5 µm apart)
+   * - cabhold_testmux
+     - 6.4 by 4.7 µm
+     - both transmission gates mirrored about the centre line, so each held node sees the same
+       off-state load and leakage
+   * - cabhold_testbuf
+     - 45.2 by 44.4 µm
+     - input pair and mirror interdigitated (ABBA) with dummies, the tail, bias diode and
+       second-stage source from one finger in one row, the Miller capacitor as one MIM and the rppd
+       bias resistor as seven straight strips with a dummy on each side
+
+``make rules`` gave LU.b margins of 10.4 µm or more and a smallest wide-line margin of 0.01 µm on
+every block. The blocks are not yet placed in one macro beside the routed controller, so the wires
+between them are still estimated (5 to 8 fF a net).
+
+.. image:: cabhold_blocks_layout.png
 
 Production trim procedure
 -------------------------

@@ -213,9 +213,9 @@ ss_cold, and 0.21 ns later at ff_hot, where the low side turns off on a slow gat
 Long records
 ------------
 
-``make model-records`` on commit 4ed3a89, with the tt parameters of the run above, gave the
-following (in Verilator, which gave the same 128-sample SFDR as Icarus to within 1e-9 dB on this
-model):
+``make model-plots`` on commit 365dd43, with all four blocks extracted, gave the following long
+records with the tt parameters (in Verilator, which gave the same 128-sample SFDR as Icarus to within
+1e-9 dB on this model):
 
 .. list-table::
    :header-rows: 1
@@ -226,26 +226,26 @@ model):
      - HD3
      - SNDR, estimated noise
    * - 1,024 samples, bin 249 (4.86328 MHz)
-     - 86.32 dB
-     - -104.67 dBc
-     - -86.32 dBc
-     - 76.25 dB
+     - 86.10 dB
+     - -106.23 dBc
+     - -86.10 dBc
+     - 76.24 dB
    * - 4,096 samples, bin 993 (4.84863 MHz)
-     - 86.33 dB
-     - -104.70 dBc
-     - -86.33 dBc
-     - 75.83 dB
+     - 86.11 dB
+     - -106.25 dBc
+     - -86.11 dBc
+     - 75.82 dB
 
-The static sweep of 1,025 DC levels across full scale gave a gain of 1.001034, an offset of
-0.1425 mV and an INL of 0.031 LSB (1.5625 mV), worst at -0.8 V. SFDR against input frequency falls
-from 88.8 dB at 0.156 MHz to 81.4 dB at 9.84 MHz, set by HD3 throughout
-(doc/model_sfdr_frequency.png). SNDR stays between 75.1 and 76.5 dB, set by the estimated kT/C
-noise.
+The static sweep of 1,025 DC levels across full scale gave a gain of 1.001025, an offset of
+0.1419 mV and an INL of 0.032 LSB (1.5625 mV), worst at -0.8 V. SFDR against input frequency, run
+with each corner's parameters (``make model-frequency``), is set by HD3 throughout and falls from
+88.4 to 81.4 dB at tt, from 98.1 to 65.7 dB at ss_cold and from 72.1 to 60.5 dB at ff_hot between
+0.156 and 9.84 MHz (doc/model_sfdr_frequency.png). At ff_hot it passes 62 dB up to about 8 MHz.
 
 The droop sweep of ``make model-droop`` held one side at 1.0 V with its input at 0.2 V, and the
 reverse, for 1 us at each temperature from -40 to 85 C in steps of 5 C, with the parameters of the
-model runs on commit 688686f (doc/model_droop.png). The worse side drooped by 0.025 to 0.057 mV
-with the tt parameters, 0.006 to 0.012 mV with ss_cold's and 0.113 to 0.262 mV with ff_hot's. These
+model runs on commit 365dd43 (doc/model_droop.png). The worse side drooped by 0.025 to 0.056 mV
+with the tt parameters, 0.006 to 0.012 mV with ss_cold's and 0.114 to 0.262 mV with ff_hot's. These
 are the devices alone. The droop row on the transistors gave 0.607 mV at ff_hot (CI run on ffdfe25),
 of which 0.330 mV is the simulator's shunt and 0.277 mV the devices, against the model's 0.262 mV at
 85 C. Before the shunt was taken out, the same sweep gave 0.575 mV there. The Verilator build of the record bench aborts

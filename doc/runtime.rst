@@ -244,6 +244,38 @@ The last .ci/run, on a clean clone of commit 49d6a32 with nothing else running, 
 (30 minutes): 1,334 s for the rows of signoff/cabhold.toml, 318 s for its three faults and 50 s for
 ``make test``, with every row figure equal to the run on 18a30ab.
 
+Drawn blocks
+------------
+
+With the clock generator, the test mux and the test buffer drawn, every row simulates all four analog
+blocks extracted, which holds about 1,200 coupling capacitors more than the schematics did. The
+first .ci/run on them (a clean clone of commit 7f39b6d, with scratch runs sharing the machine) took
+2,809 s and 232 minutes of CPU time, over the 45 minutes and 200 CPU-minutes that the project allows,
+and exited with an error, because the stress bench stopped on a dummy transistor of the test buffer
+with one net at every terminal and the doubler fault's build did not redraw the clock generator. Two
+benches were then made cheaper without changing what they measure:
+
+- The long transient decks (sfdr, testpath, startup, droop, function, power, the trim runs and the
+  model's tracking run) let ngspice take steps of up to 1 ns through their flat phases, in place of
+  the 100 ps ceiling that their 100 ps print step set. Every edge is still resolved by the error
+  control. On the sfdr deck at tt this took 651 s of CPU time down to 496 s, and the SFDR moved from
+  86.892 to 86.903 dB. The stress decks keep the 100 ps ceiling, because they read peaks.
+- A mismatch sample of the trim bench no longer simulates the probe code at the corner, since the
+  unit step is judged on the run without mismatch. A seed with code 0 now runs one code at the corner
+  instead of two or three.
+
+The last .ci/run, on a clean clone of commit 365dd43 with nothing else running, took 1,995 s
+(33 minutes) on eight cores and 10,327 s (172 minutes) of user and system CPU time, measured by
+``/usr/bin/time -v`` around it. ``signoff run -j 8`` spent 1,386 s on the rows of
+signoff/cabhold.toml and 334 s on its three faults, the four block configurations about 62 s (the
+clock generator, most of it its bench at three corners) and 9 to 10 s each (core, test buffer, test
+mux) by their run folders' file times, and ``make test`` 64 s. The run folders' file times add up
+to about 9,100 s over the benches: stress 2,370 s, sfdr 1,710 s, trim 1,690 s, testpath 880 s,
+agreement 540 s, startup 530 s, model 410 s, function 410 s, power 300 s and droop 160 s. The
+stress bench's five decks took 125 s (track), 49 s (hold), 224 s (read), 275 s (controller) and
+17 s (inputs at the rails) of CPU time at tt. A machine with two cores would need about 90 minutes
+for the same run, inside CI's limit of 120 minutes.
+
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
 

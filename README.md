@@ -31,42 +31,50 @@ spice/cabhold.spice also holds two variants of the top level for the benches, wi
 
 ## Results
 
-Every figure in the table comes from one whole `signoff run`: the one that .ci/run made on a clean clone of commit 18a30ab. In every transistor row the core (both switches, the sampling caps and the trim array) is its extracted layout, the clock generator, the test mux and the test buffer are schematic, and the controller is the flow's routed netlist in kit cells. Model rows use parameters from block simulations of that same netlist at the corner. The worst corner is given, with the other corners in brackets. signoff/pending holds every row that is not met. doc/datasheet.rst gives the same figures for users, with the curves and the production trim procedure.
+Every figure in the table comes from one whole `signoff run`: the one that .ci/run made on a clean clone of commit 365dd43. In every transistor row the four analog blocks (the core, the clock generator, the test mux and the test buffer) are their extracted layouts, capacitance only, and the controller is the flow's routed netlist in kit cells. The kit cells that the benches put at the pins and ties are the kit's SPICE netlists, which is why signoff labels the deck rows "on the schematic". Model rows use parameters from block simulations of that same netlist at the corner. The worst corner is given, with the other corners in brackets. signoff/pending holds every row that is not met. doc/datasheet.rst gives the same figures for users, with the curves and the production trim procedure.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| function_tt | at most 2 LSB | 0.588 LSB | tt | met |
-| function | at most 2 LSB | 1.017 LSB (0.588 tt, 0.615 ss_cold) | ff_hot | met |
-| sfdr | at least 62 dB | 66.7 dB (87.1 tt, 72.1 ss_cold), set by HD3 | ff_hot | met |
-| stress | at most 1.4 V | 1.667 V (1.595 tt, 1.529 ff_hot), inside a controller AND2 (X_168_); 1.410 V outside the controller | ss_cold, 1.32 V | missed |
-| stress_core_top_plate | at most 1.4 V | 1.321 V (1.320 tt, 1.320 ss_cold), core and clock generator alone | ff_hot, 1.32 V | met |
-| stress_switch | at most 1.4 V | 1.270 V (1.256 tt, 1.239 ff_hot) | ss_cold, 1.32 V | met |
+| function_tt | at most 2 LSB | 0.585 LSB | tt | met |
+| function | at most 2 LSB | 1.023 LSB (0.585 tt, 0.618 ss_cold) | ff_hot | met |
+| sfdr | at least 62 dB | 66.9 dB (87.0 tt, 72.1 ss_cold), set by HD3 | ff_hot | met |
+| stress | at most 1.4 V | 1.667 V (1.595 tt, 1.529 ff_hot), inside a controller AND2 (X_168_) | ss_cold, 1.32 V | missed, out of reach with the kit's cells |
+| stress_own | at most 1.4 V | 1.540 V (1.512 tt, 1.507 ff_hot), the discharge cascode MK with an input at VDD; 1.392 V (1.381 tt, 1.375 ff_hot) with the inputs in their range | ss_cold, 1.32 V | missed at the rails |
+| stress_core_top_plate | at most 1.4 V | 1.320 V at every corner, core and clock generator alone | ff_hot, 1.32 V | met |
+| stress_switch | at most 1.4 V | 1.330 V (1.330 tt, 1.329 ff_hot) | ss_cold, 1.32 V | met |
 | stress_top_plate | at most 1.4 V | 1.322 V (1.321 tt, 1.321 ss_cold) | ff_hot, 1.32 V | met |
-| stress_charge | at most 1.4 V | 1.035 V (0.944 tt, 0.997 ff_hot) | ss_cold, 1.32 V | met |
-| stress_discharge | at most 1.4 V | 1.256 V (1.163 tt, 1.067 ff_hot) | ss_cold, 1.32 V | met |
-| pedestal_trimmed | at most 0.8 mV | 0.221 mV (0.189 tt, 0.215 ss_cold) | ff_hot, seed 9 of 10 | met |
-| pedestal_pretrim | reported | 0.284 mV (0.248 tt, 0.203 ss_cold); 3 of 30 codes are -1, the rest 0 | ff_hot | stretch |
-| trim_step | 0.3 to 0.5 mV | 0.411 to 0.418 mV | every corner | met |
-| droop | at most 2 mV | 0.607 mV, 0.330 mV of it the simulator's shunt | ff_hot | met |
-| testpath | at most 0.3 mV | 0.095 mV (0.064 tt, 0.052 ff_hot) | ss_cold | met |
-| power | at most 200 uW | 31.3 uW | tt | met |
-| stability | at least 60 deg | 69.0 deg (73.1 tt, 74.7 ss_cold) | ff_hot | met |
+| stress_charge | at most 1.4 V | 1.191 V (1.166 tt, 1.139 ff_hot) | ss_cold, 1.32 V | met |
+| stress_discharge | at most 1.4 V | 1.259 V (1.165 tt, 1.070 ff_hot) | ss_cold, 1.32 V | met |
+| pedestal_trimmed | at most 0.8 mV | 0.267 mV (0.216 tt, 0.188 ff_hot) | ss_cold, seed 6 of 10 | met |
+| pedestal_pretrim | reported | 0.258 mV (0.210 tt, 0.154 ss_cold); 3 of 30 codes are -1, the rest 0 | ff_hot | stretch |
+| trim_step | 0.3 to 0.5 mV | 0.412 to 0.418 mV | every corner | met |
+| droop | at most 2 mV | 0.618 mV, about 0.33 mV of it the simulator's shunt | ff_hot | met |
+| testpath | at most 0.3 mV | 0.105 mV (0.054 tt, 0.048 ff_hot) | ss_cold | met |
+| power | at most 200 uW | 34.0 uW | tt | met |
+| stability | at least 60 deg | 67.2 deg (70.9 tt, 71.0 ss_cold) | ff_hot | met |
 | startup | at most 8 cycles | 1 cycle | every corner | met |
-| model_agreement | at most 3 dB | 0.77 dB (model 86.33 dB, transistors 87.10 dB) | tt | met |
-| model_sfdr | at least 62 dB | 65.7 dB on the model (86.3 tt, 71.5 ss_cold) | ff_hot | met |
-| sfdr_nyquist | at least 60 dB | 60.3 dB on the model (81.4 tt, 65.3 ss_cold) | ff_hot | stretch |
+| model_agreement | at most 3 dB | 0.91 dB (model 86.12 dB, transistors 87.03 dB) | tt | met |
+| model_sfdr | at least 62 dB | 65.8 dB on the model (86.1 tt, 71.9 ss_cold) | ff_hot | met |
+| sfdr_nyquist | at least 60 dB | 60.5 dB on the model (81.4 tt, 65.7 ss_cold) | ff_hot | stretch |
 | ctrl_bench | 0 failures | 0 | logic simulation | met |
 | ctrl_reset | 0 unknown outputs | 0 | logic simulation | met |
 | ctrl_route | 0 violations | 0 | routed layout | met |
 | ctrl_setup | at least 0 ns | 18.69 ns | slow Liberty, 5 % derate | met |
 | ctrl_hold | at least 0 ns | 0.098 ns | fast Liberty, 5 % derate | met |
 | core_track_error (signoff/cabhold_core.toml) | at most 0.5 LSB | 0.0003 LSB | ff_hot | met |
+| clkgen_hold_order, clkgen_track_order (signoff/cabhold_clkgen.toml) | in order | in order | every corner | met |
+| clkgen_track_width | at least 22 ns | 23.03 ns (23.85 tt, 24.23 ff_hot) | ss_cold | met |
+| clkgen_skip | track start within 2 ns of clk | 2.58 ns after clk (1.55 tt, 1.07 ff_hot) | ss_cold | missed |
+| testmux_load (signoff/cabhold_testmux.toml) | at most 10 fF | 3.83 fF | ss_cold | met |
+| testmux_leakage | at most 0.2 nA | 0.012 nA, nearly all the simulator's shunt | ff_hot | met |
+| testbuf_settling (signoff/cabhold_testbuf.toml) | at most 400 ns | 246 ns (197 tt, 154 ff_hot) | ss_cold | met |
+| testbuf_phase_margin | at least 65 deg | 67.3 deg (71.3 tt, 74.8 ss_cold) | ff_hot | met |
 
-signoff/cabhold.toml ended in SIGNOFF OPEN with the stress row as its one failing item, which stays in signoff/pending with its best figure. signoff/cabhold_core.toml ended in SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match, the extraction, core_track_error and the planted layout fault. The core measures 99.0 by 180.9 um (17,913 um2), and `make rules` gave an LU.b margin of 10.4 um and a smallest wide-line margin of 0.01 um (M3.e). All four planted faults were caught by their figures: early_doubler by stress_core_top_plate (1.475 V at ss_cold), small_boost_caps by model_sfdr (59.9 dB at ss_cold), hold_count_off_by_one by ctrl_bench (38 failures), and layout_missing_via by LVS. The earlier circuit fault unguarded_discharge patched the drawn core's schematic, which no bench simulates, and was withdrawn (doc/notes/discharge-fault-never-simulated.md). The whole .ci/run took 1,778 s (30 minutes) on eight cores with nothing else running (doc/runtime.rst).
+signoff/cabhold.toml ended in SIGNOFF OPEN. Its failing items are the stress row, which the controller's kit cells put out of reach, stress_own, which the inputs at the rails miss, and the design target of 1.35 V on stress_own (a [[goal]]), all in signoff/pending with their best figures. stress_own holds every sg13_lv device outside the kit's standard cells over the same stress runs, which now include one with each input at VDD or VSS. With the inputs in their 0.2 to 1.0 V range the worst such device sees 1.392 V (the trim array's select inverter at ss_cold, kicked by stp), and the devices beside the series nodes of the IP's own gate stacks at most 1.367 V (ff_hot). With an input at VDD the discharge cascode and the bottom-plate switch pass 1.4 V, so the datasheet limits each input to 0 to 1.15 V (doc/notes/inputs-at-the-rails.md). signoff/cabhold_clkgen.toml ended in SIGNOFF OPEN with clkgen_skip pending after three recorded attempts (doc/notes/clkgen-track-start-delay.md), and signoff/cabhold_core.toml, signoff/cabhold_testmux.toml and signoff/cabhold_testbuf.toml in SIGNOFF PASS, each with zero DRC errors in the kit's deck, an LVS match and its extraction. `make rules` gave LU.b margins of 10.4 um (core), 18.3 um (clock generator), 18.8 um (test mux) and 16.1 um (test buffer), and a smallest wide-line margin of 0.01 um (M3.e in the core, M1.e in the clock generator). All four planted faults were caught by their figures: early_doubler by stress_core_top_plate (1.541 V at ss_cold), small_boost_cap by model_sfdr (57.9 dB at ss_cold, more than 3 dB below the limit, with the transistors at 57.9 dB for the same slip in doc/notes/model-fault-slips.md), hold_count_off_by_one by ctrl_bench (38 failures), and layout_missing_via by LVS. The whole .ci/run took 1,995 s (33 minutes) on eight cores with nothing else running, and 10,327 s (172 minutes) of CPU time (doc/runtime.rst).
 
-The model's long records, its static sweep, SFDR against input frequency and droop against temperature are make targets outside CI, recorded in doc/model.rst. Of the droop row's 0.607 mV, 0.330 mV is the 100 Gohm shunt that the simulator options place on every node and 0.277 mV comes from the devices, found by extrapolating runs of the droop deck at four shunts to none (doc/notes/droop-shunt-share.md, commit 0c3910c).
+The model's long records, its static sweep, SFDR against input frequency and droop against temperature are make targets outside CI, recorded in doc/model.rst. Of the droop row's 0.607 mV on commit 0c3910c, 0.330 mV was the 100 Gohm shunt that the simulator options place on every node and 0.277 mV came from the devices, found by extrapolating runs of the droop deck at four shunts to none (doc/notes/droop-shunt-share.md); the row now reads 0.618 mV. On the model with each corner's parameters (`make model-plots`, commit 365dd43), ff_hot is the worst corner for SFDR against input frequency: 65.8 dB at 4.84 MHz and 60.5 dB at 9.84 MHz.
 
-Outside CI, each block's shortest bench ran at the crossings of the ranges on the schematic (doc/crossings.rst, `make crossings`, on commit ea6087a), and a planted 2 mV pedestal asymmetry gave the pedestal's drift from tt to the other corners on the extracted core (doc/notes/pedestal-drift-asymmetry.md, commit b334203). At both slow crossings at 1.08 V the clock generator's bench misses its own 2 ns check on the start of the track phase after a skipped period, which stays listed in signoff/pending.
+Outside CI, `make sfdr-seeds` on commit 365dd43 ran the sfdr bench at ff_hot on five mismatch seeds of the four extracted blocks: the worst SFDR is 66.59 dB (seed 4), against 66.90 dB at nominal, and HD3 sets it on every seed, while HD2, which only the sides' mismatch makes, lies between -93.5 and -84.1 dBc. Each block's shortest bench also ran at the crossings of the ranges on the schematic (doc/crossings.rst, `make crossings`, on commit ea6087a), and a planted 2 mV pedestal asymmetry gave the pedestal's drift from tt to the other corners on the extracted core (doc/notes/pedestal-drift-asymmetry.md, commit b334203). At both slow crossings at 1.08 V the clock generator's bench misses its own 2 ns check on the start of the track phase after a skipped period, which stays listed in signoff/pending.
 
 ## Getting started
 
@@ -77,7 +85,7 @@ make tt      # the main function at typical, through signoff
 make test    # the measurement and controller tests
 ```
 
-`make model-plots` runs the model's block simulations at each corner and then its long records, its static sweep, SFDR against input frequency and droop against temperature, and writes doc/model_sfdr_frequency.png and doc/model_droop.png (doc/model.rst).
+`make model-plots` runs the model's block simulations at each corner and then its long records and static sweep at tt, SFDR against input frequency and droop against temperature at every corner, and writes doc/model_sfdr_frequency.png and doc/model_droop.png (doc/model.rst). `make sfdr-seeds` runs the sfdr bench at ff_hot on five mismatch seeds of the extracted blocks (benches/seeds.toml, outside CI, about 15 minutes with five runs at a time), since the sfdr row at nominal never sees HD2, which only the two sides' mismatch makes.
 
 doc/datasheet.rst is the user guide: ports, modes and timing, every row with its figure, the main curves and the production trim procedure. Its plots come from committed scripts in doc/plots/ run on a named run: `make plots RUN=FOLDER RUN_NAME="..."` redraws the spectrum and the pedestal over the seeds from a whole signoff run's folder, and the trim transfer from `make trim-transfer` (every code at tt, benches/datasheet.toml, outside CI, about 8 minutes).
 
@@ -92,7 +100,13 @@ Every analog block is drawn by one Magic script of its own, layout/BLOCK.tcl, on
 | cabhold_testmux | 6.4 by 4.7 um | both transmission gates mirrored about the centre line | testmux_load (at most 10 fF) and testmux_leakage (at most 0.2 nA) |
 | cabhold_testbuf | 45.2 by 44.4 um | input pair and mirror ABBA with dummies, tail, bias diode and second-stage source from one finger in one row, Miller cap as one MIM, the rppd bias resistor in seven straight strips with dummies | testbuf_settling (at most 400 ns to 0.05 mV) and testbuf_phase_margin (at least 65 deg with 20 pF) |
 
-Every bench of signoff/cabhold.toml simulates the four extracted blocks, and the controller is the flow's routed netlist. The wires between the blocks are still the estimated loads of cabhold_wires in spice/cabhold.spice, 5 to 8 fF a net, until the top level is drawn. `make pictures` draws doc/cabhold_bootsw.png from the switch's schematic (xschem and cairosvg) and doc/cabhold_core_layout.png and doc/cabhold_blocks_layout.png, the four blocks side by side, from the layouts (layout/plot.py).
+Every bench of signoff/cabhold.toml simulates the four extracted blocks, and the controller is the flow's routed netlist. The wires between the blocks are still the estimated loads of cabhold_wires in spice/cabhold.spice, 5 to 8 fF a net, until the top level is drawn. `make pictures` draws the schematic and layout pictures in doc/ from the committed sources: the schematic with xschem and cairosvg (doc/plots/schematic.py), the layouts with KLayout (layout/plot.py).
+
+| Picture | Drawn from | Sources at commit |
+|---|---|---|
+| doc/cabhold_bootsw.png | xschem/cabhold_bootsw.sch | 365dd43 |
+| doc/cabhold_core_layout.png | layout/cabhold_core.tcl on layout/draw.tcl | 365dd43 |
+| doc/cabhold_blocks_layout.png | the four blocks' scripts, side by side: core, clock generator, test mux, test buffer | 365dd43 |
 
 The controller goes through the kit's stock OpenROAD-flow-scripts flow for ihp-sg13g2, from RTL to a routed and filled layout. `make ctrl` (part of `make all`) runs the flow's own Makefile from `$FLOW_HOME` with the configuration flow/config.mk and the constraints flow/cabhold_ctrl.sdc, and writes everything under build/ctrl/flow (the log is build/ctrl/flow/flow.log). The flow repairs setup and hold at the slow and fast Liberty corners together. The flow's final netlist (6_final.v, with its clock tree buffers, timing repair buffers and the tree's dummy load) is copied to build/ctrl/cabhold_ctrl.v, and every bench uses it, as transistors through build/ctrl/cabhold_ctrl.spice and co-simulated through build/ctrl/cabhold_ctrl_cosim.vvp. The converter, `python3 -m cabhold.netlist`, leaves out the filler cells (sg13g2_fill_1 to sg13g2_fill_8), whose kit subcircuits are empty and which the flow already omits from 6_final.v, and fails on any other cell that has no kit subcircuit. It also keeps the RTL's port order, because the flow sorts the ports by name and the top level connects them by position.
 
@@ -143,7 +157,7 @@ ctrl_reset (benches/ctrl_reset_tb.sv) runs only on the gate-level netlist in Ica
 |---|---|
 | xschem/ | leaf-cell schematics and symbols. The switch, the core sheet, the test mux and the test buffer are drawn by hand. cabhold_trimarray.py and cabhold_clkgen.py write the two regular sheets through sheet.py (`make schematics`). |
 | spice/ | the hand-written top level |
-| layout/ | the core's Magic script, its plot and the project's own rule measures (rules.py) |
+| layout/ | each drawn block's Magic script, the shared drawing procedures (draw.tcl), the layout plot and the project's own rule measures (rules.py) |
 | rtl/, flow/, mk/ | the controller, the real-number model, the controller's flow configuration and constraints, and make rules |
 | benches/ | ngspice decks and command benches for every row, and the controller's logic benches; benches/blocks/ has each block's own bench |
 | cabhold/ | measurements (spectrum, pedestal, stress scan, settling) and the netlist converter |

@@ -26,4 +26,4 @@ The doubler caps alone first looked like a catch at 55.5 dB, set by HD2. The tra
 
 tests/faults/small_boost_cap.patch draws the boost cap CB of both switches at 15 um instead of 20.5 um, in the schematic and in layout/cabhold_core.tcl alike. The earlier fault, CB at 17.9 um with the doubler caps at 3 um, failed model_sfdr at ss_cold with 59.9 dB while the transistors with the same slip gave 62.3 dB, so its catch rested on the model reading 2.4 dB below the transistors. A slip that the model misses by less than the 3 dB that the agreement row allows proves nothing about the model, so the slip was chosen to miss by more.
 
-With CB at 15 um, applied to a copy of commit 020720a and built with `make netlists layout`, `signoff sim signoff/cabhold.toml model --corner ss_cold` gave a model SFDR of 57.61 dB, 4.4 dB below the row's 62 dB, and `signoff sim signoff/cabhold.toml sfdr --corner ss_cold` gave 57.91 dB on the transistors (HD3 -57.9 dBc, HD2 -108.3 dBc), against 71.5 dB and 72.1 dB without the slip. The two views agree within 0.3 dB with the slip, so the catch no longer depends on the model's error. The transistors' sfdr row fails with this slip too, but the [[fault]] entry reruns model_sfdr alone, which is the shorter bench.
+With CB at 15 um, applied to a copy of commit 020720a and built with `make netlists layout`, `signoff sim signoff/cabhold.toml model --corner ss_cold` gave a model SFDR of 57.61 dB, 4.4 dB below the row's 62 dB, and `signoff sim signoff/cabhold.toml sfdr --corner ss_cold` gave 57.91 dB on the transistors (HD3 -57.9 dBc, HD2 -108.3 dBc), against 71.5 dB and 72.1 dB without the slip. The two views agree within 0.3 dB with the slip, so the catch no longer depends on the model's error. The transistors' sfdr row fails with this slip too, but the [[fault]] entry reruns model_sfdr alone, which is the shorter bench. In the whole CI run on commit 365dd43, with all four blocks extracted, the [[fault]] entry failed model_sfdr at ss_cold with 57.93 dB.
