@@ -387,7 +387,8 @@ O1 came from runs on the landed work. No limit was eased.
        (xschem/cabhold_trimarray.py), and the node below each discharge cascode is tied to VDD by
        MXU in track.
      - stress bench, ``stack_max_v``: the largest voltage on any device beside one of these series
-       nodes, at every corner.
+       nodes with the inputs in range, 1.381 V at ss_cold (a clock-generator gate), 1.374 V at tt
+       and 1.367 V at ff_hot, 1.32 V (CI run on b2bea25).
    * - O1
      - An overloaded driver can put an input at either rail. With one input at VDD and 1.32 V, the
        bottom-plate switch MB sees 1.556 V from drain to source at ss_cold, because the bottom plate

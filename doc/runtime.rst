@@ -276,6 +276,11 @@ stress bench's five decks took 125 s (track), 49 s (hold), 224 s (read), 275 s (
 17 s (inputs at the rails) of CPU time at tt. A machine with two cores would need about 90 minutes
 for the same run, inside CI's limit of 120 minutes.
 
+The last .ci/run, on a clean clone of commit b2bea25 with nothing else running, took 2,101 s
+(35 minutes) and 10,651 s (178 minutes) of CPU time: 1,506 s for the rows of signoff/cabhold.toml,
+323 s for its three faults and 69 s for ``make test``, with every row figure equal to the run on
+365dd43.
+
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
 
