@@ -69,7 +69,9 @@ def main():
     if settings["SIGNOFF_CORNER"] == "tt":
         corner = typical | (measure(settings, settings["SIGNOFF_HEADER"], [code], "corner") if code not in typical else {})
     else:
-        codes = [0] + ([] if sample else [probe]) + ([code] if code not in (0, probe) else [])
+        codes = [0] if sample else [0, probe]
+        if code not in codes:
+            codes.append(code)
         corner = measure(settings, settings["SIGNOFF_HEADER"], codes, "corner")
 
     print(f"code = {code}")
