@@ -188,6 +188,17 @@ proc enable_logic {} {
     tap low VSS $xv
 }
 
+# Strap the end strips 0 and 1, and 5 and 6, of a six-finger row over its top
+# edge, so each dummy's outer diffusion joins the inner strip beside it
+proc join_dummies {strips bottom top} {
+    upvar 1 $strips d
+    foreach {a b} {0 1 5 6} {
+        rect metal1 [expr {$d($a) - 0.13}] $bottom [expr {$d($a) + 0.13}] [expr {$top + 0.2}]
+        rect metal1 [expr {$d($b) - 0.13}] $bottom [expr {$d($b) + 0.13}] [expr {$top + 0.2}]
+        rect metal1 [expr {$d($a) - 0.13}] $top [expr {$d($b) + 0.13}] [expr {$top + 0.2}]
+    }
+}
+
 # Input pair, BAAB with a dummy at each end: M2 M1 M1 M2 between dummies.
 # The gates are contacted below the row, where inp leaves on Metal3 and inn
 # on Metal2 to the left edge. Each dummy shares M2's drain, so its gate and
@@ -210,12 +221,7 @@ proc input_pair {xc} {
     }
 
     # Join each dummy's outer diffusion to mg above the row
-    set top [expr {$y + $w + 0.12}]
-    foreach {a b} {0 1 5 6} {
-        rect metal1 [expr {$d($a) - 0.13}] [expr {$y + $w - 0.3}] [expr {$d($a) + 0.13}] [expr {$top + 0.2}]
-        rect metal1 [expr {$d($b) - 0.13}] [expr {$y + $w - 0.3}] [expr {$d($b) + 0.13}] [expr {$top + 0.2}]
-        rect metal1 [expr {$d($a) - 0.13}] $top [expr {$d($b) + 0.13}] [expr {$top + 0.2}]
-    }
+    join_dummies d [expr {$y + $w - 0.3}] [expr {$y + $w + 0.12}]
 
     # Tie the dummy gates to their outer diffusions
     foreach i {0 5} j {0 6} {
@@ -313,12 +319,7 @@ proc mirror {xc} {
         rect metal1 [expr {$d($j) - 0.13}] [expr {$yg - 0.08}] [expr {$d($j) + 0.13}] [expr {$y + 0.3}]
     }
     # Join each dummy's outer diffusion to mg above the row
-    set top [expr {$y + $w + 0.25}]
-    foreach {a b} {0 1 5 6} {
-        rect metal1 [expr {$d($a) - 0.13}] [expr {$y + 0.3}] [expr {$d($a) + 0.13}] [expr {$top + 0.2}]
-        rect metal1 [expr {$d($b) - 0.13}] [expr {$y + 0.3}] [expr {$d($b) + 0.13}] [expr {$top + 0.2}]
-        rect metal1 [expr {$d($a) - 0.13}] $top [expr {$d($b) + 0.13}] [expr {$top + 0.2}]
-    }
+    join_dummies d [expr {$y + 0.3}] [expr {$y + $w + 0.25}]
 }
 
 # Output device, eight fingers of 5 um; its gate leaves at the left end
