@@ -281,6 +281,12 @@ The last .ci/run, on a clean clone of commit b2bea25 with nothing else running, 
 323 s for its three faults and 69 s for ``make test``, with every row figure equal to the run on
 365dd43.
 
+The last .ci/run, on a clean clone of commit 19b04f4 (a trim sample whose code equals the probe code
+now measures that code at the corner, and the test buffer's dummy straps come from one procedure with
+an unchanged GDS), took 2,047 s (34 minutes) and 10,174 s (170 minutes) of CPU time: 1,453 s for the
+rows of signoff/cabhold.toml, 310 s for its three faults and 72 s for ``make test``, with every row
+figure equal to the run on 365dd43.
+
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
 
