@@ -46,7 +46,7 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - Clock
-     - 20 MHz, 50 % duty cycle
+     - 20 MHz, 50 % duty cycle. It may stop at either level with the supply up.
    * - Input
      - 1.6 Vpp differential full scale at 0.6 V common mode, from 50 Ω
    * - Trim level vtrim
@@ -245,6 +245,11 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - at most 1.4 V
      - 1.320 V at every corner
      - ff_hot
+     - extracted
+   * - Every device outside the kit's cells as the clock starts after a pause (stress_pause)
+     - at most 1.4 V
+     - 1.391 V (1.380 tt, 1.372 ff_hot)
+     - ss_cold
      - extracted
    * - Pedestal after trim, 10 seeds (pedestal_trimmed)
      - at most 0.8 mV

@@ -359,7 +359,7 @@ Drawn blocks and the stress of the IP's own devices
 Held once every row of the specification stood on the extracted core (commit af01322), on the plan
 for drawing the clock generator, test mux and test buffer and for holding every device that the IP
 draws to the stress limit. One reviewer who had no part in the plan worked its cases by hand, and
-O1 came from runs on the landed work. No limit was eased.
+O1 and O2 came from runs on the landed work. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -402,6 +402,12 @@ O1 came from runs on the landed work. No limit was eased.
        range that the runs show safe (doc/notes/inputs-at-the-rails.md).
      - stress bench (stress_rails) at every corner; the scratch runs at 1.10, 1.15 and 1.20 V in
        the note.
+   * - O2
+     - A clock stopped for milliseconds lets the doubler nodes leak away, and the next edge puts
+       1.86 V on MC, MN1 and MN2 at ss_cold.
+     - risks stress in use
+     - Diodes MH1 and MH2 hold d1 and d2 near VDD.
+     - stress_pause.
 
 E2 is closed by a new planted fault: the boost cap drawn at 15 um, which the model misses by 4.4 dB
 at ss_cold (57.6 dB) and the transistors by 4.1 dB (57.9 dB), so the catch no longer rests on the

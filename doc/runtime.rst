@@ -287,6 +287,12 @@ an unchanged GDS), took 2,047 s (34 minutes) and 10,174 s (170 minutes) of CPU t
 rows of signoff/cabhold.toml, 310 s for its three faults and 72 s for ``make test``, with every row
 figure equal to the run on 365dd43.
 
+The bench stress_pause simulates 40 ms, two pauses of 20 ms with three clock cycles after each, and
+lets ngspice take steps of up to 10 us through the pauses. Every clock corner is a breakpoint, so the
+edges after a pause start from short steps, and scratch runs with a 1 us ceiling at tt and ss_cold
+gave the same peaks within 0.2 mV. On the extracted blocks it took 76 s of CPU time at tt, 75 s at
+ss_cold and 69 s at ff_hot (``signoff sim``, three runs sharing the machine).
+
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
 

@@ -207,6 +207,8 @@ proc bootstrap {s x0} {
     set x [mos MCL1_$s $nmos [expr {$x + $gap}] [list $d1 $d1 $dm] 0.3 0.3 1]
     set x [mos MN2_$s $nmos [expr {$x + $gap}] [list VDD $d1 $d2] 0.5 0.13 1]
     set x [mos MN1_$s $nmos [expr {$x + $gap}] [list VDD $d2 $d1] 0.5 0.13 1]
+    set x [mos MH1_$s $nmos [expr {$x + $gap}] [list VDD VDD $d1] 0.3 0.13 1]
+    set x [mos MH2_$s $nmos [expr {$x + $gap}] [list VDD VDD $d2] 0.3 0.13 1]
     ptap [expr {$x + $gap + 0.25}]
     set x [expr {$x + 2 * $gap + 0.5}]
     set row_end $x

@@ -225,11 +225,48 @@ N -1000 -220 -1000 -190 {}
 C {lab_pin.sym} -1000 -190 0 0 {name=l9 sig_type=std_logic lab=dblb}
 N -760 -300 -760 -270 {}
 C {lab_pin.sym} -760 -270 0 0 {name=l10 sig_type=std_logic lab=dbl}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -600 0 1 {name=MH1
+w=0.3u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+}
+C {vdd.sym} -620 -660 0 0 {name=l40 lab=VDD global=false}
+N -620 -660 -620 -645 {}
+N -620 -645 -620 -630 {}
+N -580 -600 -580 -645 {}
+N -580 -645 -620 -645 {}
+N -620 -600 -700 -600 {}
+C {lab_pin.sym} -700 -600 0 0 {name=l41 sig_type=std_logic lab=VSS}
+N -620 -570 -620 -400 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 -600 0 0 {name=MH2
+w=0.3u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+}
+C {vdd.sym} -480 -660 0 0 {name=l42 lab=VDD global=false}
+N -480 -660 -480 -645 {}
+N -480 -645 -480 -630 {}
+N -520 -600 -520 -645 {}
+N -520 -645 -480 -645 {}
+N -480 -600 -450 -600 {}
+C {lab_pin.sym} -450 -600 0 1 {name=l43 sig_type=std_logic lab=VSS}
+N -480 -570 -480 -540 {}
+C {lab_pin.sym} -480 -540 0 1 {name=l44 sig_type=std_logic lab=d2}
+T {MH1, MH2: hold d1 and d2 a little under VDD while the clock is stopped,
+so the first edge after a pause cannot pull d1 or d2 below ground.
+Off whenever the doubler node is at or above VDD.} -700 -745 0 0 0.25 0.25 {layer=8}
 T {MN1, MN2: cross-coupled doubler} -1140 -660 0 0 0.25 0.25 {layer=8}
 T {CD1, CD2: 25 fF against about 22 fF on d1 with its drawn wiring,
 eta near 0.5, below k (R4)} -1100 -150 0 0 0.25 0.25 {layer=8}
 N -760 -400 -640 -400 {}
-N -640 -400 -520 -400 {}
+N -640 -400 -620 -400 {}
+N -620 -400 -520 -400 {}
 C {vdd.sym} -480 -450 0 0 {name=l11 lab=VDD global=false}
 N -480 -450 -480 -430 {}
 N -480 -400 -430 -400 {}
