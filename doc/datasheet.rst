@@ -181,7 +181,7 @@ Performance
 -----------
 
 Every figure below comes from one whole ``signoff run``, the one that .ci/run made on a clean clone
-of commit 365dd43. The view column says what was simulated. "Extracted" means the extracted layouts
+of commit 92cedf5. The view column says what was simulated. "Extracted" means the extracted layouts
 (capacitance only) of all four analog blocks, the core, the clock generator, the test mux and the
 test buffer, with the controller as the flow's routed netlist in kit cells. "Model" means the real-number model with
 parameters from block simulations of that same netlist at the corner. The worst corner is given,
@@ -198,17 +198,17 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - View
    * - SFDR at 4.84375 MHz (sfdr)
      - at least 62 dB
-     - 66.9 dB (87.0 tt, 72.1 ss_cold), set by HD3
+     - 66.9 dB (86.8 tt, 71.9 ss_cold), set by HD3
      - ff_hot
      - extracted
    * - Held error, DC levels (function)
      - at most 2 LSB
-     - 1.02 LSB (0.59 tt, 0.62 ss_cold)
+     - 1.03 LSB (0.58 tt, 0.62 ss_cold)
      - ff_hot
      - extracted
    * - Held error at typical (function_tt)
      - at most 2 LSB
-     - 0.59 LSB
+     - 0.58 LSB
      - tt
      - extracted
    * - Device stress at 1.32 V (stress)
@@ -218,7 +218,7 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - extracted
    * - Every device outside the kit's cells, inputs anywhere from VSS to VDD (stress_own)
      - at most 1.4 V
-     - 1.540 V (1.512 tt, 1.507 ff_hot) with an input at VDD, 1.392 V with the inputs in range; missed
+     - 1.537 V (1.508 tt, 1.504 ff_hot) with an input at VDD, 1.392 V with the inputs in range; missed
      - ss_cold
      - extracted
    * - Switch gate to held node (stress_switch)
@@ -233,12 +233,12 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - extracted
    * - Charge device gate to source (stress_charge)
      - at most 1.4 V
-     - 1.191 V (1.166 tt, 1.139 ff_hot)
+     - 1.186 V (1.163 tt, 1.137 ff_hot)
      - ss_cold
      - extracted
    * - Discharge cascode drain to source (stress_discharge)
      - at most 1.4 V
-     - 1.259 V (1.165 tt, 1.070 ff_hot)
+     - 1.256 V (1.164 tt, 1.068 ff_hot)
      - ss_cold
      - extracted
    * - Top-plate PMOS, core and clock generator alone (stress_core_top_plate)
@@ -253,12 +253,12 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - extracted
    * - Pedestal after trim, 10 seeds (pedestal_trimmed)
      - at most 0.8 mV
-     - 0.267 mV (0.216 tt, 0.188 ff_hot)
-     - ss_cold, seed 6
+     - 0.259 mV (0.210 tt, 0.227 ff_hot)
+     - ss_cold, seed 9
      - extracted
    * - Pedestal before trim, 10 seeds (pedestal_pretrim)
      - stretch
-     - 0.258 mV; codes 0 (27 runs) and -1 (3 runs)
+     - 0.259 mV; codes 0 (24 runs) and -1 (6 runs)
      - ff_hot
      - extracted
    * - Trim unit step (trim_step)
@@ -273,12 +273,12 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - extracted
    * - Test path agreement (testpath)
      - at most 0.3 mV
-     - 0.105 mV (0.054 tt, 0.048 ff_hot)
+     - 0.061 mV (0.061 tt, 0.048 ff_hot)
      - ss_cold
      - extracted
    * - Normal-mode power (power)
      - at most 200 µW
-     - 34.0 µW
+     - 34.1 µW
      - tt
      - extracted
    * - Test buffer phase margin, 20 pF (stability)
@@ -298,17 +298,17 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - extracted core alone
    * - Model SFDR against the transistors (model_agreement)
      - at most 3 dB
-     - 0.91 dB (model 86.12 dB, transistors 87.03 dB)
+     - 0.80 dB (model 86.04 dB, transistors 86.84 dB)
      - tt
      - model and extracted
    * - SFDR at 4.84375 MHz on the model (model_sfdr)
      - at least 62 dB
-     - 65.8 dB (86.1 tt, 71.9 ss_cold)
+     - 65.8 dB (86.0 tt, 71.2 ss_cold)
      - ff_hot
      - model
    * - SFDR at 9.84375 MHz on the model (sfdr_nyquist)
      - stretch, 60 dB
-     - 60.5 dB (81.4 tt, 65.7 ss_cold)
+     - 60.4 dB (81.3 tt, 65.0 ss_cold)
      - ff_hot
      - model
    * - Controller bench failures (ctrl_bench)
@@ -342,10 +342,12 @@ controller's kit cells float past the rails on input edges, and three syntheses 
 sets did not bring those cells below 1.67 V, so the row is printed as unmet with its best figure.
 stress_own holds every device that the IP draws, with one of the stress runs driving each input to
 VDD or VSS as an overloaded driver would. With an input at VDD the discharge cascode and the
-bottom-plate switch of that side reach 1.540 V at ss_cold, so the inputs must stay inside the
+bottom-plate switch of that side reach 1.537 V at ss_cold, so the inputs must stay inside the
 absolute maximum ratings above. With the inputs in their 0.2 to 1.0 V range every device that the IP
 draws stays at or below 1.392 V (the trim array's select inverter at ss_cold), and the switch, the
-boost circuit and the discharge path below 1.33 V.
+boost circuit and the discharge path at or below 1.362 V, where gndp and dis ring past VDD on the
+gates of MG and MD. The same holds when the clock starts after a pause at either level
+(stress_pause).
 
 On five mismatch seeds at ff_hot the SFDR at 4.84375 MHz lies between 66.59 and 66.99 dB, still set
 by HD3, and HD2, which only the mismatch between the two sides makes, between -93.5 and -84.1 dBc

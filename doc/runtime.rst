@@ -293,6 +293,20 @@ edges after a pause start from short steps, and scratch runs with a 1 us ceiling
 gave the same peaks within 0.2 mV. On the extracted blocks it took 76 s of CPU time at tt, 75 s at
 ss_cold and 69 s at ff_hot (``signoff sim``, three runs sharing the machine).
 
+The last .ci/run, on a clean clone of commit 92cedf5 (the doubler diodes and stress_pause) with
+nothing else running, took 3,326 s (55 minutes) and 16,847 s (281 minutes) of CPU time: 2,354 s for
+the rows of signoff/cabhold.toml, 604 s for its three faults, about 4 minutes for the four block
+configurations and 81 s for ``make test``. It ran on a slower machine than the runs above. There the
+stress_rails deck of commit 71608cc, the one before the change, takes 32 s of CPU time at tt alone,
+against 17 s in the run on 365dd43, and the run folders' times of the benches are 1.4 to 2.0 times
+those of that run. Side by side on the same machine, the function bench at tt took 202 s (71608cc)
+and 210 s (92cedf5) of CPU time, and 217 s and 207 s in a second pair, and stress_core at tt 43.5 s
+and 41.2 s, so the change itself costs only the new bench, whose three corners took 82, 80 and
+85 s of CPU time in the run. On this machine the run is over the 45 minutes and 200 CPU-minutes that
+the project allows, and a two-core machine of the same speed would need about 140 minutes, past CI's
+limit of 120 minutes. No bench was shortened for it. Every row figure met in the run on 365dd43 is
+met again, and the figures in the README and the datasheet are this run's.
+
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
 
