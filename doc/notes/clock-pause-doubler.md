@@ -6,7 +6,7 @@ No stress run had seen it, because every deck started from 0 V and started the c
 
 ## Bench
 
-benches/stress_pause.sp ramps the supply with the clock running, stops clk low after a hold edge for 20 ms, runs three cycles, stops it high after a track edge for 20 ms and runs three more, with full-scale DC inputs from 50 ohm. With the simulator's 100 Gohm shunt on every node, 20 ms is several time constants of the doubler nodes, which reach their DC levels. The transient lets its steps grow to 10 us through the pauses, and every clock corner is a breakpoint, so the edges after each pause start from short steps. A run with a 1 us ceiling gave the same peaks within 0.2 mV at tt and ss_cold. The stress bench scans every device of the normal-mode top level (`python3 benches/stress.py stress_pause`), and the row stress_pause holds every device outside the kit's standard cells to 1.4 V at 1.32 V.
+benches/stress_pause.sp ramps the supply with the clock running, stops clk low after a hold edge for 20 ms, runs three cycles, stops it high after a track edge for 20 ms and runs three more, with full-scale DC inputs from 50 ohm. With the simulator's 100 Gohm shunt on every node, 20 ms is several time constants of the doubler nodes, which reach their DC levels. Its 10 us step ceiling through the pauses and the check of it are in doc/runtime.rst. The stress bench scans every device of the normal-mode top level (`python3 benches/stress.py stress_pause`), and the row stress_pause holds every device outside the kit's standard cells to 1.4 V at 1.32 V.
 
 A start from the DC operating point with the supply up reaches the same doubler state in a shorter run, but it leaves the floating latch of each switch wherever the solver puts it, often at its metastable point, which no pause reaches while the boost capacitor holds a few hundred millivolts. The bench therefore simulates the pause itself.
 
