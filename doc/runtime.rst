@@ -307,6 +307,12 @@ the project allows, and a two-core machine of the same speed would need about 14
 limit of 120 minutes. No bench was shortened for it. Every row figure met in the run on 365dd43 is
 met again, and the figures in the README and the datasheet are this run's.
 
+The last .ci/run, on a clean clone of commit de1dff3 (documents only since 92cedf5), took 3,163 s
+(53 minutes) of wall time and 16,637 s (277 minutes) of user and system CPU time on the same slow
+machine with nothing else running: 2,276 s for the rows of signoff/cabhold.toml, 540 s for its
+three faults and 79 s for ``make test``, with every row figure equal to the run on 92cedf5. It too
+is over the 45 minutes and 200 CPU-minutes that the project allows, for the reason above.
+
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
 
