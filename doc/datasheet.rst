@@ -48,7 +48,8 @@ Operating conditions
    * - Clock
      - 20 MHz, 50 % duty cycle. It may stop at either level with the supply up.
    * - Input
-     - 1.6 Vpp differential full scale at 0.6 V common mode, from 50 Ω
+     - 1.6 Vpp differential full scale at 0.6 V common mode, from 50 Ω. A full-scale step that
+       starts within 1 ns of the falling edge of clk must take at least 1 ns.
    * - Trim level vtrim
      - 0.2 V
    * - Load
@@ -136,12 +137,14 @@ Normal mode
 
 With test_en low, every clk period is a track phase of 25 ns followed by a hold phase of 25 ns in
 which the SAR converts. The switch opens on the falling edge of clk, after a fixed edge order inside
-the clock generator. The top-plate PMOS of the boost circuit stops conducting first, then the switch's
-gate is discharged through its cascode at a controlled slope, and the switch cuts off when the gate
-passes vin + VT. The boost capacitor's bottom plate is then grounded, the clock doubler recharges the
-boost capacitor, and stp steps the selected trim units from ground to vtrim. The rising edge of clk
-undoes these steps in reverse order, and the gate rises to vin + k·VDD in 1.7 ns at tt (3.4 ns at
-ss_cold). The held value is read 20 ns after the falling edge of clk, as the sfdr row does.
+the clock generator. The top-plate PMOS of the boost circuit stops conducting first, and the
+switch's gate is then discharged through its cascode at a controlled slope. Both start on the same
+edge of the clock generator, and the cascode conducts only once its lower node has fallen a
+threshold below VDD, which gives the PMOS time to open. The switch cuts off when the gate passes
+vin + VT. The boost capacitor's bottom plate is then grounded, the clock doubler recharges the boost
+capacitor, and stp steps the selected trim units from ground to vtrim. The rising edge of clk undoes
+these steps in reverse order, and the gate rises to vin + k·VDD in 1.7 ns at tt (3.4 ns at ss_cold).
+The held value is read 20 ns after the falling edge of clk, as the sfdr row does.
 
 The test mux and test buffer are powered down, and the controller's clock is gated off, so the
 normal-mode supply power is that of the switches, their doublers, the clock generator and the trim
@@ -251,6 +254,11 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - 1.391 V (1.380 tt, 1.372 ff_hot)
      - ss_cold
      - extracted
+   * - Every device outside the kit's cells with 1 ns input steps at the hold edge (stress_edge)
+     - at most 1.4 V
+     - 1.391 V (1.380 tt, 1.372 ff_hot)
+     - ss_cold
+     - extracted
    * - Pedestal after trim, 10 seeds (pedestal_trimmed)
      - at most 0.8 mV
      - 0.259 mV (0.210 tt, 0.227 ff_hot)
@@ -347,7 +355,11 @@ absolute maximum ratings above. With the inputs in their 0.2 to 1.0 V range ever
 draws stays at or below 1.392 V (the trim array's select inverter at ss_cold), and the switch, the
 boost circuit and the discharge path at or below 1.362 V, where gndp and dis ring past VDD on the
 gates of MG and MD. The same holds when the clock starts after a pause at either level
-(stress_pause).
+(stress_pause), and when a full-scale input step with a 1 ns edge starts within 1 ns of the falling
+edge of clk (stress_edge). A step with a 0.2 ns edge at that time puts up to 1.64 V between the
+switch's gate and its input, because the gate cannot follow the input once the top-plate PMOS has
+opened, so the input conditions above ask for edges of at least 1 ns there
+(doc/notes/input-step-at-hold-edge.md).
 
 On five mismatch seeds at ff_hot the SFDR at 4.84375 MHz lies between 66.59 and 66.99 dB, still set
 by HD3, and HD2, which only the mismatch between the two sides makes, between -93.5 and -84.1 dBc
@@ -416,7 +428,7 @@ in the kit's DRC deck, an LVS match and its extraction, in the same CI run.
        array's units common-centroid with dummies, and the wiring of both sides, of stp and of the
        gates to both held nodes mirrored
    * - cabhold_clkgen
-     - 75.0 by 46.3 µm
+     - 73.4 by 46.3 µm
      - the delay line in one row in signal order with each node's MIM load at its slot, the phase
        gates in a second row in the edge order, and the seven phases on the right edge in the
        core's pin order (trk at the top, stp at the bottom, 1.5 µm apart)

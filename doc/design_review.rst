@@ -359,7 +359,7 @@ Drawn blocks and the stress of the IP's own devices
 Held once every row of the specification stood on the extracted core (commit af01322), on the plan
 for drawing the clock generator, test mux and test buffer and for holding every device that the IP
 draws to the stress limit. One reviewer who had no part in the plan worked its cases by hand, and
-O1 and O2 came from runs on the landed work. No limit was eased.
+O1 to O3 came from runs on the landed work. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -408,6 +408,12 @@ O1 and O2 came from runs on the landed work. No limit was eased.
      - risks stress in use
      - Diodes MH1 and MH2 hold d1 and d2 near VDD.
      - stress_pause.
+   * - O3
+     - A 1 ns full-scale input fall at the hold edge puts 1.58 V on the switch's gate over its
+       input at ss_cold.
+     - risks stress in use
+     - dis rises with trkb, and MB is 2 um.
+     - stress_edge.
 
 E2 is closed by a new planted fault: the boost cap drawn at 15 um, which the model misses by 4.4 dB
 at ss_cold (57.6 dB) and the transistors by 4.1 dB (57.9 dB), so the catch no longer rests on the

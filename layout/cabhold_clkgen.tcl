@@ -50,8 +50,8 @@ set ::finger_pitch 0.51
 
 # Tap channel between the delay line and the phase gates above it
 # The four long taps never run side by side, so a short net or an empty
-# track lies between any two of them. h and t1 feed two gates each and take
-# the upper tracks, whose drops from the gates are short.
+# track lies between any two of them. h feeds three gates and t1 two, and
+# they take the upper tracks, whose drops from the gates are short.
 set ::channel 8.4
 set ::channel_pitch 1.0
 set ::channel_tracks 7
@@ -73,7 +73,7 @@ set ::outputs {trk trkb dis gndp dbl dblb stp}
 set ::bus_pitch 1.5
 
 # Nets joined on Metal1 next to their devices, and the one run under the NMOS
-set ::metal1_nets {trkb_x dis_x gndp_x dbl_x stp_x}
+set ::metal1_nets {trkb_x dis_x dbl_x stp_x}
 set ::low_nets {h_x}
 
 array set ::bars {}
@@ -333,14 +333,22 @@ proc segment {tap side input pitch} {
     return $x
 }
 
-# Two-input phase gate fed from the taps' tracks
+# Phase gate fed from the taps' tracks
 # In the NOR the PMOS stack takes the early tap at VDD, in the NAND the NMOS
-# stack takes the early tap at VSS, as in the schematic. Returns the slot
-# of the gate's output.
+# stack takes the early tap at VSS, as in the schematic, and an inverter takes
+# the early tap alone. Returns the slot of the gate's output.
 proc phase_gate {gate true early late x} {
     set step 0.82
     set node ${true}_g
     set series ${true}_x
+    if {$gate eq "inv"} {
+        tap_input $early $x [expr {$x + $step}]
+        set x [expr {$x + $step}]
+        column $x [list MP$true [list $node VDD]] [list MN$true [list $node VSS]]
+        set x [expr {$x + $step}]
+        output $node $x
+        return $x
+    }
     if {$gate eq "nor"} {
         lassign [list $early $late] first second
         set pmos_a [list MP${true}a [list VDD $series]]
@@ -515,8 +523,8 @@ proc main {} {
     set slot [expr {$start - 0.82}]
     foreach {gate true complement early late} {
         nor trkb trk h t4
-        nor dis "" t1 t3
-        nand gndp "" t2 t3
+        nor dis "" h t3
+        inv gndp "" t2 ""
         nand dbl dblb t1 t6
         nand stp "" h t7
     } {

@@ -194,7 +194,7 @@ proc bootstrap {s x0} {
     set x [expr {$well_right + 1.0}]
     set x [mos MLPN_$s $nmos $x [list $p $w $b] 0.5 0.13 1]
     set x [mos MLWN_$s $nmos [expr {$x + $gap}] [list $w $p $b] 0.5 0.13 1]
-    set x [mos MB_$s $nmos [expr {$x + $gap}] [list $vin $w $b] 1 0.13 1]
+    set x [mos MB_$s $nmos [expr {$x + $gap}] [list $vin $w $b] 2 0.13 1]
     set x [mos MG_$s $nmos [expr {$x + $gap}] [list $b gndp VSS] 0.3 0.13 1]
     set latch_right $x
     ptap [expr {$x + $gap + 0.25}]

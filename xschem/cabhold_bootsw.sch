@@ -24,7 +24,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 160 3 0 {name=MB
-w=1u
+w=2u
 l=0.13u
 ng=1
 model=sg13_lv_nmos
@@ -310,7 +310,8 @@ C {lab_pin.sym} -700 80 0 1 {name=l18 sig_type=std_logic lab=VSS}
 N -700 180 -700 210 {}
 C {lab_pin.sym} -700 210 0 0 {name=l19 sig_type=std_logic lab=w}
 T {MB: bottom plate to vin, gated by the floating
-latch so it opens before the gate falls} -1100 250 0 0 0.25 0.25 {layer=8}
+latch so it opens before the gate falls. 2u, so that b follows
+an input falling 0.8 V in 1 ns closely enough to keep w within 1.4 V of it} -1100 250 0 0 0.25 0.25 {layer=8}
 N -670 140 -560 140 {}
 N -560 140 -300 140 {}
 N -300 140 200 140 {}
@@ -416,8 +417,8 @@ C {lab_pin.sym} 860 -270 0 0 {name=l39 sig_type=std_logic lab=dbl}
 T {MK: cascode. L=0.3u has a lower threshold than 0.13u, so it carries
 the discharge current with x near 0.9 V, and g - x stays under 1.35 V (R3).
 MXU: holds x at VDD in track, so MK has VGS = 0.
-MD: current-limited pull-down, about 100 uA. MS is off within 2 ns of clk
-falling at ss_cold, before the input may move (0.3u was 0.4 ns late).
+MD: current-limited pull-down, about 100 uA, switched on by dis with trkb.
+MK conducts only once MD has pulled x a threshold below VDD, so MP opens first.
 0.3/0.6 keeps 0.6/1.2's current with a quarter of the gate, whose
 rise kicked x 0.09 V above VDD.
 MDF: finishes the discharge once g is low, so the held node is isolated

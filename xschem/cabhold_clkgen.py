@@ -24,10 +24,10 @@ TAP_LOADS = {"t7": 2.6}
 
 SEGMENTS = [
     # tap, side, tt delay, gaps it sets
-    ("t1", 1.15, "0.3 ns", "trk to dis in hold, stp to dbl in track"),
+    ("t1", 1.15, "0.3 ns", "part of dis to gndp in hold, stp to dbl in track"),
     ("t2", 1.15, "0.3 ns", "part of dis to gndp in hold, dbl to gndp in track"),
-    ("t3", 1.15, "0.3 ns", "part of dis to gndp in hold, gndp to dis in track"),
-    ("t4", 1.15, "0.3 ns", "dis to trk in track"),
+    ("t3", 1.15, "0.3 ns", "part of gndp to dbl in hold, gndp to dis in track"),
+    ("t4", 1.15, "0.3 ns", "part of gndp to dbl in hold, dis to trk in track"),
     ("t5", 1.15, "0.3 ns", "part of gndp to dbl in hold"),
     ("t6", 4.0, "0.65 ns", "part of gndp to dbl in hold"),
     ("t7", 6.5, "1.2 ns", "dbl to stp in hold"),
@@ -35,8 +35,9 @@ SEGMENTS = [
 
 # Phase gates
 # An AND of two taps rises at the later tap and falls at the earlier one, an OR
-# the reverse. The tap h is high in hold. Every stack takes its inputs in the
-# edge order, so that no series node floats while a gate beside it moves:
+# the reverse, and an inverter follows its one tap. The tap h is high in hold.
+# Every stack takes its inputs in the edge order, so that no series node floats
+# while a gate beside it moves:
 # - NAND: the early tap drives the lower NMOS. The series node is tied to VSS
 #   until the late tap opens the upper device, follows the output after the
 #   early tap falls, and floats only after the late tap falls, near VDD - VT.
@@ -45,11 +46,16 @@ SEGMENTS = [
 #   tied to VDD again by the early tap's fall before the late tap falls.
 # - The hold gate h takes clk on the upper NMOS and ties its series node to h
 #   through MNhx while samp_en is low.
+# dis rises with trkb, because an input that moves while the switch gate floats between MP
+# opening and the discharge lifts the gate more than 1.4 V over the input. MP still opens
+# first, as the discharge cascode conducts only once MD has pulled its lower node a threshold
+# below VDD. gndp follows t2 alone, two segments after dis in hold and between dbl and dis in
+# track.
 PHASES = [
     # gate, early tap, late tap, true output, complement output
     ("nor", "h", "t4", "trkb", "trk"),
-    ("nor", "t1", "t3", "dis", None),
-    ("nand", "t2", "t3", "gndp", None),
+    ("nor", "h", "t3", "dis", None),
+    ("inv", "t2", None, "gndp", None),
     ("nand", "t1", "t6", "dbl", "dblb"),
     ("nand", "h", "t7", "stp", None),
 ]
@@ -155,6 +161,8 @@ def draw():
         if gate == "nand":
             width_n, width_p = SLOW_GATE if true in SLOW_PHASES else (1.2, 1.0)
             nand(sheet, true, late, early, node, width_n, width_p, comment)
+        elif gate == "inv":
+            inverter(sheet, true, early, node, 1.2, 1.0, f"inverter of {early}, drives the {true} driver")
         else:
             nor(sheet, true, early, late, node, 0.6, 2.0, comment)
         driver = "output driver, 30 fF in 50 to 100 ps"

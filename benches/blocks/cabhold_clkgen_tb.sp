@@ -40,7 +40,7 @@ XCstp stp 0 cap_cmim w=4.42u l=4.42u
 .control
 set num_threads=1
 save v(clk) v(vio) v(trk) v(trkb) v(dis) v(gndp) v(dbl) v(dblb) v(stp) i(Vdd)
-save v(xdut.h) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t1_s) v(xdut.t1_m) v(xdut.t1_u) v(xdut.t2_s) v(xdut.t2_m) v(xdut.t2_u) v(xdut.t3_s) v(xdut.t3_m) v(xdut.t3_u) v(xdut.t4_s) v(xdut.t4_m) v(xdut.t4_u) v(xdut.t5_s) v(xdut.t5_m) v(xdut.t5_u) v(xdut.t6_s) v(xdut.t6_m) v(xdut.t6_u) v(xdut.t7_s) v(xdut.t7_m) v(xdut.t7_u) v(xdut.gndp_x) v(xdut.dbl_x) v(xdut.stp_x) v(xdut.dis_x) v(xdut.trkb_x)
+save v(xdut.h) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t1_s) v(xdut.t1_m) v(xdut.t1_u) v(xdut.t2_s) v(xdut.t2_m) v(xdut.t2_u) v(xdut.t3_s) v(xdut.t3_m) v(xdut.t3_u) v(xdut.t4_s) v(xdut.t4_m) v(xdut.t4_u) v(xdut.t5_s) v(xdut.t5_m) v(xdut.t5_u) v(xdut.t6_s) v(xdut.t6_m) v(xdut.t6_u) v(xdut.t7_s) v(xdut.t7_m) v(xdut.t7_u) v(xdut.dbl_x) v(xdut.stp_x) v(xdut.dis_x) v(xdut.trkb_x)
 echo "cabhold_clkgen_tb: transient, 4 periods"
 tran 5p 230n
 meas tran vdd find v(vio) at=10n
@@ -85,12 +85,14 @@ meas tran supply_current avg i(Vdd) from=75n to=125n
 let power_uw = -supply_current * vdd * 1e6
 
 * Check the edge order
-let hold_order = (hold_trkb lt hold_dis) * (hold_dis lt hold_gndp) * (hold_gndp lt hold_dbl) * (hold_dbl lt hold_stp)
+* trkb and dis rise together. MP opens first because the core's discharge cascode conducts only
+* once MD has pulled its lower node a threshold below VDD.
+let hold_order = (hold_trkb lt hold_gndp) * (hold_dis lt hold_gndp) * (hold_gndp lt hold_dbl) * (hold_dbl lt hold_stp)
 let track_order = (track_stp lt track_dbl) * (track_dbl lt track_gndp) * (track_gndp lt track_dis) * (track_dis lt track_trk)
 
 * Excursion of the internal nodes beyond the rails
 let excursion = 0
-foreach node h t1 t2 t3 t4 t5 t6 t7 t1_s t1_m t1_u t2_s t2_m t2_u t3_s t3_m t3_u t4_s t4_m t4_u t5_s t5_m t5_u t6_s t6_m t6_u t7_s t7_m t7_u gndp_x dbl_x stp_x dis_x trkb_x
+foreach node h t1 t2 t3 t4 t5 t6 t7 t1_s t1_m t1_u t2_s t2_m t2_u t3_s t3_m t3_u t4_s t4_m t4_u t5_s t5_m t5_u t6_s t6_m t6_u t7_s t7_m t7_u dbl_x stp_x dis_x trkb_x
   meas tran node_high max v(xdut.$node) from=20n
   meas tran node_low min v(xdut.$node) from=20n
   if node_high - vdd > excursion

@@ -42,6 +42,7 @@ Every figure in the table comes from one whole `signoff run`: the one that .ci/r
 | stress_own | at most 1.4 V | 1.537 V (1.508 tt, 1.504 ff_hot), the discharge cascode MK with an input at VDD; 1.392 V (1.382 tt, 1.375 ff_hot) with the inputs in their range | ss_cold, 1.32 V | missed at the rails |
 | stress_core_top_plate | at most 1.4 V | 1.320 V at every corner, core and clock generator alone | ff_hot, 1.32 V | met |
 | stress_pause | at most 1.4 V | 1.391 V (1.380 tt, 1.372 ff_hot), the trim array's select inverter | ss_cold, 1.32 V | met |
+| stress_edge | at most 1.4 V | 1.391 V (1.380 tt, 1.372 ff_hot), the trim array's select inverter | ss_cold, 1.32 V | met |
 | stress_switch | at most 1.4 V | 1.330 V (1.330 tt, 1.329 ff_hot) | ss_cold, 1.32 V | met |
 | stress_top_plate | at most 1.4 V | 1.322 V (1.321 tt, 1.321 ss_cold) | ff_hot, 1.32 V | met |
 | stress_charge | at most 1.4 V | 1.186 V (1.163 tt, 1.137 ff_hot) | ss_cold, 1.32 V | met |
@@ -65,7 +66,7 @@ Every figure in the table comes from one whole `signoff run`: the one that .ci/r
 | core_track_error (signoff/cabhold_core.toml) | at most 0.5 LSB | 0.0003 LSB | ff_hot | met |
 | clkgen_hold_order, clkgen_track_order (signoff/cabhold_clkgen.toml) | in order | in order | every corner | met |
 | clkgen_track_width | at least 22 ns | 23.03 ns (23.85 tt, 24.23 ff_hot) | ss_cold | met |
-| clkgen_skip | track start within 2 ns of clk | 2.58 ns after clk (1.55 tt, 1.07 ff_hot) | ss_cold | missed |
+| clkgen_skip | track start within 2 ns of clk | 2.55 ns after clk (1.53 tt, 1.05 ff_hot) | ss_cold | missed |
 | testmux_load (signoff/cabhold_testmux.toml) | at most 10 fF | 3.83 fF | ss_cold | met |
 | testmux_leakage | at most 0.2 nA | 0.012 nA, nearly all the simulator's shunt | ff_hot | met |
 | testbuf_settling (signoff/cabhold_testbuf.toml) | at most 400 ns | 246 ns (197 tt, 154 ff_hot) | ss_cold | met |
@@ -97,7 +98,7 @@ Every analog block is drawn by one Magic script of its own, layout/BLOCK.tcl, on
 | Block | Size | Matching | Own row (signoff/BLOCK.toml) |
 |---|---|---|---|
 | cabhold_core | 99.0 by 180.9 um | switches ABBA, sampling and trim caps common-centroid with dummies, both sides mirrored | core_track_error, at most 0.5 LSB after a full-scale step (benches/core.sp); the planted layout fault |
-| cabhold_clkgen | 75.0 by 46.3 um | delay line in one row in signal order with each node's MIM at its slot, phase gates in the edge order, outputs on the right edge in the core's pin order | clkgen_hold_order, clkgen_track_order, clkgen_track_width (at least 22 ns) and clkgen_skip (benches/blocks/cabhold_clkgen_tb.sp) |
+| cabhold_clkgen | 73.4 by 46.3 um | delay line in one row in signal order with each node's MIM at its slot, phase gates in the edge order, outputs on the right edge in the core's pin order | clkgen_hold_order, clkgen_track_order, clkgen_track_width (at least 22 ns) and clkgen_skip (benches/blocks/cabhold_clkgen_tb.sp) |
 | cabhold_testmux | 6.4 by 4.7 um | both transmission gates mirrored about the centre line | testmux_load (at most 10 fF) and testmux_leakage (at most 0.2 nA) |
 | cabhold_testbuf | 45.2 by 44.4 um | input pair and mirror ABBA with dummies, tail, bias diode and second-stage source from one finger in one row, Miller cap as one MIM, the rppd bias resistor in seven straight strips with dummies | testbuf_settling (at most 400 ns to 0.05 mV) and testbuf_phase_margin (at least 65 deg with 20 pF) |
 

@@ -25,3 +25,4 @@ The extracted clock generator is slower than its schematic, because each slow no
 
 None of the three attempts meets the check at ss_cold, and the best, attempt 3, misses it by 0.45 ns while shortening the gap between dis and trk in track. The track phase still lasts 23.0 ns at ss_cold against the budget of 22 ns. Meeting the check would need a shorter track sequence, so the design keeps its t4 loads, the check is not relaxed, and the row stays in signoff/pending with 2.58 ns at ss_cold.
 
+With gndp taken from t2 alone (doc/notes/input-step-at-hold-edge.md), t3 drives one gate fewer. The track phase then starts 2.55 ns after clk rises at ss_cold on the extracted layout (1.53 ns tt, 1.05 ns ff_hot, `signoff run signoff/cabhold_clkgen.toml`), and on the schematic 1.95 ns at ss, 1.08 V, 85 C and 1.90 ns at ss, 1.08 V, -40 C with fast passives, which meets the check at both crossings (`signoff sim benches/crossings.toml clkgen`, outside CI).
