@@ -60,7 +60,7 @@ Absolute maximum ratings
 
 Every device of the IP stays under the kit's 1.4 V across gate, source and drain at a 1.32 V
 supply only while each input stays below 1.15 V. With an input at VDD the bottom-plate switch and the
-discharge cascode of that side reach 1.556 V at ss_cold, because the switch gate then sits at
+discharge cascode of that side reach 1.523 V at ss_cold, because the switch gate then sits at
 vin + k·VDD (doc/notes/inputs-at-the-rails.md). Keep the driver of each input from swinging above
 1.15 V, also when it is overloaded or powers up.
 
@@ -184,7 +184,7 @@ Performance
 -----------
 
 Every figure below comes from one whole ``signoff run``, the one that .ci/run made on a clean clone
-of commit 92cedf5. The view column says what was simulated. "Extracted" means the extracted layouts
+of commit 6b9cbb0. The view column says what was simulated. "Extracted" means the extracted layouts
 (capacitance only) of all four analog blocks, the core, the clock generator, the test mux and the
 test buffer, with the controller as the flow's routed netlist in kit cells. "Model" means the real-number model with
 parameters from block simulations of that same netlist at the corner. The worst corner is given,
@@ -201,17 +201,17 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - View
    * - SFDR at 4.84375 MHz (sfdr)
      - at least 62 dB
-     - 66.9 dB (86.8 tt, 71.9 ss_cold), set by HD3
+     - 66.9 dB (87.1 tt, 71.6 ss_cold), set by HD3
      - ff_hot
      - extracted
    * - Held error, DC levels (function)
      - at most 2 LSB
-     - 1.03 LSB (0.58 tt, 0.62 ss_cold)
+     - 0.99 LSB (0.56 tt, 0.57 ss_cold)
      - ff_hot
      - extracted
    * - Held error at typical (function_tt)
      - at most 2 LSB
-     - 0.58 LSB
+     - 0.56 LSB
      - tt
      - extracted
    * - Device stress at 1.32 V (stress)
@@ -221,32 +221,32 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - extracted
    * - Every device outside the kit's cells, inputs anywhere from VSS to VDD (stress_own)
      - at most 1.4 V
-     - 1.537 V (1.508 tt, 1.504 ff_hot) with an input at VDD, 1.392 V with the inputs in range; missed
+     - 1.523 V (1.505 tt, 1.502 ff_hot) with an input at VDD, 1.392 V with the inputs in range; missed
      - ss_cold
      - extracted
    * - Switch gate to held node (stress_switch)
      - at most 1.4 V
-     - 1.330 V (1.330 tt, 1.329 ff_hot)
+     - 1.376 V (1.358 tt, 1.352 ff_hot)
      - ss_cold
      - extracted
    * - Top-plate PMOS drain to source (stress_top_plate)
      - at most 1.4 V
-     - 1.322 V (1.321 tt, 1.321 ss_cold)
+     - 1.323 V (1.322 tt, 1.322 ss_cold)
      - ff_hot
      - extracted
    * - Charge device gate to source (stress_charge)
      - at most 1.4 V
-     - 1.186 V (1.163 tt, 1.137 ff_hot)
+     - 1.156 V (1.135 tt, 1.107 ff_hot)
      - ss_cold
      - extracted
    * - Discharge cascode drain to source (stress_discharge)
      - at most 1.4 V
-     - 1.256 V (1.164 tt, 1.068 ff_hot)
+     - 1.241 V (1.149 tt, 1.052 ff_hot)
      - ss_cold
      - extracted
    * - Top-plate PMOS, core and clock generator alone (stress_core_top_plate)
      - at most 1.4 V
-     - 1.320 V at every corner
+     - 1.321 V (1.320 tt, 1.320 ss_cold)
      - ff_hot
      - extracted
    * - Every device outside the kit's cells as the clock starts after a pause (stress_pause)
@@ -261,12 +261,12 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - extracted
    * - Pedestal after trim, 10 seeds (pedestal_trimmed)
      - at most 0.8 mV
-     - 0.259 mV (0.210 tt, 0.227 ff_hot)
-     - ss_cold, seed 9
+     - 0.247 mV (0.206 tt, 0.239 ss_cold)
+     - ff_hot, seed 7
      - extracted
    * - Pedestal before trim, 10 seeds (pedestal_pretrim)
      - stretch
-     - 0.259 mV; codes 0 (24 runs) and -1 (6 runs)
+     - 0.254 mV; codes 0 (27 runs) and -1 (3 runs)
      - ff_hot
      - extracted
    * - Trim unit step (trim_step)
@@ -286,7 +286,7 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - extracted
    * - Normal-mode power (power)
      - at most 200 µW
-     - 34.1 µW
+     - 33.9 µW
      - tt
      - extracted
    * - Test buffer phase margin, 20 pF (stability)
@@ -306,17 +306,17 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - extracted core alone
    * - Model SFDR against the transistors (model_agreement)
      - at most 3 dB
-     - 0.80 dB (model 86.04 dB, transistors 86.84 dB)
+     - 0.30 dB (model 86.75 dB, transistors 87.05 dB)
      - tt
      - model and extracted
    * - SFDR at 4.84375 MHz on the model (model_sfdr)
      - at least 62 dB
-     - 65.8 dB (86.0 tt, 71.2 ss_cold)
+     - 65.7 dB (86.8 tt, 71.0 ss_cold)
      - ff_hot
      - model
    * - SFDR at 9.84375 MHz on the model (sfdr_nyquist)
      - stretch, 60 dB
-     - 60.4 dB (81.3 tt, 65.0 ss_cold)
+     - 60.2 dB (81.3 tt, 64.8 ss_cold)
      - ff_hot
      - model
    * - Controller bench failures (ctrl_bench)
@@ -350,11 +350,11 @@ controller's kit cells float past the rails on input edges, and three syntheses 
 sets did not bring those cells below 1.67 V, so the row is printed as unmet with its best figure.
 stress_own holds every device that the IP draws, with one of the stress runs driving each input to
 VDD or VSS as an overloaded driver would. With an input at VDD the discharge cascode and the
-bottom-plate switch of that side reach 1.537 V at ss_cold, so the inputs must stay inside the
+bottom-plate switch of that side reach 1.523 V at ss_cold, so the inputs must stay inside the
 absolute maximum ratings above. With the inputs in their 0.2 to 1.0 V range every device that the IP
 draws stays at or below 1.392 V (the trim array's select inverter at ss_cold), and the switch, the
-boost circuit and the discharge path at or below 1.362 V, where gndp and dis ring past VDD on the
-gates of MG and MD. The same holds when the clock starts after a pause at either level
+boost circuit and the discharge path at or below 1.366 V (ff_hot), where dis rings past VDD on the
+gate of MD. The same holds when the clock starts after a pause at either level
 (stress_pause), and when a full-scale input step with a 1 ns edge starts within 1 ns of the falling
 edge of clk (stress_edge). A step with a 0.2 ns edge at that time puts up to 1.64 V between the
 switch's gate and its input, because the gate cannot follow the input once the top-plate PMOS has

@@ -313,6 +313,17 @@ machine with nothing else running: 2,276 s for the rows of signoff/cabhold.toml,
 three faults and 79 s for ``make test``, with every row figure equal to the run on 92cedf5. It too
 is over the 45 minutes and 200 CPU-minutes that the project allows, for the reason above.
 
+The bench stress_edge simulates 950 ns, the supply ramp and 14 input steps at the hold edge. In the
+run below it took 136 s of CPU time at tt, 155 s at ss_cold and 135 s at ff_hot.
+
+The last .ci/run, on a clean clone of commit 6b9cbb0 (the discharge started with trkb, gndp from
+t2, MB at 2 um and the bench stress_edge) with nothing else running on the same slow machine, took
+3,180 s (53 minutes) of wall time and 17,304 s (288 minutes) of user and system CPU time: 2,289 s for
+the rows of signoff/cabhold.toml, 527 s for its three faults and 71 s for ``make test``. The new bench
+adds about 7 CPU-minutes, and the run is over the 45 minutes and 200 CPU-minutes that the project
+allows, for the reason above. Every row met in the run on 92cedf5 is met again, and the figures in
+the README and the datasheet are this run's.
+
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
 
