@@ -59,10 +59,14 @@ Absolute maximum ratings
 ------------------------
 
 Every device of the IP stays under the kit's 1.4 V across gate, source and drain at a 1.32 V
-supply only while each input stays below 1.15 V. With an input at VDD the bottom-plate switch and the
-discharge cascode of that side reach 1.523 V at ss_cold, because the switch gate then sits at
-vin + k·VDD (doc/notes/inputs-at-the-rails.md). Keep the driver of each input from swinging above
-1.15 V, also when it is overloaded or powers up.
+supply while each input stays between 0 and 1.15 V and each step of an input takes at least 2 ns,
+or at least 1 ns while the input stays inside its 0.2 to 1.0 V range. A step between 0 and 1.15 V
+with a 1 ns edge during track puts up to 1.42 V on the bottom-plate switch at ss, 85 C, because the
+falling input pulls the switch's source down faster than the boost capacitor's bottom plate follows.
+With an input at VDD the bottom-plate switch and the discharge cascode of that side reach 1.523 V at
+ss_cold, because the switch gate then sits at vin + k·VDD. The runs behind these limits are listed
+in doc/notes/inputs-at-the-rails.md. Keep the driver of each input inside them, also when it is
+overloaded or powers up.
 
 .. list-table::
    :header-rows: 1
@@ -76,6 +80,12 @@ vin + k·VDD (doc/notes/inputs-at-the-rails.md). Keep the driver of each input f
    * - vinp, vinn
      - 0 V
      - 1.15 V
+   * - Edge of an input step between 0 and 1.15 V
+     - 2 ns
+     -
+   * - Edge of an input step inside 0.2 to 1.0 V
+     - 1 ns
+     -
 
 Ports
 -----
@@ -294,7 +304,8 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - 67.2° (70.9 tt, 71.0 ss_cold)
      - ff_hot
      - extracted
-   * - Cycles to a valid held output after power-up (startup)
+   * - Cycles to a valid held output, counted from rst_n's release after a 1 µs supply ramp with
+       the clock running (startup)
      - at most 8
      - 1
      - every corner
@@ -344,6 +355,13 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - 0.098 ns
      - fast
      - routed layout
+
+The start-up figure holds for the power-up named in its row. After a 10 ns supply ramp with rst_n
+released 7.5 ns later, the held output is valid from the second falling edge of clk at tt and ff_hot
+and from the third at ss_cold, and when the clock starts about 115 ns after such a ramp, from the
+second at tt and ss_cold (scratch copies of benches/startup.sp on the extracted blocks of commit
+6b9cbb0). Every case stays within the limit of 8 cycles, so size the number of conversions to
+discard after power-up from that limit rather than from the figure of 1.
 
 Two stress rows are not met. In the stress row the series-stack nodes inside some of the
 controller's kit cells float past the rails on input edges, and three syntheses with restricted cell

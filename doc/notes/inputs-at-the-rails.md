@@ -37,3 +37,17 @@ The same run with the high input at 1.10, 1.15 and 1.20 V (scratch copies of str
 | 1.20 V | 1.430 V | 1.336 V | MB, 1.436 V at ss_cold and 1.429 V at tt |
 
 With the supply at most 1.32 V, each input must stay between 0 V and 1.15 V. The datasheet gives this as the absolute-maximum input range.
+
+## Steps inside the range
+
+The 1.15 V limit came from steps 2 ns into a hold. An input that falls fast while the switch tracks pulls the source of the bottom-plate switch MB down faster than the boost capacitor's bottom plate follows through MB, so MB's gate, at the top plate, passes further above the input. Scratch runs on the extracted blocks of commit 6b9cbb0 at 1.32 V, each with the clock running from the supply ramp, clk from sg13g2_inv_2 and the inputs swapped between the two levels from 50 ohm (copies of benches/stress_edge.sp on the normal-mode top level, and of benches/stress_rails.sp for the steps in hold), give the largest voltage on any device outside the kit's cells:
+
+| Levels | Edge | Start of each step | tt | ss_cold | ss, 85 C |
+|---|---|---|---|---|---|
+| 0 and 1.15 V | 1 ns | 1, 3, 6, 10, 15 and 20 ns after clk rises | 1.380 V | 1.392 V, MB | 1.419 V, MB |
+| 0 and 1.15 V | 2 ns | 1, 3, 6, 10, 15 and 20 ns after clk rises | 1.380 V | 1.391 V | 1.381 V |
+| 0 and 1.15 V | 2 ns | 1 ns before to 1 ns after clk falls | 1.380 V | 1.391 V | 1.397 V, MS at the next track start |
+| 0 and 1.15 V | 0.2 ns | 2 ns into a hold | 1.380 V | 1.390 V | 1.3998 V, MS at the next track start |
+| 0.2 and 1.0 V | 1 ns | 12 ns after clk rises | 1.380 V | 1.391 V | 1.380 V |
+
+Where no device is named, the worst is the trim array's select inverter, which reaches the same level in every run. Steps between 0 and 1.15 V therefore need edges of at least 2 ns, and steps inside 0.2 to 1.0 V edges of at least 1 ns, which stress_edge also holds around the falling clk edge (doc/notes/input-step-at-hold-edge.md). The datasheet gives both as absolute-maximum ratings.
