@@ -324,6 +324,12 @@ adds about 7 CPU-minutes, and the run is over the 45 minutes and 200 CPU-minutes
 allows, for the reason above. Every row met in the run on 92cedf5 is met again, and the figures in
 the README and the datasheet are this run's.
 
+The last .ci/run, on a clean clone of commit 5bec688 (documents only since 6b9cbb0), took 3,213 s
+(54 minutes) of wall time and 16,682 s (278 minutes) of user and system CPU time on the same machine
+with nothing else running: 2,330 s for the rows of signoff/cabhold.toml, 530 s for its three faults
+and 81 s for ``make test``, with every row figure equal to the run on 6b9cbb0. It too is over the
+45 minutes and 200 CPU-minutes that the project allows.
+
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
 

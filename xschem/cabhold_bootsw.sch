@@ -379,7 +379,7 @@ T {Floating latch: its rails are t and b, so no device sees more than the boost 
 trk and trkb kick it through CKW and CKP on both clock edges, setting its state every cycle.
 MLPN holds p at b while the bottom plate rises to vin. MLWP holds w, the gate of MB, at t in track.
 MLPP pulls p down with t, and MLWN w with b, when the bottom plate is grounded; wider, the kicks no longer flip the latch.
-CKW: 27 fF kick, about 1.5 times the load on w. CKP: 59 fF kick, near twice the load on p (MP gate).
+CKW: 27 fF kick, about 1.3 times the load on w. CKP: 59 fF kick, near twice the load on p (MP gate).
 Both loads include about 11 fF of drawn wiring. At 3u and 4u the extracted core's latch no longer flipped at tt.
 CKW hangs on t in track, so it is kept smaller than CKP, which hangs on b.} 120 190 0 0 0.25 0.25 {layer=8}
 N 720 -560 720 -500 {}
