@@ -330,6 +330,12 @@ with nothing else running: 2,330 s for the rows of signoff/cabhold.toml, 530 s f
 and 81 s for ``make test``, with every row figure equal to the run on 6b9cbb0. It too is over the
 45 minutes and 200 CPU-minutes that the project allows.
 
+The last .ci/run, on a clean clone of commit ae0e623 (documents and a schematic comment since
+5bec688, with the netlist unchanged), took 3,340 s (56 minutes) of wall time and 17,406 s
+(290 minutes) of user and system CPU time on the same machine with nothing else running, with every
+row figure equal to the run on 5bec688. It too is over the 45 minutes and 200 CPU-minutes that the
+project allows.
+
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
 
