@@ -46,7 +46,8 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - Clock
-     - 20 MHz, 50 % duty cycle. It may stop at either level with the supply up.
+     - 20 MHz, 50 % duty cycle. It may stop at either level with the supply up, and may stand low
+       while the supply ramps up.
    * - Input
      - 1.6 Vpp differential full scale at 0.6 V common mode, from 50 Ω. A full-scale step that
        starts within 1 ns of the falling edge of clk must take at least 1 ns.
@@ -269,6 +270,12 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - 1.391 V (1.380 tt, 1.372 ff_hot)
      - ss_cold
      - extracted
+   * - Every device outside the kit's cells as the clock starts 1 ms after a 100 µs or 1 ms supply
+       ramp with clk low, six mismatch samples (stress_powerup)
+     - at most 1.4 V
+     - 1.391 V (1.381 tt, 1.374 ff_hot)
+     - ss_cold
+     - extracted
    * - Pedestal after trim, 10 seeds (pedestal_trimmed)
      - at most 0.8 mV
      - 0.247 mV (0.206 tt, 0.239 ss_cold)
@@ -373,8 +380,9 @@ absolute maximum ratings above. With the inputs in their 0.2 to 1.0 V range ever
 draws stays at or below 1.392 V (the trim array's select inverter at ss_cold), and the switch, the
 boost circuit and the discharge path at or below 1.366 V (ff_hot), where dis rings past VDD on the
 gate of MD. The same holds when the clock starts after a pause at either level
-(stress_pause), and when a full-scale input step with a 1 ns edge starts within 1 ns of the falling
-edge of clk (stress_edge). A step with a 0.2 ns edge at that time puts up to 1.64 V between the
+(stress_pause), when the clock first starts 1 ms after a slow supply ramp with clk standing low
+(stress_powerup, six mismatch samples at each corner), and when a full-scale input step with a 1 ns
+edge starts within 1 ns of the falling edge of clk (stress_edge). A step with a 0.2 ns edge at that time puts up to 1.64 V between the
 switch's gate and its input, because the gate cannot follow the input once the top-plate PMOS has
 opened, so the input conditions above ask for edges of at least 1 ns there
 (doc/notes/input-step-at-hold-edge.md).
@@ -440,7 +448,7 @@ in the kit's DRC deck, an LVS match and its extraction, in the same CI run.
      - Size
      - Matching and placement
    * - cabhold_core
-     - 99.0 by 180.9 µm
+     - 101.8 by 180.9 µm
      - both switches as interleaved fingers (ABBA), both boost circuits mirrored, each sampling
        capacitor an 8 by 4 common-centroid array of equal units with a ring of dummies, the trim
        array's units common-centroid with dummies, and the wiring of both sides, of stp and of the

@@ -359,7 +359,7 @@ Drawn blocks and the stress of the IP's own devices
 Held once every row of the specification stood on the extracted core (commit af01322), on the plan
 for drawing the clock generator, test mux and test buffer and for holding every device that the IP
 draws to the stress limit. One reviewer who had no part in the plan worked its cases by hand, and
-O1 to O3 came from runs on the landed work. No limit was eased.
+O1 to O4 came from runs on the landed work. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -414,6 +414,12 @@ O1 to O3 came from runs on the landed work. No limit was eased.
      - risks stress in use
      - dis rises with trkb, and MB is 2 um.
      - stress_edge.
+   * - O4
+     - A slow supply ramp with clk low can leave a latch in its track state, and the first clock
+       edge puts 1.54 V across it at ff_hot.
+     - risks stress in use
+     - A diode MLH from trkb holds p high in hold.
+     - stress_powerup.
 
 E2 is closed by a new planted fault: the boost cap drawn at 15 um, which the model misses by 4.4 dB
 at ss_cold (57.6 dB) and the transistors by 4.1 dB (57.9 dB), so the catch no longer rests on the

@@ -336,6 +336,14 @@ The last .ci/run, on a clean clone of commit ae0e623 (documents and a schematic 
 row figure equal to the run on 5bec688. It too is over the 45 minutes and 200 CPU-minutes that the
 project allows.
 
+The bench stress_powerup simulates a supply ramp of 100 us or 1 ms, 1 ms with clk standing low and
+three clock cycles, with steps of up to a hundredth of the ramp. Its row runs it on six mismatch
+samples with both ramps at each corner, 36 runs. With the change of the latch diode MLH, each
+corner's six samples of one ramp took 73 to 101 s of CPU time in ngspice, about 9 CPU-minutes for all
+36 (``signoff sim``, six runs at a time on this machine). A scratch run with a ceiling of a
+thousandth of the ramp gave the same peaks to 0.1 mV (ff_hot, sample 5, 1 ms ramp, before and
+after the change).
+
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
 

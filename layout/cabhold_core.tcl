@@ -194,6 +194,11 @@ proc bootstrap {s x0} {
     set x [expr {$well_right + 1.0}]
     set x [mos MLPN_$s $nmos $x [list $p $w $b] 0.5 0.13 1]
     set x [mos MLWN_$s $nmos [expr {$x + $gap}] [list $w $p $b] 0.5 0.13 1]
+    # diode from trkb: its drain reaches the high trkb track through a
+    # short low-channel piece of its own and a link beside it
+    set mlh [expr {$x + $gap}]
+    set x [mos MLH_$s $nmos $mlh [list trkb_$s trkb $p] 0.3 0.13 1]
+    set mlh [expr {($mlh + $x) / 2.0}]
     set x [mos MB_$s $nmos [expr {$x + $gap}] [list $vin $w $b] 2 0.13 1]
     set x [mos MG_$s $nmos [expr {$x + $gap}] [list $b gndp VSS] 0.3 0.13 1]
     set latch_right $x
@@ -241,6 +246,9 @@ proc bootstrap {s x0} {
         link $low $x $high
         lappend ::drops($::mirror) $x
     }
+    set x [clear_of_drops $mlh]
+    link trkb_$s $x trkb
+    lappend ::drops($::mirror) $x
     return [expr {max($row_end, $mim_end)}]
 }
 
@@ -804,7 +812,7 @@ proc trimarray_draw {} {
 # Main
 
 proc main {} {
-    set ::tracks(low) {holdp holdn g x w t b d1 d2 dm p vinp vinn VDD - VSS}
+    set ::tracks(low) {holdp holdn g x w t b d1 d2 dm p vinp vinn VDD trkb VSS}
     set ::tracks(high) {VDD - gp gn - trk w t b d1 d2 dm p trkb dis gndp dbl dblb}
     set ::pitch 0.7
     set ::sd_via -0.5

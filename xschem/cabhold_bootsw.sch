@@ -423,3 +423,23 @@ MK conducts only once MD has pulled x a threshold below VDD, so MP opens first.
 rise kicked x 0.09 V above VDD.
 MDF: finishes the discharge once g is low, so the held node is isolated
 from input steps.} 700 -200 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 -90 0 1 {name=MLH
+w=0.3u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+}
+N 520 -30 640 -30 {}
+N 640 -60 640 -30 {}
+N 640 -150 640 -135 {}
+N 640 -135 640 -120 {}
+N 680 -90 680 -135 {}
+N 680 -135 640 -135 {}
+N 640 -90 600 -90 {}
+C {lab_pin.sym} 640 -150 0 0 {name=l45 sig_type=std_logic lab=trkb}
+C {lab_pin.sym} 600 -90 0 0 {name=l46 sig_type=std_logic lab=VSS}
+T {MLH: diode from trkb to p. While clk stands low it holds p
+within a threshold of VDD, so the latch takes its hold state
+at power-up too. Off in track, with p at or above trkb.} 680 100 0 0 0.25 0.25 {layer=8}

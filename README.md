@@ -43,6 +43,7 @@ Every figure in the table comes from one whole `signoff run`: the one that .ci/r
 | stress_core_top_plate | at most 1.4 V | 1.321 V (1.320 tt, 1.320 ss_cold), core and clock generator alone | ff_hot, 1.32 V | met |
 | stress_pause | at most 1.4 V | 1.391 V (1.380 tt, 1.372 ff_hot), the trim array's select inverter | ss_cold, 1.32 V | met |
 | stress_edge | at most 1.4 V | 1.391 V (1.380 tt, 1.372 ff_hot), the trim array's select inverter | ss_cold, 1.32 V | met |
+| stress_powerup | at most 1.4 V | 1.391 V (1.381 tt, 1.374 ff_hot), the trim array's select inverter, six mismatch samples, 100 us and 1 ms ramps | ss_cold, 1.32 V | met |
 | stress_switch | at most 1.4 V | 1.376 V (1.358 tt, 1.352 ff_hot) | ss_cold, 1.32 V | met |
 | stress_top_plate | at most 1.4 V | 1.323 V (1.322 tt, 1.322 ss_cold) | ff_hot, 1.32 V | met |
 | stress_charge | at most 1.4 V | 1.156 V (1.135 tt, 1.107 ff_hot) | ss_cold, 1.32 V | met |
@@ -72,7 +73,7 @@ Every figure in the table comes from one whole `signoff run`: the one that .ci/r
 | testbuf_settling (signoff/cabhold_testbuf.toml) | at most 400 ns | 246 ns (197 tt, 154 ff_hot) | ss_cold | met |
 | testbuf_phase_margin | at least 65 deg | 67.3 deg (71.3 tt, 74.8 ss_cold) | ff_hot | met |
 
-signoff/cabhold.toml ended in SIGNOFF OPEN. Its failing items are the stress row, which the controller's kit cells put out of reach, stress_own, which the inputs at the rails miss, and the design target of 1.35 V on stress_own (a [[goal]]), all in signoff/pending with their best figures. stress_own holds every sg13_lv device outside the kit's standard cells over the same stress runs, which include one with each input at VDD or VSS. With the inputs in their 0.2 to 1.0 V range the worst such device sees 1.392 V (the trim array's select inverter at ss_cold, kicked by stp), and the devices beside the series nodes of the IP's own gate stacks at most 1.382 V (ss_cold; 1.374 V tt, 1.367 V ff_hot, `stack_max_v`, which judges these nodes with the inputs in range). With an input at VDD the discharge cascode and the bottom-plate switch pass 1.4 V, so the datasheet limits each input to 0 to 1.15 V, with steps of at least 2 ns in that range and of at least 1 ns inside 0.2 to 1.0 V, since a faster fall while the switch tracks lifts the bottom-plate switch past 1.4 V (doc/notes/inputs-at-the-rails.md). The row stress_pause holds the same devices to 1.4 V as the clock starts again after 20 ms stopped low and 20 ms stopped high with the supply up (benches/stress_pause.sp, doc/notes/clock-pause-doubler.md), and the row stress_edge as full-scale input steps with 1 ns edges start within 1 ns of the falling clk edge (benches/stress_edge.sp, doc/notes/input-step-at-hold-edge.md). signoff/cabhold_clkgen.toml ended in SIGNOFF OPEN with clkgen_skip pending after three recorded attempts (doc/notes/clkgen-track-start-delay.md), and signoff/cabhold_core.toml, signoff/cabhold_testmux.toml and signoff/cabhold_testbuf.toml in SIGNOFF PASS, each with zero DRC errors in the kit's deck, an LVS match and its extraction. `make rules` gave LU.b margins of 10.4 um (core), 18.3 um (clock generator), 18.8 um (test mux) and 16.1 um (test buffer), and a smallest wide-line margin of 0.01 um (M3.e in the core, M1.e in the clock generator). All four planted faults were caught by their figures: early_doubler by stress_core_top_plate (1.555 V at ss_cold), small_boost_cap by model_sfdr (57.5 dB at ss_cold, more than 3 dB below the limit, with the transistors at 57.9 dB for the same slip in doc/notes/model-fault-slips.md), hold_count_off_by_one by ctrl_bench (38 failures), and layout_missing_via by LVS. The whole .ci/run took 3,180 s (53 minutes) on eight cores with nothing else running, and 17,304 s (288 minutes) of CPU time, on a machine slower than the one that ran commit 365dd43 in 1,995 s and 10,327 s: its stress_rails deck takes 32 s of CPU time at tt there against 17 s. The run is over the project's budget of 45 minutes and 200 CPU-minutes on that machine, and stress_edge adds about 7 CPU-minutes to it (doc/runtime.rst). The last .ci/run, on commit 5bec688 (documents only), gave every row figure equal in 3,213 s and 16,682 s of CPU time on the same machine.
+signoff/cabhold.toml ended in SIGNOFF OPEN. Its failing items are the stress row, which the controller's kit cells put out of reach, stress_own, which the inputs at the rails miss, and the design target of 1.35 V on stress_own (a [[goal]]), all in signoff/pending with their best figures. stress_own holds every sg13_lv device outside the kit's standard cells over the same stress runs, which include one with each input at VDD or VSS. With the inputs in their 0.2 to 1.0 V range the worst such device sees 1.392 V (the trim array's select inverter at ss_cold, kicked by stp), and the devices beside the series nodes of the IP's own gate stacks at most 1.382 V (ss_cold; 1.374 V tt, 1.367 V ff_hot, `stack_max_v`, which judges these nodes with the inputs in range). With an input at VDD the discharge cascode and the bottom-plate switch pass 1.4 V, so the datasheet limits each input to 0 to 1.15 V, with steps of at least 2 ns in that range and of at least 1 ns inside 0.2 to 1.0 V, since a faster fall while the switch tracks lifts the bottom-plate switch past 1.4 V (doc/notes/inputs-at-the-rails.md). The row stress_pause holds the same devices to 1.4 V as the clock starts again after 20 ms stopped low and 20 ms stopped high with the supply up (benches/stress_pause.sp, doc/notes/clock-pause-doubler.md), the row stress_edge as full-scale input steps with 1 ns edges start within 1 ns of the falling clk edge (benches/stress_edge.sp, doc/notes/input-step-at-hold-edge.md), and the row stress_powerup on six mismatch samples as the clock first starts 1 ms after a supply ramp of 100 us or 1 ms with clk standing low (benches/stress_powerup.sp, doc/notes/latch-power-up-state.md). signoff/cabhold_clkgen.toml ended in SIGNOFF OPEN with clkgen_skip pending after three recorded attempts (doc/notes/clkgen-track-start-delay.md), and signoff/cabhold_core.toml, signoff/cabhold_testmux.toml and signoff/cabhold_testbuf.toml in SIGNOFF PASS, each with zero DRC errors in the kit's deck, an LVS match and its extraction. `make rules` gave LU.b margins of 10.4 um (core), 18.3 um (clock generator), 18.8 um (test mux) and 16.1 um (test buffer), and a smallest wide-line margin of 0.01 um (M3.e in the core, M1.e in the clock generator). All four planted faults were caught by their figures: early_doubler by stress_core_top_plate (1.555 V at ss_cold), small_boost_cap by model_sfdr (57.5 dB at ss_cold, more than 3 dB below the limit, with the transistors at 57.9 dB for the same slip in doc/notes/model-fault-slips.md), hold_count_off_by_one by ctrl_bench (38 failures), and layout_missing_via by LVS. The whole .ci/run took 3,180 s (53 minutes) on eight cores with nothing else running, and 17,304 s (288 minutes) of CPU time, on a machine slower than the one that ran commit 365dd43 in 1,995 s and 10,327 s: its stress_rails deck takes 32 s of CPU time at tt there against 17 s. The run is over the project's budget of 45 minutes and 200 CPU-minutes on that machine, and stress_edge adds about 7 CPU-minutes to it (doc/runtime.rst). The last .ci/run, on commit 5bec688 (documents only), gave every row figure equal in 3,213 s and 16,682 s of CPU time on the same machine.
 
 The model's long records, its static sweep, SFDR against input frequency and droop against temperature are make targets outside CI, recorded in doc/model.rst. Of the droop row's 0.607 mV on commit 0c3910c, 0.330 mV was the 100 Gohm shunt that the simulator options place on every node and 0.277 mV came from the devices, found by extrapolating runs of the droop deck at four shunts to none (doc/notes/droop-shunt-share.md); the row now reads 0.618 mV. On the model with each corner's parameters (`make model-plots`, commit 365dd43), ff_hot is the worst corner for SFDR against input frequency: 65.8 dB at 4.84 MHz and 60.5 dB at 9.84 MHz.
 
@@ -97,7 +98,7 @@ Every analog block is drawn by one Magic script of its own, layout/BLOCK.tcl, on
 
 | Block | Size | Matching | Own row (signoff/BLOCK.toml) |
 |---|---|---|---|
-| cabhold_core | 99.0 by 180.9 um | switches ABBA, sampling and trim caps common-centroid with dummies, both sides mirrored | core_track_error, at most 0.5 LSB after a full-scale step (benches/core.sp); the planted layout fault |
+| cabhold_core | 101.8 by 180.9 um | switches ABBA, sampling and trim caps common-centroid with dummies, both sides mirrored | core_track_error, at most 0.5 LSB after a full-scale step (benches/core.sp); the planted layout fault |
 | cabhold_clkgen | 73.4 by 46.3 um | delay line in one row in signal order with each node's MIM at its slot, phase gates in the edge order, outputs on the right edge in the core's pin order | clkgen_hold_order, clkgen_track_order, clkgen_track_width (at least 22 ns) and clkgen_skip (benches/blocks/cabhold_clkgen_tb.sp) |
 | cabhold_testmux | 6.4 by 4.7 um | both transmission gates mirrored about the centre line | testmux_load (at most 10 fF) and testmux_leakage (at most 0.2 nA) |
 | cabhold_testbuf | 45.2 by 44.4 um | input pair and mirror ABBA with dummies, tail, bias diode and second-stage source from one finger in one row, Miller cap as one MIM, the rppd bias resistor in seven straight strips with dummies | testbuf_settling (at most 400 ns to 0.05 mV) and testbuf_phase_margin (at least 65 deg with 20 pF) |
