@@ -64,7 +64,7 @@ supply while each input stays between 0 and 1.15 V and each step of an input tak
 or at least 1 ns while the input stays inside its 0.2 to 1.0 V range. A step between 0 and 1.15 V
 with a 1 ns edge during track puts up to 1.42 V on the bottom-plate switch at ss, 85 C, because the
 falling input pulls the switch's source down faster than the boost capacitor's bottom plate follows.
-With an input at VDD the bottom-plate switch and the discharge cascode of that side reach 1.523 V at
+With an input at VDD the bottom-plate switch and the discharge cascode of that side reach 1.528 V at
 ss_cold, because the switch gate then sits at vin + k·VDD. The runs behind these limits are listed
 in doc/notes/inputs-at-the-rails.md. Keep the driver of each input inside them, also when it is
 overloaded or powers up.
@@ -195,7 +195,7 @@ Performance
 -----------
 
 Every figure below comes from one whole ``signoff run``, the one that .ci/run made on a clean clone
-of commit 6b9cbb0. The view column says what was simulated. "Extracted" means the extracted layouts
+of commit 4dde681. The view column says what was simulated. "Extracted" means the extracted layouts
 (capacitance only) of all four analog blocks, the core, the clock generator, the test mux and the
 test buffer, with the controller as the flow's routed netlist in kit cells. "Model" means the real-number model with
 parameters from block simulations of that same netlist at the corner. The worst corner is given,
@@ -212,12 +212,12 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - View
    * - SFDR at 4.84375 MHz (sfdr)
      - at least 62 dB
-     - 66.9 dB (87.1 tt, 71.6 ss_cold), set by HD3
+     - 67.0 dB (87.1 tt, 71.3 ss_cold), set by HD3
      - ff_hot
      - extracted
    * - Held error, DC levels (function)
      - at most 2 LSB
-     - 0.99 LSB (0.56 tt, 0.57 ss_cold)
+     - 0.95 LSB (0.56 tt, 0.57 ss_cold)
      - ff_hot
      - extracted
    * - Held error at typical (function_tt)
@@ -232,27 +232,27 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - extracted
    * - Every device outside the kit's cells, inputs anywhere from VSS to VDD (stress_own)
      - at most 1.4 V
-     - 1.523 V (1.505 tt, 1.502 ff_hot) with an input at VDD, 1.392 V with the inputs in range; missed
+     - 1.528 V (1.513 tt, 1.506 ff_hot) with an input at VDD, 1.392 V with the inputs in range; missed
      - ss_cold
      - extracted
    * - Switch gate to held node (stress_switch)
      - at most 1.4 V
-     - 1.376 V (1.358 tt, 1.352 ff_hot)
+     - 1.361 V (1.339 tt, 1.329 ff_hot)
      - ss_cold
      - extracted
    * - Top-plate PMOS drain to source (stress_top_plate)
      - at most 1.4 V
-     - 1.323 V (1.322 tt, 1.322 ss_cold)
+     - 1.322 V (1.322 tt, 1.322 ss_cold)
      - ff_hot
      - extracted
    * - Charge device gate to source (stress_charge)
      - at most 1.4 V
-     - 1.156 V (1.135 tt, 1.107 ff_hot)
+     - 1.159 V (1.136 tt, 1.108 ff_hot)
      - ss_cold
      - extracted
    * - Discharge cascode drain to source (stress_discharge)
      - at most 1.4 V
-     - 1.241 V (1.149 tt, 1.052 ff_hot)
+     - 1.246 V (1.153 tt, 1.057 ff_hot)
      - ss_cold
      - extracted
    * - Top-plate PMOS, core and clock generator alone (stress_core_top_plate)
@@ -278,12 +278,12 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - extracted
    * - Pedestal after trim, 10 seeds (pedestal_trimmed)
      - at most 0.8 mV
-     - 0.247 mV (0.206 tt, 0.239 ss_cold)
-     - ff_hot, seed 7
+     - 0.203 mV (0.180 tt, 0.197 ss_cold)
+     - ff_hot, seed 9
      - extracted
    * - Pedestal before trim, 10 seeds (pedestal_pretrim)
      - stretch
-     - 0.254 mV; codes 0 (27 runs) and -1 (3 runs)
+     - 0.329 mV; codes 0 (27 runs) and -1 (3 runs)
      - ff_hot
      - extracted
    * - Trim unit step (trim_step)
@@ -298,12 +298,12 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - extracted
    * - Test path agreement (testpath)
      - at most 0.3 mV
-     - 0.061 mV (0.061 tt, 0.048 ff_hot)
-     - ss_cold
+     - 0.061 mV (0.060 ss_cold, 0.048 ff_hot)
+     - tt
      - extracted
    * - Normal-mode power (power)
      - at most 200 µW
-     - 33.9 µW
+     - 34.5 µW
      - tt
      - extracted
    * - Test buffer phase margin, 20 pF (stability)
@@ -324,17 +324,17 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - extracted core alone
    * - Model SFDR against the transistors (model_agreement)
      - at most 3 dB
-     - 0.30 dB (model 86.75 dB, transistors 87.05 dB)
+     - 0.07 dB (model 86.99 dB, transistors 87.05 dB)
      - tt
      - model and extracted
    * - SFDR at 4.84375 MHz on the model (model_sfdr)
      - at least 62 dB
-     - 65.7 dB (86.8 tt, 71.0 ss_cold)
+     - 65.7 dB (87.0 tt, 71.0 ss_cold)
      - ff_hot
      - model
    * - SFDR at 9.84375 MHz on the model (sfdr_nyquist)
      - stretch, 60 dB
-     - 60.2 dB (81.3 tt, 64.8 ss_cold)
+     - 60.2 dB (81.3 tt, 64.7 ss_cold)
      - ff_hot
      - model
    * - Controller bench failures (ctrl_bench)
@@ -375,17 +375,17 @@ controller's kit cells float past the rails on input edges, and three syntheses 
 sets did not bring those cells below 1.67 V, so the row is printed as unmet with its best figure.
 stress_own holds every device that the IP draws, with one of the stress runs driving each input to
 VDD or VSS as an overloaded driver would. With an input at VDD the discharge cascode and the
-bottom-plate switch of that side reach 1.523 V at ss_cold, so the inputs must stay inside the
+bottom-plate switch of that side reach 1.528 V at ss_cold, so the inputs must stay inside the
 absolute maximum ratings above. With the inputs in their 0.2 to 1.0 V range every device that the IP
 draws stays at or below 1.392 V (the trim array's select inverter at ss_cold), and the switch, the
 boost circuit and the discharge path at or below 1.366 V (ff_hot), where dis rings past VDD on the
 gate of MD. The same holds when the clock starts after a pause at either level
 (stress_pause), when the clock first starts 1 ms after a slow supply ramp with clk standing low
 (stress_powerup, six mismatch samples at each corner), and when a full-scale input step with a 1 ns
-edge starts within 1 ns of the falling edge of clk (stress_edge). A step with a 0.2 ns edge at that time puts up to 1.64 V between the
-switch's gate and its input, because the gate cannot follow the input once the top-plate PMOS has
-opened, so the input conditions above ask for edges of at least 1 ns there
-(doc/notes/input-step-at-hold-edge.md).
+edge starts within 1 ns of the falling edge of clk (stress_edge). A step with a 0.2 ns edge at that
+time puts up to 1.64 V between the switch's gate and its input, because the gate cannot follow the
+input once the top-plate PMOS has opened, so the input conditions above ask for edges of at least
+1 ns there (doc/notes/input-step-at-hold-edge.md).
 
 On five mismatch seeds at ff_hot the SFDR at 4.84375 MHz lies between 66.59 and 66.99 dB, still set
 by HD3, and HD2, which only the mismatch between the two sides makes, between -93.5 and -84.1 dBc
@@ -424,7 +424,7 @@ carries the devices' leakage alone. The droop row on the transistors also carrie
 
 The pedestal at zero input before and after trim over the ten mismatch seeds comes from the trim
 runs of the same CI run (doc/plots/pedestal.py). Each seed's code is found at tt, 1.2 V and 27 C and
-applied at every corner. With a pre-trim pedestal below 0.3 mV, most seeds keep code 0.
+applied at every corner. With a pre-trim pedestal below 0.35 mV, most seeds keep code 0.
 
 .. image:: pedestal.png
 

@@ -344,6 +344,18 @@ corner's six samples of one ramp took 73 to 101 s of CPU time in ngspice, about 
 thousandth of the ramp gave the same peaks to 0.1 mV (ff_hot, sample 5, 1 ms ramp, before and
 after the change).
 
+The .ci/run on a clean clone of commit 1c19539 (the latch diode MLH and the bench stress_powerup)
+exited 0 in 1,890 s and 9,684 s of CPU time, but ran the row's samples at tt alone, because the row
+named no corners, and 4dde681 added them. Every other row figure of that run equals the run below. The
+last .ci/run, on a clean clone of commit 4dde681 with nothing else running, took 1,833 s
+(31 minutes) of wall time and 9,989 s (166 minutes) of user and system CPU time: 1,270 s for the rows
+of signoff/cabhold.toml, 334 s for its three faults, about 2 minutes for the four block
+configurations and 46 s for ``make test``. Its stress_rails deck took 20 s of CPU time at tt, against
+32 s on the slower machine of the runs on 92cedf5 to ae0e623, so it ran on a faster machine again,
+and the run is inside the 45 minutes and 200 CPU-minutes that the project allows. The 36 runs of
+stress_powerup took 548 s of CPU time in ngspice. The figures in the README and the datasheet are
+this run's.
+
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
 

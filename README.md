@@ -31,34 +31,34 @@ spice/cabhold.spice also holds two variants of the top level for the benches, wi
 
 ## Results
 
-Every figure in the table comes from one whole `signoff run`: the one that .ci/run made on a clean clone of commit 6b9cbb0. In every transistor row the four analog blocks (the core, the clock generator, the test mux and the test buffer) are their extracted layouts, capacitance only, and the controller is the flow's routed netlist in kit cells. The kit cells that the benches put at the pins and ties are the kit's SPICE netlists, which is why signoff labels the deck rows "on the schematic". Model rows use parameters from block simulations of that same netlist at the corner. The worst corner is given, with the other corners in brackets. signoff/pending holds every row that is not met. doc/datasheet.rst gives the same figures for users, with the curves and the production trim procedure.
+Every figure in the table comes from one whole `signoff run`: the one that .ci/run made on a clean clone of commit 4dde681. In every transistor row the four analog blocks (the core, the clock generator, the test mux and the test buffer) are their extracted layouts, capacitance only, and the controller is the flow's routed netlist in kit cells. The kit cells that the benches put at the pins and ties are the kit's SPICE netlists, which is why signoff labels the deck rows "on the schematic". Model rows use parameters from block simulations of that same netlist at the corner. The worst corner is given, with the other corners in brackets. signoff/pending holds every row that is not met. doc/datasheet.rst gives the same figures for users, with the curves and the production trim procedure.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| function_tt | at most 2 LSB | 0.556 LSB | tt | met |
-| function | at most 2 LSB | 0.988 LSB (0.556 tt, 0.568 ss_cold) | ff_hot | met |
-| sfdr | at least 62 dB | 66.9 dB (87.1 tt, 71.6 ss_cold), set by HD3 | ff_hot | met |
+| function_tt | at most 2 LSB | 0.564 LSB | tt | met |
+| function | at most 2 LSB | 0.954 LSB (0.564 tt, 0.568 ss_cold) | ff_hot | met |
+| sfdr | at least 62 dB | 67.0 dB (87.1 tt, 71.3 ss_cold), set by HD3 | ff_hot | met |
 | stress | at most 1.4 V | 1.667 V (1.595 tt, 1.529 ff_hot), inside a controller AND2 (X_168_) | ss_cold, 1.32 V | missed, out of reach with the kit's cells |
-| stress_own | at most 1.4 V | 1.523 V (1.505 tt, 1.502 ff_hot), the discharge cascode MK (the bottom-plate switch MB at tt and ff_hot) with an input at VDD; 1.392 V (1.382 tt, 1.375 ff_hot) with the inputs in their range | ss_cold, 1.32 V | missed at the rails |
+| stress_own | at most 1.4 V | 1.528 V (1.513 tt, 1.506 ff_hot), the discharge cascode MK (the bottom-plate switch MB at tt and ff_hot) with an input at VDD; 1.392 V (1.381 tt, 1.375 ff_hot) with the inputs in their range | ss_cold, 1.32 V | missed at the rails |
 | stress_core_top_plate | at most 1.4 V | 1.321 V (1.320 tt, 1.320 ss_cold), core and clock generator alone | ff_hot, 1.32 V | met |
 | stress_pause | at most 1.4 V | 1.391 V (1.380 tt, 1.372 ff_hot), the trim array's select inverter | ss_cold, 1.32 V | met |
 | stress_edge | at most 1.4 V | 1.391 V (1.380 tt, 1.372 ff_hot), the trim array's select inverter | ss_cold, 1.32 V | met |
 | stress_powerup | at most 1.4 V | 1.391 V (1.381 tt, 1.374 ff_hot), the trim array's select inverter, six mismatch samples, 100 us and 1 ms ramps | ss_cold, 1.32 V | met |
-| stress_switch | at most 1.4 V | 1.376 V (1.358 tt, 1.352 ff_hot) | ss_cold, 1.32 V | met |
-| stress_top_plate | at most 1.4 V | 1.323 V (1.322 tt, 1.322 ss_cold) | ff_hot, 1.32 V | met |
-| stress_charge | at most 1.4 V | 1.156 V (1.135 tt, 1.107 ff_hot) | ss_cold, 1.32 V | met |
-| stress_discharge | at most 1.4 V | 1.241 V (1.149 tt, 1.052 ff_hot) | ss_cold, 1.32 V | met |
-| pedestal_trimmed | at most 0.8 mV | 0.247 mV (0.206 tt, 0.239 ss_cold) | ff_hot, seed 7 of 10 | met |
-| pedestal_pretrim | reported | 0.254 mV (0.216 tt, 0.178 ss_cold); 3 of 30 codes are -1, the rest 0 | ff_hot | stretch |
+| stress_switch | at most 1.4 V | 1.361 V (1.339 tt, 1.329 ff_hot) | ss_cold, 1.32 V | met |
+| stress_top_plate | at most 1.4 V | 1.322 V (1.322 tt, 1.322 ss_cold) | ff_hot, 1.32 V | met |
+| stress_charge | at most 1.4 V | 1.159 V (1.136 tt, 1.108 ff_hot) | ss_cold, 1.32 V | met |
+| stress_discharge | at most 1.4 V | 1.246 V (1.153 tt, 1.057 ff_hot) | ss_cold, 1.32 V | met |
+| pedestal_trimmed | at most 0.8 mV | 0.203 mV (0.180 tt, 0.197 ss_cold) | ff_hot, seed 9 of 10 | met |
+| pedestal_pretrim | reported | 0.329 mV (0.280 tt, 0.220 ss_cold); 3 of 30 codes are -1, the rest 0 | ff_hot | stretch |
 | trim_step | 0.3 to 0.5 mV | 0.412 to 0.418 mV | every corner | met |
 | droop | at most 2 mV | 0.618 mV, about 0.33 mV of it the simulator's shunt | ff_hot | met |
-| testpath | at most 0.3 mV | 0.061 mV (0.061 tt, 0.048 ff_hot) | ss_cold | met |
-| power | at most 200 uW | 33.9 uW | tt | met |
+| testpath | at most 0.3 mV | 0.061 mV (0.060 ss_cold, 0.048 ff_hot) | tt | met |
+| power | at most 200 uW | 34.5 uW | tt | met |
 | stability | at least 60 deg | 67.2 deg (70.9 tt, 71.0 ss_cold) | ff_hot | met |
 | startup | at most 8 cycles | 1 cycle from rst_n's release after a 1 us supply ramp with the clock running; more after a faster ramp or a clock that starts after the supply, most at ss_cold, within 8 | every corner | met |
-| model_agreement | at most 3 dB | 0.30 dB (model 86.75 dB, transistors 87.05 dB) | tt | met |
-| model_sfdr | at least 62 dB | 65.7 dB on the model (86.8 tt, 71.0 ss_cold) | ff_hot | met |
-| sfdr_nyquist | at least 60 dB | 60.2 dB on the model (81.3 tt, 64.8 ss_cold) | ff_hot | stretch |
+| model_agreement | at most 3 dB | 0.07 dB (model 86.99 dB, transistors 87.05 dB) | tt | met |
+| model_sfdr | at least 62 dB | 65.7 dB on the model (87.0 tt, 71.0 ss_cold) | ff_hot | met |
+| sfdr_nyquist | at least 60 dB | 60.2 dB on the model (81.3 tt, 64.7 ss_cold) | ff_hot | stretch |
 | ctrl_bench | 0 failures | 0 | logic simulation | met |
 | ctrl_reset | 0 unknown outputs | 0 | logic simulation | met |
 | ctrl_route | 0 violations | 0 | routed layout | met |
@@ -73,7 +73,7 @@ Every figure in the table comes from one whole `signoff run`: the one that .ci/r
 | testbuf_settling (signoff/cabhold_testbuf.toml) | at most 400 ns | 246 ns (197 tt, 154 ff_hot) | ss_cold | met |
 | testbuf_phase_margin | at least 65 deg | 67.3 deg (71.3 tt, 74.8 ss_cold) | ff_hot | met |
 
-signoff/cabhold.toml ended in SIGNOFF OPEN. Its failing items are the stress row, which the controller's kit cells put out of reach, stress_own, which the inputs at the rails miss, and the design target of 1.35 V on stress_own (a [[goal]]), all in signoff/pending with their best figures. stress_own holds every sg13_lv device outside the kit's standard cells over the same stress runs, which include one with each input at VDD or VSS. With the inputs in their 0.2 to 1.0 V range the worst such device sees 1.392 V (the trim array's select inverter at ss_cold, kicked by stp), and the devices beside the series nodes of the IP's own gate stacks at most 1.382 V (ss_cold; 1.374 V tt, 1.367 V ff_hot, `stack_max_v`, which judges these nodes with the inputs in range). With an input at VDD the discharge cascode and the bottom-plate switch pass 1.4 V, so the datasheet limits each input to 0 to 1.15 V, with steps of at least 2 ns in that range and of at least 1 ns inside 0.2 to 1.0 V, since a faster fall while the switch tracks lifts the bottom-plate switch past 1.4 V (doc/notes/inputs-at-the-rails.md). The row stress_pause holds the same devices to 1.4 V as the clock starts again after 20 ms stopped low and 20 ms stopped high with the supply up (benches/stress_pause.sp, doc/notes/clock-pause-doubler.md), the row stress_edge as full-scale input steps with 1 ns edges start within 1 ns of the falling clk edge (benches/stress_edge.sp, doc/notes/input-step-at-hold-edge.md), and the row stress_powerup on six mismatch samples as the clock first starts 1 ms after a supply ramp of 100 us or 1 ms with clk standing low (benches/stress_powerup.sp, doc/notes/latch-power-up-state.md). signoff/cabhold_clkgen.toml ended in SIGNOFF OPEN with clkgen_skip pending after three recorded attempts (doc/notes/clkgen-track-start-delay.md), and signoff/cabhold_core.toml, signoff/cabhold_testmux.toml and signoff/cabhold_testbuf.toml in SIGNOFF PASS, each with zero DRC errors in the kit's deck, an LVS match and its extraction. `make rules` gave LU.b margins of 10.4 um (core), 18.3 um (clock generator), 18.8 um (test mux) and 16.1 um (test buffer), and a smallest wide-line margin of 0.01 um (M3.e in the core, M1.e in the clock generator). All four planted faults were caught by their figures: early_doubler by stress_core_top_plate (1.555 V at ss_cold), small_boost_cap by model_sfdr (57.5 dB at ss_cold, more than 3 dB below the limit, with the transistors at 57.9 dB for the same slip in doc/notes/model-fault-slips.md), hold_count_off_by_one by ctrl_bench (38 failures), and layout_missing_via by LVS. The whole .ci/run took 3,180 s (53 minutes) on eight cores with nothing else running, and 17,304 s (288 minutes) of CPU time, on a machine slower than the one that ran commit 365dd43 in 1,995 s and 10,327 s: its stress_rails deck takes 32 s of CPU time at tt there against 17 s. The run is over the project's budget of 45 minutes and 200 CPU-minutes on that machine, and stress_edge adds about 7 CPU-minutes to it (doc/runtime.rst). The last .ci/run, on commit 5bec688 (documents only), gave every row figure equal in 3,213 s and 16,682 s of CPU time on the same machine.
+signoff/cabhold.toml ended in SIGNOFF OPEN. Its failing items are the stress row, which the controller's kit cells put out of reach, stress_own, which the inputs at the rails miss, and the design target of 1.35 V on stress_own (a [[goal]]), all in signoff/pending with their best figures. stress_own holds every sg13_lv device outside the kit's standard cells over the same stress runs, which include one with each input at VDD or VSS. With the inputs in their 0.2 to 1.0 V range the worst such device sees 1.392 V (the trim array's select inverter at ss_cold, kicked by stp), and the devices beside the series nodes of the IP's own gate stacks at most 1.382 V (ss_cold; 1.374 V tt, 1.367 V ff_hot, `stack_max_v`, which judges these nodes with the inputs in range). With an input at VDD the discharge cascode and the bottom-plate switch pass 1.4 V, so the datasheet limits each input to 0 to 1.15 V, with steps of at least 2 ns in that range and of at least 1 ns inside 0.2 to 1.0 V, since a faster fall while the switch tracks lifts the bottom-plate switch past 1.4 V (doc/notes/inputs-at-the-rails.md). The row stress_pause holds the same devices to 1.4 V as the clock starts again after 20 ms stopped low and 20 ms stopped high with the supply up (benches/stress_pause.sp, doc/notes/clock-pause-doubler.md), the row stress_edge as full-scale input steps with 1 ns edges start within 1 ns of the falling clk edge (benches/stress_edge.sp, doc/notes/input-step-at-hold-edge.md), and the row stress_powerup on six mismatch samples as the clock first starts 1 ms after a supply ramp of 100 us or 1 ms with clk standing low (benches/stress_powerup.sp, doc/notes/latch-power-up-state.md). signoff/cabhold_clkgen.toml ended in SIGNOFF OPEN with clkgen_skip pending after three recorded attempts (doc/notes/clkgen-track-start-delay.md), and signoff/cabhold_core.toml, signoff/cabhold_testmux.toml and signoff/cabhold_testbuf.toml in SIGNOFF PASS, each with zero DRC errors in the kit's deck, an LVS match and its extraction. `make rules` gave LU.b margins of 10.4 um (core), 18.3 um (clock generator), 18.8 um (test mux) and 16.1 um (test buffer), and a smallest wide-line margin of 0.01 um (M3.e in the core, M1.e in the clock generator). All four planted faults were caught by their figures: early_doubler by stress_core_top_plate (1.585 V at ss_cold), small_boost_cap by model_sfdr (57.0 dB at ss_cold, more than 3 dB below the limit, with the transistors at 57.9 dB for the same slip in doc/notes/model-fault-slips.md), hold_count_off_by_one by ctrl_bench (38 failures), and layout_missing_via by LVS. The whole .ci/run took 1,833 s (31 minutes) on eight cores with nothing else running, and 9,989 s (166 minutes) of CPU time, inside the project's budget of 45 minutes and 200 CPU-minutes. stress_powerup's 36 runs take about 9 CPU-minutes of it. The runs on commits 92cedf5 to ae0e623 took 53 to 56 minutes and 277 to 290 CPU-minutes on a slower machine, whose stress_rails deck took 32 s of CPU time at tt against 20 s in this run (doc/runtime.rst).
 
 The model's long records, its static sweep, SFDR against input frequency and droop against temperature are make targets outside CI, recorded in doc/model.rst. Of the droop row's 0.607 mV on commit 0c3910c, 0.330 mV was the 100 Gohm shunt that the simulator options place on every node and 0.277 mV came from the devices, found by extrapolating runs of the droop deck at four shunts to none (doc/notes/droop-shunt-share.md); the row now reads 0.618 mV. On the model with each corner's parameters (`make model-plots`, commit 365dd43), ff_hot is the worst corner for SFDR against input frequency: 65.8 dB at 4.84 MHz and 60.5 dB at 9.84 MHz.
 
@@ -107,9 +107,9 @@ Every bench of signoff/cabhold.toml simulates the four extracted blocks, and the
 
 | Picture | Drawn from | Sources at commit |
 |---|---|---|
-| doc/cabhold_bootsw.png | xschem/cabhold_bootsw.sch | 6b9cbb0 |
-| doc/cabhold_core_layout.png | layout/cabhold_core.tcl on layout/draw.tcl | 6b9cbb0 |
-| doc/cabhold_blocks_layout.png | the four blocks' scripts, side by side: core, clock generator, test mux, test buffer | 6b9cbb0 |
+| doc/cabhold_bootsw.png | xschem/cabhold_bootsw.sch | 1c19539 |
+| doc/cabhold_core_layout.png | layout/cabhold_core.tcl on layout/draw.tcl | 1c19539 |
+| doc/cabhold_blocks_layout.png | the four blocks' scripts, side by side: core, clock generator, test mux, test buffer | 1c19539 |
 
 The controller goes through the kit's stock OpenROAD-flow-scripts flow for ihp-sg13g2, from RTL to a routed and filled layout. `make ctrl` (part of `make all`) runs the flow's own Makefile from `$FLOW_HOME` with the configuration flow/config.mk and the constraints flow/cabhold_ctrl.sdc, and writes everything under build/ctrl/flow (the log is build/ctrl/flow/flow.log). The flow repairs setup and hold at the slow and fast Liberty corners together. The flow's final netlist (6_final.v, with its clock tree buffers, timing repair buffers and the tree's dummy load) is copied to build/ctrl/cabhold_ctrl.v, and every bench uses it, as transistors through build/ctrl/cabhold_ctrl.spice and co-simulated through build/ctrl/cabhold_ctrl_cosim.vvp. The converter, `python3 -m cabhold.netlist`, leaves out the filler cells (sg13g2_fill_1 to sg13g2_fill_8), whose kit subcircuits are empty and which the flow already omits from 6_final.v, and fails on any other cell that has no kit subcircuit. It also keeps the RTL's port order, because the flow sorts the ports by name and the top level connects them by position.
 

@@ -10,12 +10,12 @@ benches/stress_powerup.sp ramps the supply with clk standing low, gives the firs
 
 ## Fix
 
-Each side has a diode MLH from trkb to p (0.3/0.13 um, gate and drain on trkb). While clk stands low, trkb is at VDD and MLH holds p within a threshold of VDD, so MLWN pulls w to b and the latch takes its hold state, at power-up too. In track trkb is low and p sits at or above it, so MLH is off. MLH never sees more than the difference between p and trkb, at most 1.32 V with the inputs at the rails and 1.00 V inside their range. The core grew from 99.0 to 101.8 um in width for the two devices and their links.
+Each side has a diode MLH from trkb to p (0.3/0.13 um, gate and drain on trkb). While clk stands low, trkb is at VDD and MLH holds p within a threshold of VDD, so MLWN pulls w to b and the latch takes its hold state, at power-up too. In track trkb is low and p sits at or above it, so MLH is off. MLH never sees more than the difference between p and trkb, at most 1.32 V with the inputs at the rails and 1.01 V inside their range (CI run on 4dde681). The core grew from 99.0 to 101.8 um in width for the two devices and their links.
 
 ## Attempts
 
 1. An NMOS from VDD to p gated by trkb, in a copy of the extracted netlist of commit 7f8d366. It set the latch at power-up, but p dips below ground at the first track edges after a power-up, while t is still low, and that device then saw VDD minus p, up to 1.63 V at ss_cold in stress_hold and 1.49 V at tt.
-2. The same device as a diode from trkb, gate and drain on trkb, 0.15/0.13 um in the same copy: every sample of stress_powerup met the limit, and stress_pause, stress_edge and the stress runs kept their figures within 2 mV.
+2. The same device as a diode from trkb, gate and drain on trkb, 0.15/0.13 um in the same copy: every sample of stress_powerup met the limit, and stress_pause, stress_edge and the stress decks other than stress_ctrl kept their figures within 2 mV at each corner.
 3. The diode at 0.3/0.13 um, the width of MH1 and MH2, drawn in the layout. Adopted.
 
 ## Runs
