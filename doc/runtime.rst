@@ -356,6 +356,14 @@ and the run is inside the 45 minutes and 200 CPU-minutes that the project allows
 stress_powerup took 548 s of CPU time in ngspice. The figures in the README and the datasheet are
 this run's.
 
+The last .ci/run, on a clean clone of commit b3a40c9 (documents and the two curves redrawn since
+4dde681), took 2,171 s (36 minutes) of wall time and 12,387 s (206 minutes) of user and system CPU
+time with nothing else running: 1,586 s for the rows of signoff/cabhold.toml, 336 s for its three
+faults and 58 s for ``make test``, with every row figure equal to the run on 4dde681. The rows took
+a quarter longer than in that run, while single decks took 7 to 10 % more CPU time (stress_rails 22 s
+at tt against 20 s, stress_powerup 588 s against 548 s). The run is 6 CPU-minutes over the
+200 CPU-minutes that the project allows, and inside its 45 minutes.
+
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
 
