@@ -338,11 +338,9 @@ project allows.
 
 The bench stress_powerup simulates a supply ramp of 100 us or 1 ms, 1 ms with clk standing low and
 three clock cycles, with steps of up to a hundredth of the ramp. Its row runs it on six mismatch
-samples with both ramps at each corner, 36 runs. With the change of the latch diode MLH, each
-corner's six samples of one ramp took 73 to 101 s of CPU time in ngspice, about 9 CPU-minutes for all
-36 (``signoff sim``, six runs at a time on this machine). A scratch run with a ceiling of a
-thousandth of the ramp gave the same peaks to 0.1 mV (ff_hot, sample 5, 1 ms ramp, before and
-after the change).
+samples with both ramps at each corner, 36 runs, whose CPU time is given with each .ci/run below. A
+scratch run with a ceiling of a thousandth of the ramp gave the same peaks to 0.1 mV (ff_hot,
+sample 5, 1 ms ramp, before and after the change of the latch diode MLH).
 
 The .ci/run on a clean clone of commit 1c19539 (the latch diode MLH and the bench stress_powerup)
 exited 0 in 1,890 s and 9,684 s of CPU time, but ran the row's samples at tt alone, because the row

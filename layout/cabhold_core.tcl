@@ -196,9 +196,9 @@ proc bootstrap {s x0} {
     set x [mos MLWN_$s $nmos [expr {$x + $gap}] [list $w $p $b] 0.5 0.13 1]
     # diode from trkb: its drain reaches the high trkb track through a
     # short low-channel piece of its own and a link beside it
-    set mlh [expr {$x + $gap}]
-    set x [mos MLH_$s $nmos $mlh [list trkb_$s trkb $p] 0.3 0.13 1]
-    set mlh [expr {($mlh + $x) / 2.0}]
+    set mlh_left [expr {$x + $gap}]
+    set x [mos MLH_$s $nmos $mlh_left [list trkb_$s trkb $p] 0.3 0.13 1]
+    set mlh_centre [expr {($mlh_left + $x) / 2.0}]
     set x [mos MB_$s $nmos [expr {$x + $gap}] [list $vin $w $b] 2 0.13 1]
     set x [mos MG_$s $nmos [expr {$x + $gap}] [list $b gndp VSS] 0.3 0.13 1]
     set latch_right $x
@@ -246,7 +246,7 @@ proc bootstrap {s x0} {
         link $low $x $high
         lappend ::drops($::mirror) $x
     }
-    set x [clear_of_drops $mlh]
+    set x [clear_of_drops $mlh_centre]
     link trkb_$s $x trkb
     lappend ::drops($::mirror) $x
     return [expr {max($row_end, $mim_end)}]
