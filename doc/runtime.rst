@@ -362,6 +362,13 @@ a quarter longer than in that run, while single decks took 7 to 10 % more CPU ti
 at tt against 20 s, stress_powerup 588 s against 548 s). The run is 6 CPU-minutes over the
 200 CPU-minutes that the project allows, and inside its 45 minutes.
 
+The last .ci/run, on a clean clone of commit a1ecb6e (a renamed variable in the core script, with
+the GDS unchanged, and documents since b3a40c9), took 1,796 s (30 minutes) of wall time and
+10,169 s (169 minutes) of user and system CPU time with nothing else running: 1,270 s for the rows of
+signoff/cabhold.toml, 299 s for its three faults and 47 s for ``make test``, with every row figure
+equal to the run on 4dde681. The 36 runs of stress_powerup took 519 s of CPU time in ngspice. It is
+inside the 45 minutes and 200 CPU-minutes that the project allows.
+
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
 
