@@ -98,6 +98,10 @@ def scan(settings, subcircuits, run, top, kit_cell_devices):
         if failure in output:
             raise bench.BenchError(f"{run}: the co-simulated controller did not load ({failure})")
     results = stress.read_measures(output, pairs)
+    # the deck's own timing measures, in ns, such as an input step's lead on the clock edge
+    timing = re.findall(r"^\.meas\s+tran\s+(\w+_ns)\s", body, re.MULTILINE | re.IGNORECASE)
+    for name, figure in bench.read_figures(output, timing).items():
+        print(f"{name} = {figure:.3f}")
     value, path, model, label, time = stress.worst(devices, results)
     print(f"stress: {run} worst {path} v{label} = {value:.4f} V at {time * 1e9:.3f} ns, "
           f"{seconds:.0f} s of CPU", file=sys.stderr, flush=True)

@@ -270,6 +270,12 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - 1.391 V (1.380 tt, 1.372 ff_hot)
      - ss_cold
      - extracted
+   * - The same with step starts every 0.02 ns from 0.93 to 0.46 ns before clk's fall, slow
+       transistors at 85 C (stress_edge_slow_hot)
+     - at most 1.4 V
+     - 1.392 V
+     - ss, 85 C
+     - extracted
    * - Every device outside the kit's cells as the clock starts 1 ms after a 100 µs or 1 ms supply
        ramp with clk low, six mismatch samples (stress_powerup)
      - at most 1.4 V
@@ -382,10 +388,11 @@ boost circuit and the discharge path at or below 1.366 V (ff_hot), where dis rin
 gate of MD. The same holds when the clock starts after a pause at either level
 (stress_pause), when the clock first starts 1 ms after a slow supply ramp with clk standing low
 (stress_powerup, six mismatch samples at each corner), and when a full-scale input step with a 1 ns
-edge starts within 1 ns of the falling edge of clk (stress_edge). A step with a 0.2 ns edge at that
-time puts up to 1.64 V between the switch's gate and its input, because the gate cannot follow the
-input once the top-plate PMOS has opened, so the input conditions above ask for edges of at least
-1 ns there (doc/notes/input-step-at-hold-edge.md).
+edge starts within 1 ns of the falling edge of clk (stress_edge, and stress_edge_slow_hot with start
+times 0.02 ns apart at ss, 85 C). A step with a 0.2 ns edge at that time puts up to 1.64 V between
+the switch's gate and its input, because the gate cannot follow the input once the top-plate PMOS
+has opened, so the input conditions above ask for edges of at least 1 ns there
+(doc/notes/input-step-at-hold-edge.md).
 
 On five mismatch seeds at ff_hot the SFDR at 4.84375 MHz lies between 66.59 and 66.99 dB, still set
 by HD3, and HD2, which only the mismatch between the two sides makes, between -93.5 and -84.1 dBc

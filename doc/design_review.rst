@@ -359,7 +359,7 @@ Drawn blocks and the stress of the IP's own devices
 Held once every row of the specification stood on the extracted core (commit af01322), on the plan
 for drawing the clock generator, test mux and test buffer and for holding every device that the IP
 draws to the stress limit. One reviewer who had no part in the plan worked its cases by hand, and
-O1 to O4 came from runs on the landed work. No limit was eased.
+O1 to O5 came from runs on the landed work. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -420,6 +420,11 @@ O1 to O4 came from runs on the landed work. No limit was eased.
      - risks stress in use
      - A diode MLH from trkb holds p high in hold.
      - stress_powerup.
+   * - O5
+     - MLH's trkb wiring beside MB's gate kicked w at the hold edge: 1.401 V on MB at ss, 85 C.
+     - risks stress in use
+     - MLH drawn after MG, clear of w.
+     - stress_edge_slow_hot.
 
 E2 is closed by a new planted fault: the boost cap drawn at 15 um, which the model misses by 4.4 dB
 at ss_cold (57.6 dB) and the transistors by 4.1 dB (57.9 dB), so the catch no longer rests on the

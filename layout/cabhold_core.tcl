@@ -194,13 +194,14 @@ proc bootstrap {s x0} {
     set x [expr {$well_right + 1.0}]
     set x [mos MLPN_$s $nmos $x [list $p $w $b] 0.5 0.13 1]
     set x [mos MLWN_$s $nmos [expr {$x + $gap}] [list $w $p $b] 0.5 0.13 1]
-    # diode from trkb: its drain reaches the high trkb track through a
-    # short low-channel piece of its own and a link beside it
+    set x [mos MB_$s $nmos [expr {$x + $gap}] [list $vin $w $b] 2 0.13 1]
+    set x [mos MG_$s $nmos [expr {$x + $gap}] [list $b gndp VSS] 0.3 0.13 1]
+    # diode from trkb, outside the span of w's stubs and tracks, so that the
+    # trkb edge at hold does not kick MB's gate; its drain reaches the high
+    # trkb track through a short low-channel piece of its own and a link beside it
     set mlh_left [expr {$x + $gap}]
     set x [mos MLH_$s $nmos $mlh_left [list trkb_$s trkb $p] 0.3 0.13 1]
     set mlh_centre [expr {($mlh_left + $x) / 2.0}]
-    set x [mos MB_$s $nmos [expr {$x + $gap}] [list $vin $w $b] 2 0.13 1]
-    set x [mos MG_$s $nmos [expr {$x + $gap}] [list $b gndp VSS] 0.3 0.13 1]
     set latch_right $x
     ptap [expr {$x + $gap + 0.25}]
     set x [expr {$x + 2 * $gap + 0.5}]
