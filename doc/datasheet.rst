@@ -64,7 +64,7 @@ supply while each input stays between 0 and 1.15 V and each step of an input tak
 or at least 1 ns while the input stays inside its 0.2 to 1.0 V range. A step between 0 and 1.15 V
 with a 1 ns edge during track puts up to 1.42 V on the bottom-plate switch at ss, 85 C, because the
 falling input pulls the switch's source down faster than the boost capacitor's bottom plate follows.
-With an input at VDD the bottom-plate switch and the discharge cascode of that side reach 1.528 V at
+With an input at VDD the bottom-plate switch and the discharge cascode of that side reach 1.527 V at
 ss_cold, because the switch gate then sits at vin + k·VDD. The runs behind these limits are listed
 in doc/notes/inputs-at-the-rails.md. Keep the driver of each input inside them, also when it is
 overloaded or powers up.
@@ -195,7 +195,7 @@ Performance
 -----------
 
 Every figure below comes from one whole ``signoff run``, the one that .ci/run made on a clean clone
-of commit 4dde681. The view column says what was simulated. "Extracted" means the extracted layouts
+of commit e7f25ef. The view column says what was simulated. "Extracted" means the extracted layouts
 (capacitance only) of all four analog blocks, the core, the clock generator, the test mux and the
 test buffer, with the controller as the flow's routed netlist in kit cells. "Model" means the real-number model with
 parameters from block simulations of that same netlist at the corner. The worst corner is given,
@@ -212,17 +212,17 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - View
    * - SFDR at 4.84375 MHz (sfdr)
      - at least 62 dB
-     - 67.0 dB (87.1 tt, 71.3 ss_cold), set by HD3
+     - 66.8 dB (87.0 tt, 71.4 ss_cold), set by HD3
      - ff_hot
      - extracted
    * - Held error, DC levels (function)
      - at most 2 LSB
-     - 0.95 LSB (0.56 tt, 0.57 ss_cold)
+     - 0.96 LSB (0.58 tt, 0.58 ss_cold)
      - ff_hot
      - extracted
    * - Held error at typical (function_tt)
      - at most 2 LSB
-     - 0.56 LSB
+     - 0.58 LSB
      - tt
      - extracted
    * - Device stress at 1.32 V (stress)
@@ -232,32 +232,32 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - extracted
    * - Every device outside the kit's cells, inputs anywhere from VSS to VDD (stress_own)
      - at most 1.4 V
-     - 1.528 V (1.513 tt, 1.506 ff_hot) with an input at VDD, 1.392 V with the inputs in range; missed
+     - 1.527 V (1.475 tt, 1.472 ff_hot) with an input at VDD, 1.392 V with the inputs in range; missed
      - ss_cold
      - extracted
    * - Switch gate to held node (stress_switch)
      - at most 1.4 V
-     - 1.361 V (1.339 tt, 1.329 ff_hot)
+     - 1.370 V (1.351 tt, 1.342 ff_hot)
      - ss_cold
      - extracted
    * - Top-plate PMOS drain to source (stress_top_plate)
      - at most 1.4 V
-     - 1.322 V (1.322 tt, 1.322 ss_cold)
+     - 1.323 V (1.322 tt, 1.322 ss_cold)
      - ff_hot
      - extracted
    * - Charge device gate to source (stress_charge)
      - at most 1.4 V
-     - 1.159 V (1.136 tt, 1.108 ff_hot)
+     - 1.148 V (1.125 tt, 1.096 ff_hot)
      - ss_cold
      - extracted
    * - Discharge cascode drain to source (stress_discharge)
      - at most 1.4 V
-     - 1.246 V (1.153 tt, 1.057 ff_hot)
+     - 1.245 V (1.151 tt, 1.053 ff_hot)
      - ss_cold
      - extracted
    * - Top-plate PMOS, core and clock generator alone (stress_core_top_plate)
      - at most 1.4 V
-     - 1.321 V (1.320 tt, 1.320 ss_cold)
+     - 1.320 V (1.320 tt, 1.320 ss_cold)
      - ff_hot
      - extracted
    * - Every device outside the kit's cells as the clock starts after a pause (stress_pause)
@@ -284,12 +284,12 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - extracted
    * - Pedestal after trim, 10 seeds (pedestal_trimmed)
      - at most 0.8 mV
-     - 0.203 mV (0.180 tt, 0.197 ss_cold)
-     - ff_hot, seed 9
+     - 0.229 mV (0.204 tt, 0.183 ss_cold)
+     - ff_hot, seed 6
      - extracted
    * - Pedestal before trim, 10 seeds (pedestal_pretrim)
      - stretch
-     - 0.329 mV; codes 0 (27 runs) and -1 (3 runs)
+     - 0.346 mV; codes 0 (27 runs) and -1 (3 runs)
      - ff_hot
      - extracted
    * - Trim unit step (trim_step)
@@ -309,7 +309,7 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - extracted
    * - Normal-mode power (power)
      - at most 200 µW
-     - 34.5 µW
+     - 34.3 µW
      - tt
      - extracted
    * - Test buffer phase margin, 20 pF (stability)
@@ -330,17 +330,17 @@ with the other corners in brackets. A stretch row is reported and gates nothing.
      - extracted core alone
    * - Model SFDR against the transistors (model_agreement)
      - at most 3 dB
-     - 0.07 dB (model 86.99 dB, transistors 87.05 dB)
+     - 0.23 dB (model 86.75 dB, transistors 86.98 dB)
      - tt
      - model and extracted
    * - SFDR at 4.84375 MHz on the model (model_sfdr)
      - at least 62 dB
-     - 65.7 dB (87.0 tt, 71.0 ss_cold)
+     - 65.7 dB (86.7 tt, 71.2 ss_cold)
      - ff_hot
      - model
    * - SFDR at 9.84375 MHz on the model (sfdr_nyquist)
      - stretch, 60 dB
-     - 60.2 dB (81.3 tt, 64.7 ss_cold)
+     - 60.2 dB (81.2 tt, 64.9 ss_cold)
      - ff_hot
      - model
    * - Controller bench failures (ctrl_bench)
@@ -381,7 +381,7 @@ controller's kit cells float past the rails on input edges, and three syntheses 
 sets did not bring those cells below 1.67 V, so the row is printed as unmet with its best figure.
 stress_own holds every device that the IP draws, with one of the stress runs driving each input to
 VDD or VSS as an overloaded driver would. With an input at VDD the discharge cascode and the
-bottom-plate switch of that side reach 1.528 V at ss_cold, so the inputs must stay inside the
+bottom-plate switch of that side reach 1.527 V at ss_cold, so the inputs must stay inside the
 absolute maximum ratings above. With the inputs in their 0.2 to 1.0 V range every device that the IP
 draws stays at or below 1.392 V (the trim array's select inverter at ss_cold), and the switch, the
 boost circuit and the discharge path at or below 1.366 V (ff_hot), where dis rings past VDD on the

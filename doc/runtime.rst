@@ -369,6 +369,16 @@ signoff/cabhold.toml, 299 s for its three faults and 47 s for ``make test``, wit
 equal to the run on 4dde681. The 36 runs of stress_powerup took 519 s of CPU time in ngspice. It is
 inside the 45 minutes and 200 CPU-minutes that the project allows.
 
+The bench stress_edge_sweep simulates 2,650 ns, the supply ramp and 48 input steps at the hold edge,
+and its row runs it at one corner, ss with 85 C.
+
+The last .ci/run, on a clean clone of commit e7f25ef (MLH drawn after MG and the bench
+stress_edge_sweep), took 1,943 s (32 minutes) of wall time and 10,835 s (181 minutes) of user and
+system CPU time with nothing else running: 1,318 s for the rows of signoff/cabhold.toml, 353 s for
+its three faults and 56 s for ``make test``. The new bench took 235 s of CPU time in ngspice, and the
+36 runs of stress_powerup 549 s. It is inside the 45 minutes and 200 CPU-minutes that the project
+allows. The figures in the README and the datasheet are this run's.
+
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
 

@@ -31,35 +31,35 @@ spice/cabhold.spice also holds two variants of the top level for the benches, wi
 
 ## Results
 
-Every figure in the table comes from one whole `signoff run`: the one that .ci/run made on a clean clone of commit 4dde681. In every transistor row the four analog blocks (the core, the clock generator, the test mux and the test buffer) are their extracted layouts, capacitance only, and the controller is the flow's routed netlist in kit cells. The kit cells that the benches put at the pins and ties are the kit's SPICE netlists, which is why signoff labels the deck rows "on the schematic". Model rows use parameters from block simulations of that same netlist at the corner. The worst corner is given, with the other corners in brackets. signoff/pending holds every row that is not met. doc/datasheet.rst gives the same figures for users, with the curves and the production trim procedure.
+Every figure in the table comes from one whole `signoff run`: the one that .ci/run made on a clean clone of commit e7f25ef. In every transistor row the four analog blocks (the core, the clock generator, the test mux and the test buffer) are their extracted layouts, capacitance only, and the controller is the flow's routed netlist in kit cells. The kit cells that the benches put at the pins and ties are the kit's SPICE netlists, which is why signoff labels the deck rows "on the schematic". Model rows use parameters from block simulations of that same netlist at the corner. The worst corner is given, with the other corners in brackets. signoff/pending holds every row that is not met. doc/datasheet.rst gives the same figures for users, with the curves and the production trim procedure.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| function_tt | at most 2 LSB | 0.564 LSB | tt | met |
-| function | at most 2 LSB | 0.954 LSB (0.564 tt, 0.568 ss_cold) | ff_hot | met |
-| sfdr | at least 62 dB | 67.0 dB (87.1 tt, 71.3 ss_cold), set by HD3 | ff_hot | met |
+| function_tt | at most 2 LSB | 0.577 LSB | tt | met |
+| function | at most 2 LSB | 0.960 LSB (0.577 tt, 0.584 ss_cold) | ff_hot | met |
+| sfdr | at least 62 dB | 66.8 dB (87.0 tt, 71.4 ss_cold), set by HD3 | ff_hot | met |
 | stress | at most 1.4 V | 1.667 V (1.595 tt, 1.529 ff_hot), inside a controller AND2 (X_168_) | ss_cold, 1.32 V | missed, out of reach with the kit's cells |
-| stress_own | at most 1.4 V | 1.528 V (1.513 tt, 1.506 ff_hot), the discharge cascode MK (the bottom-plate switch MB at tt and ff_hot) with an input at VDD; 1.392 V (1.381 tt, 1.375 ff_hot) with the inputs in their range | ss_cold, 1.32 V | missed at the rails |
-| stress_core_top_plate | at most 1.4 V | 1.321 V (1.320 tt, 1.320 ss_cold), core and clock generator alone | ff_hot, 1.32 V | met |
+| stress_own | at most 1.4 V | 1.527 V (1.475 tt, 1.472 ff_hot), the discharge cascode MK (the bottom-plate switch MB at tt and ff_hot) with an input at VDD; 1.392 V (1.382 tt, 1.375 ff_hot) with the inputs in their range | ss_cold, 1.32 V | missed at the rails |
+| stress_core_top_plate | at most 1.4 V | 1.320 V (1.320 tt, 1.320 ss_cold), core and clock generator alone | ff_hot, 1.32 V | met |
 | stress_pause | at most 1.4 V | 1.391 V (1.380 tt, 1.372 ff_hot), the trim array's select inverter | ss_cold, 1.32 V | met |
 | stress_edge | at most 1.4 V | 1.391 V (1.380 tt, 1.372 ff_hot), the trim array's select inverter | ss_cold, 1.32 V | met |
 | stress_edge_slow_hot | at most 1.4 V | 1.392 V, the bottom-plate switch MB of side P, gate to input, steps starting 0.46 to 0.93 ns before clk's fall, every 0.02 ns on each side | ss, 85 C, 1.32 V | met |
 | stress_powerup | at most 1.4 V | 1.391 V (1.381 tt, 1.374 ff_hot), the trim array's select inverter, six mismatch samples, 100 us and 1 ms ramps | ss_cold, 1.32 V | met |
-| stress_switch | at most 1.4 V | 1.361 V (1.339 tt, 1.329 ff_hot) | ss_cold, 1.32 V | met |
-| stress_top_plate | at most 1.4 V | 1.322 V (1.322 tt, 1.322 ss_cold) | ff_hot, 1.32 V | met |
-| stress_charge | at most 1.4 V | 1.159 V (1.136 tt, 1.108 ff_hot) | ss_cold, 1.32 V | met |
-| stress_discharge | at most 1.4 V | 1.246 V (1.153 tt, 1.057 ff_hot) | ss_cold, 1.32 V | met |
-| pedestal_trimmed | at most 0.8 mV | 0.203 mV (0.180 tt, 0.197 ss_cold) | ff_hot, seed 9 of 10 | met |
-| pedestal_pretrim | reported | 0.329 mV (0.280 tt, 0.220 ss_cold); 3 of 30 codes are -1, the rest 0 | ff_hot | stretch |
+| stress_switch | at most 1.4 V | 1.370 V (1.351 tt, 1.342 ff_hot) | ss_cold, 1.32 V | met |
+| stress_top_plate | at most 1.4 V | 1.323 V (1.322 tt, 1.322 ss_cold) | ff_hot, 1.32 V | met |
+| stress_charge | at most 1.4 V | 1.148 V (1.125 tt, 1.096 ff_hot) | ss_cold, 1.32 V | met |
+| stress_discharge | at most 1.4 V | 1.245 V (1.151 tt, 1.053 ff_hot) | ss_cold, 1.32 V | met |
+| pedestal_trimmed | at most 0.8 mV | 0.229 mV (0.204 tt, 0.183 ss_cold) | ff_hot, seed 6 of 10 | met |
+| pedestal_pretrim | reported | 0.346 mV (0.297 tt, 0.234 ss_cold); 3 of 30 codes are -1, the rest 0 | ff_hot | stretch |
 | trim_step | 0.3 to 0.5 mV | 0.412 to 0.418 mV | every corner | met |
 | droop | at most 2 mV | 0.618 mV, about 0.33 mV of it the simulator's shunt | ff_hot | met |
 | testpath | at most 0.3 mV | 0.061 mV (0.060 ss_cold, 0.048 ff_hot) | tt | met |
-| power | at most 200 uW | 34.5 uW | tt | met |
+| power | at most 200 uW | 34.3 uW | tt | met |
 | stability | at least 60 deg | 67.2 deg (70.9 tt, 71.0 ss_cold) | ff_hot | met |
 | startup | at most 8 cycles | 1 cycle from rst_n's release after a 1 us supply ramp with the clock running; more after a faster ramp or a clock that starts after the supply, most at ss_cold, within 8 | every corner | met |
-| model_agreement | at most 3 dB | 0.07 dB (model 86.99 dB, transistors 87.05 dB) | tt | met |
-| model_sfdr | at least 62 dB | 65.7 dB on the model (87.0 tt, 71.0 ss_cold) | ff_hot | met |
-| sfdr_nyquist | at least 60 dB | 60.2 dB on the model (81.3 tt, 64.7 ss_cold) | ff_hot | stretch |
+| model_agreement | at most 3 dB | 0.23 dB (model 86.75 dB, transistors 86.98 dB) | tt | met |
+| model_sfdr | at least 62 dB | 65.7 dB on the model (86.7 tt, 71.2 ss_cold) | ff_hot | met |
+| sfdr_nyquist | at least 60 dB | 60.2 dB on the model (81.2 tt, 64.9 ss_cold) | ff_hot | stretch |
 | ctrl_bench | 0 failures | 0 | logic simulation | met |
 | ctrl_reset | 0 unknown outputs | 0 | logic simulation | met |
 | ctrl_route | 0 violations | 0 | routed layout | met |
@@ -74,7 +74,7 @@ Every figure in the table comes from one whole `signoff run`: the one that .ci/r
 | testbuf_settling (signoff/cabhold_testbuf.toml) | at most 400 ns | 246 ns (197 tt, 154 ff_hot) | ss_cold | met |
 | testbuf_phase_margin | at least 65 deg | 67.3 deg (71.3 tt, 74.8 ss_cold) | ff_hot | met |
 
-signoff/cabhold.toml ended in SIGNOFF OPEN. Its failing items are the stress row, which the controller's kit cells put out of reach, stress_own, which the inputs at the rails miss, and the design target of 1.35 V on stress_own (a [[goal]]), all in signoff/pending with their best figures. stress_own holds every sg13_lv device outside the kit's standard cells over the same stress runs, which include one with each input at VDD or VSS. With the inputs in their 0.2 to 1.0 V range the worst such device sees 1.392 V (the trim array's select inverter at ss_cold, kicked by stp), and the devices beside the series nodes of the IP's own gate stacks at most 1.382 V (ss_cold; 1.374 V tt, 1.367 V ff_hot, `stack_max_v`, which judges these nodes with the inputs in range). With an input at VDD the discharge cascode and the bottom-plate switch pass 1.4 V, so the datasheet limits each input to 0 to 1.15 V, with steps of at least 2 ns in that range and of at least 1 ns inside 0.2 to 1.0 V, since a faster fall while the switch tracks lifts the bottom-plate switch past 1.4 V (doc/notes/inputs-at-the-rails.md). The row stress_pause holds the same devices to 1.4 V as the clock starts again after 20 ms stopped low and 20 ms stopped high with the supply up (benches/stress_pause.sp, doc/notes/clock-pause-doubler.md), the row stress_edge as full-scale input steps with 1 ns edges start within 1 ns of the falling clk edge (benches/stress_edge.sp, doc/notes/input-step-at-hold-edge.md), the row stress_edge_slow_hot as such steps start every 0.02 ns from 0.93 to 0.46 ns before that edge with slow transistors at 85 C (benches/stress_edge_sweep.sp, doc/notes/trkb-kick-on-bottom-plate-switch.md), and the row stress_powerup on six mismatch samples as the clock first starts 1 ms after a supply ramp of 100 us or 1 ms with clk standing low (benches/stress_powerup.sp, doc/notes/latch-power-up-state.md). signoff/cabhold_clkgen.toml ended in SIGNOFF OPEN with clkgen_skip pending after three recorded attempts (doc/notes/clkgen-track-start-delay.md), and signoff/cabhold_core.toml, signoff/cabhold_testmux.toml and signoff/cabhold_testbuf.toml in SIGNOFF PASS, each with zero DRC errors in the kit's deck, an LVS match and its extraction. `make rules` gave LU.b margins of 10.4 um (core), 18.3 um (clock generator), 18.8 um (test mux) and 16.1 um (test buffer), and a smallest wide-line margin of 0.01 um (M3.e in the core, M1.e in the clock generator). All four planted faults were caught by their figures: early_doubler by stress_core_top_plate (1.585 V at ss_cold), small_boost_cap by model_sfdr (57.0 dB at ss_cold, more than 3 dB below the limit, with the transistors at 57.9 dB for the same slip in doc/notes/model-fault-slips.md), hold_count_off_by_one by ctrl_bench (38 failures), and layout_missing_via by LVS. The whole .ci/run took 1,833 s (31 minutes) on eight cores with nothing else running, and 9,989 s (166 minutes) of CPU time, inside the project's budget of 45 minutes and 200 CPU-minutes. stress_powerup's 36 runs take about 9 CPU-minutes of it. The runs on commits 92cedf5 to ae0e623 took 53 to 56 minutes and 277 to 290 CPU-minutes on a slower machine, whose stress_rails deck took 32 s of CPU time at tt against 20 s in this run (doc/runtime.rst).
+signoff/cabhold.toml ended in SIGNOFF OPEN. Its failing items are the stress row, which the controller's kit cells put out of reach, stress_own, which the inputs at the rails miss, and the design target of 1.35 V on stress_own (a [[goal]]), all in signoff/pending with their best figures. stress_own holds every sg13_lv device outside the kit's standard cells over the same stress runs, which include one with each input at VDD or VSS. With the inputs in their 0.2 to 1.0 V range the worst such device sees 1.392 V (the trim array's select inverter at ss_cold, kicked by stp), and the devices beside the series nodes of the IP's own gate stacks at most 1.382 V (ss_cold; 1.375 V tt, 1.367 V ff_hot, `stack_max_v`, which judges these nodes with the inputs in range). With an input at VDD the discharge cascode and the bottom-plate switch pass 1.4 V, so the datasheet limits each input to 0 to 1.15 V, with steps of at least 2 ns in that range and of at least 1 ns inside 0.2 to 1.0 V, since a faster fall while the switch tracks lifts the bottom-plate switch past 1.4 V (doc/notes/inputs-at-the-rails.md). The row stress_pause holds the same devices to 1.4 V as the clock starts again after 20 ms stopped low and 20 ms stopped high with the supply up (benches/stress_pause.sp, doc/notes/clock-pause-doubler.md), the row stress_edge as full-scale input steps with 1 ns edges start within 1 ns of the falling clk edge (benches/stress_edge.sp, doc/notes/input-step-at-hold-edge.md), the row stress_edge_slow_hot as such steps start every 0.02 ns from 0.93 to 0.46 ns before that edge with slow transistors at 85 C (benches/stress_edge_sweep.sp, doc/notes/trkb-kick-on-bottom-plate-switch.md), and the row stress_powerup on six mismatch samples as the clock first starts 1 ms after a supply ramp of 100 us or 1 ms with clk standing low (benches/stress_powerup.sp, doc/notes/latch-power-up-state.md). signoff/cabhold_clkgen.toml ended in SIGNOFF OPEN with clkgen_skip pending after three recorded attempts (doc/notes/clkgen-track-start-delay.md), and signoff/cabhold_core.toml, signoff/cabhold_testmux.toml and signoff/cabhold_testbuf.toml in SIGNOFF PASS, each with zero DRC errors in the kit's deck, an LVS match and its extraction. `make rules` gave LU.b margins of 10.4 um (core), 18.3 um (clock generator), 18.8 um (test mux) and 16.1 um (test buffer), and a smallest wide-line margin of 0.01 um (M3.e in the core, M1.e in the clock generator). All four planted faults were caught by their figures: early_doubler by stress_core_top_plate (1.563 V at ss_cold), small_boost_cap by model_sfdr (57.4 dB at ss_cold, more than 3 dB below the limit, with the transistors at 57.9 dB for the same slip in doc/notes/model-fault-slips.md), hold_count_off_by_one by ctrl_bench (38 failures), and layout_missing_via by LVS. The whole .ci/run took 1,943 s (32 minutes) on eight cores with nothing else running, and 10,835 s (181 minutes) of CPU time, inside the project's budget of 45 minutes and 200 CPU-minutes. stress_powerup's 36 runs take about 9 CPU-minutes of it, and stress_edge_sweep about 4. The runs on commits 92cedf5 to ae0e623 took 53 to 56 minutes and 277 to 290 CPU-minutes on a slower machine, whose stress_rails deck took 32 s of CPU time at tt against 27 s in this run (doc/runtime.rst).
 
 The model's long records, its static sweep, SFDR against input frequency and droop against temperature are make targets outside CI, recorded in doc/model.rst. Of the droop row's 0.607 mV on commit 0c3910c, 0.330 mV was the 100 Gohm shunt that the simulator options place on every node and 0.277 mV came from the devices, found by extrapolating runs of the droop deck at four shunts to none (doc/notes/droop-shunt-share.md); the row now reads 0.618 mV. On the model with each corner's parameters (`make model-plots`, commit 365dd43), ff_hot is the worst corner for SFDR against input frequency: 65.8 dB at 4.84 MHz and 60.5 dB at 9.84 MHz.
 

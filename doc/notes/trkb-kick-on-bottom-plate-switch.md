@@ -26,3 +26,5 @@ Largest voltage on any device outside the kit's cells over stress_edge_sweep at 
 | ss, -40 C (ss_cold) | 1.3937 V, MB of side P | 1.3906 V, trim array select inverter |
 | tt models, 85 C | not run | 1.3756 V |
 | ff_hot | not run | 1.3723 V |
+
+The .ci/run on a clean clone of commit e7f25ef gave the row the same 1.3923 V.
