@@ -379,6 +379,14 @@ its three faults and 56 s for ``make test``. The new bench took 235 s of CPU tim
 36 runs of stress_powerup 549 s. It is inside the 45 minutes and 200 CPU-minutes that the project
 allows. The figures in the README and the datasheet are this run's.
 
+The last .ci/run, on a clean clone of commit d49404c (documents and the two curves redrawn since
+e7f25ef), took 2,128 s (35 minutes) of wall time and 11,855 s (198 minutes) of user and system CPU
+time with nothing else running: 1,544 s for the rows of signoff/cabhold.toml, 333 s for its three
+faults and 51 s for ``make test``, with every row figure equal to the run on e7f25ef. Single decks
+took about a quarter more CPU time than in that run (stress_edge_sweep 308 s against 235 s,
+stress_powerup 704 s against 549 s), so the machine was slower, and the run is 2 CPU-minutes inside
+the 200 CPU-minutes that the project allows, and inside its 45 minutes.
+
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
 

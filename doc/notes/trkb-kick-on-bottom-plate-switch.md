@@ -1,6 +1,6 @@
 # trkb kick on the bottom-plate switch at the hold edge
 
-With the latch diode MLH drawn between MLWN and MB, a full-scale input step with a 1 ns edge that started about 0.71 ns before clk's 50 % fall put 1.4013 V between the gate w and the input of MB at ss, 85 C and 1.32 V, on the extracted blocks of commit bba3bc8. As the input falls through MB at the hold edge, w still follows the top plate through MLWP and sits about 0.13 V above it. trkb rises about 0.33 ns after clk's fall, and MLH's gate stub and its Metal4 link to the high trkb track ran beside MB's gate stub and across w's tracks: the extraction gave 0.98 fF from trkb to w on each side, against 0.107 fF before MLH was drawn. That kick lifted w past 1.4 V above the input.
+With the latch diode MLH drawn between MLWN and MB, a full-scale input step with a 1 ns edge that started about 0.71 ns before clk's 50 % fall put 1.4013 V between the gate w and the input of MB at ss, 85 C and 1.32 V, on the extracted blocks of commit bba3bc8. As the input falls through MB at the hold edge, w still follows the top plate t through MLWP, and trkb rises just then: in a scratch rerun of the worst edge with 20 ps steps, trkb crossed half the supply 0.32 ns after clk did, and w peaked 1.4004 V above the input 0.29 ns after clk's fall, while it stood up to 0.13 V above t. MLH's trkb gate stub and its Metal4 link to the high trkb track crossed w's tracks next to MB's gate stub: Magic's extraction gave 0.98 fF from trkb to w on each side, 0.457 fF with the link left out, and 0.107 fF before MLH was drawn (commit 7f8d366). That kick lifted w past 1.4 V above the input.
 
 No stress run had seen it, because stress_edge runs at tt, ss_cold and ff_hot, not with slow transistors at 85 C, and its start times lie 0.25 to 0.5 ns apart, while the case passes 1.4 V only within about 0.02 ns of its worst start.
 
