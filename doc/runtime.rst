@@ -387,6 +387,11 @@ took about a quarter more CPU time than in that run (stress_edge_sweep 308 s aga
 stress_powerup 704 s against 549 s), so the machine was slower, and the run is 2 CPU-minutes inside
 the 200 CPU-minutes that the project allows, and inside its 45 minutes.
 
+The last .ci/run, on a clean clone of commit b650aaa (documents only since d49404c), took 2,116 s
+(35 minutes) of wall time and 11,442 s (191 minutes) of user and system CPU time with nothing else
+running, with every row figure equal to the run on e7f25ef. It is inside the 45 minutes and
+200 CPU-minutes that the project allows.
+
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
 
