@@ -392,6 +392,14 @@ The last .ci/run, on a clean clone of commit b650aaa (documents only since d4940
 running, with every row figure equal to the run on e7f25ef. It is inside the 45 minutes and
 200 CPU-minutes that the project allows.
 
+The last .ci/run, on a clean clone of commit b82dbae (that record only), took 2,353 s (39 minutes)
+of wall time and 13,525 s (225 minutes) of user and system CPU time with nothing else running, with
+every row figure equal to the run on e7f25ef. Its single decks took about as long as in the run on
+d49404c (stress_edge_sweep 284 s, stress_powerup 659 s), yet the whole run took 28 CPU-minutes more,
+so four runs of the same netlists took 181 to 225 CPU-minutes on this machine. This one is
+25 CPU-minutes over the 200 CPU-minutes that the project allows, and inside its 45 minutes. No bench
+was shortened for it; stress_edge_sweep costs 4 to 5 CPU-minutes of it.
+
 Each bench's ``minutes`` in signoff/cabhold.toml is about three times its wall time at its slowest
 corner, since a run that times out fails.
 
